@@ -1,0 +1,59 @@
+ROOT := $(CURDIR)
+
+ENCODER_RTL := rtl/encoder_cosim.sv rtl/encoder.sv
+ENCODER_DIR := build/encoder
+ENCODER_LIB := $(ENCODER_DIR)/encoder.so
+COSIM_DIR := build/test-cosim
+ICARUS_DIR := build/icarus
+
+# Port lists that bench/encoder.inc is written for
+INPUT_PORTS := clk[0:0] pd[0:0] t[30:0]
+OUTPUT_PORTS := code[4:0]
+
+port_list = $$(sed -n 's/^VL_DATA([0-9]*,\([a-z]*\),\([0-9]*\),\([0-9]*\))$$/\1[\2:\3]/p' $(1) | xargs)
+
+.PHONY: all test test-icarus test-cosim clean
+
+all: $(ENCODER_LIB)
+
+test: test-icarus test-cosim
+
+clean:
+	rm -rf build
+
+# ENCODER LIBRARY
+# The wrapper is listed first so that the core inherits its timescale.
+# vlnggen names its output after a .v source, so with .sv sources it writes
+# .so and _obj_dir, and the library is renamed here.
+$(ENCODER_LIB): $(ENCODER_RTL)
+	rm -rf $(ENCODER_DIR)
+	mkdir -p $(ENCODER_DIR)
+	cd $(ENCODER_DIR) && ngspice vlnggen -- --top-module encoder_cosim \
+	  $(addprefix $(ROOT)/,$(ENCODER_RTL)) > vlnggen.log 2>&1 \
+	  && test -f .so || { cat vlnggen.log; exit 1; }
+	test "$(call port_list,$(ENCODER_DIR)/_obj_dir/inputs.h)" = "$(INPUT_PORTS)" \
+	  || { echo "d_cosim input order changed, see bench/encoder.inc"; exit 1; }
+	test "$(call port_list,$(ENCODER_DIR)/_obj_dir/outputs.h)" = "$(OUTPUT_PORTS)" \
+	  || { echo "d_cosim output order changed, see bench/encoder.inc"; exit 1; }
+	mv $(ENCODER_DIR)/.so $@
+
+# ICARUS COMPILE CHECK
+test-icarus:
+	mkdir -p $(ICARUS_DIR)
+	iverilog -g2012 -Wall -o $(ICARUS_DIR)/encoder.vvp rtl/encoder.sv 2> $(ICARUS_DIR)/iverilog.log \
+	  || { cat $(ICARUS_DIR)/iverilog.log; exit 1; }
+	@if [ -s $(ICARUS_DIR)/iverilog.log ]; then cat $(ICARUS_DIR)/iverilog.log; exit 1; fi
+
+# D_COSIM CONNECTION WALK
+# The deck names the library and include file as $ROOT, which sign-off
+# substitutes in its own runs, so the same is done here.
+test-cosim: $(ENCODER_LIB)
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	echo 'set num_threads=1' > $(COSIM_DIR)/.spiceinit
+	sed 's|\$$ROOT|$(ROOT)|g' tests/cosim_walk.sp > $(COSIM_DIR)/cosim_walk.sp
+	cd $(COSIM_DIR) && timeout 300 ngspice -b cosim_walk.sp > cosim_walk.log 2>&1; \
+	  status=$$?; \
+	  grep -E '^mismatch|passed, ' cosim_walk.log; \
+	  if grep -i -E 'error|warning|cannot|abort' cosim_walk.log; then exit 1; fi; \
+	  test $$status -eq 0 && grep -q -x '[0-9]* passed, 0 failed' cosim_walk.log

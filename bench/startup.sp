@@ -1,0 +1,34 @@
+start-up of the whole converter on a 200 ns supply ramp from 0 V
+.include bench/encoder.inc
+.include bench/converter.inc
+.include circuits/regflash.spice
+.include circuits/bank.spice
+.model encoder_model d_cosim simulation="$ROOT/build/encoder/encoder.so" delay=200p
+
+* STIMULUS
+* The supply rises from 0 V to vdd in 200 ns with no initial conditions. The
+* clock comes from an inverter on the same supply, so its swing follows the
+* ramp; it rises 0.1 ns before each multiple of 2.5 ns, where the code is
+* sampled. PD is held low and the input sits at the middle of code 24.
+vdd vdd 0 pwl(0 0 200n {vdd})
+vpd pd 0 0
+vclkdrive clk_drive 0 pulse({vdd} 0 2.35n 50p 50p 1.2n 2.5n)
+xclkp clk_source clk_drive vdd vdd sg13_lv_pmos w=8u l=0.13u
+xclkn clk_source clk_drive 0 0 sg13_lv_nmos w=4u l=0.13u
+vinp inp_source 0 {vcm + 0.053125}
+vinn inn_source 0 {vcm - 0.053125}
+
+.options method=gear
+
+.control
+save v(code0) v(code1) v(code2) v(code3) v(code4)
+set wr_singlescale
+set wr_vecnames
+tran 2.5n 300n 0 20p
+linearize
+* The encoder outputs swing from 0 to vddd, which does not ramp.
+let half = 0.5
+let code = (v(code0) gt half) + 2*(v(code1) gt half) + 4*(v(code2) gt half) + 8*(v(code3) gt half) + 16*(v(code4) gt half)
+wrdata samples.txt code
+.endc
+.end

@@ -1,0 +1,31 @@
+wake from power-down with a three-quarter-scale input
+.include bench/encoder.inc
+.include bench/converter.inc
+.include circuits/regflash.spice
+.include circuits/bank.spice
+.model encoder_model d_cosim simulation="$ROOT/build/encoder/encoder.so" delay=200p
+
+* STIMULUS
+* PD falls at 5 ns through a 100 ps edge. The input sits at +106.25 mV, the
+* middle of code 24. The clock runs throughout and rises 0.1 ns before each
+* multiple of 2.5 ns, where the code is sampled.
+vdd vdd 0 {vdd}
+vpd pd_source 0 pwl(0 {vdd} 4.95n {vdd} 5.05n 0)
+rpd pd_source pd 100
+vclk clk_source 0 pulse(0 {vdd} 2.35n 50p 50p 1.2n 2.5n)
+vinp inp_source 0 {vcm + 0.053125}
+vinn inn_source 0 {vcm - 0.053125}
+
+.options method=gear
+
+.control
+save v(code0) v(code1) v(code2) v(code3) v(code4) v(vdd)
+set wr_singlescale
+set wr_vecnames
+tran 2.5n 75n 0 20p
+linearize
+let half = v(vdd)/2
+let code = (v(code0) gt half) + 2*(v(code1) gt half) + 4*(v(code2) gt half) + 8*(v(code3) gt half) + 16*(v(code4) gt half)
+wrdata samples.txt code
+.endc
+.end

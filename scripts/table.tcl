@@ -1,0 +1,161 @@
+namespace eval table {
+    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    variable integer {^[-+]?[0-9]+$}
+}
+
+# COMMAND LINE
+
+# Known options are a dict of option -> {type default}. A default of
+# "required" makes the option mandatory.
+proc table::arguments {arguments known} {
+    if {[llength $arguments] < 1 || [string match -* [lindex $arguments 0]]} {
+        error "usage: [file tail $::argv0] FILE ?options?"
+    }
+    set path [lindex $arguments 0]
+    set given [lrange $arguments 1 end]
+    if {[llength $given] % 2} {
+        error "option [lindex $given end] has no value"
+    }
+
+    set options [dict create]
+    foreach {option value} $given {
+        if {![dict exists $known $option]} {
+            error "unknown option $option, expected one of: [join [dict keys $known] {, }]"
+        }
+        dict set options $option [value $option [lindex [dict get $known $option] 0] $value]
+    }
+
+    dict for {option entry} $known {
+        lassign $entry type default
+        if {[dict exists $options $option]} continue
+        if {$default eq "required"} {
+            error "option $option is required"
+        }
+        dict set options $option $default
+    }
+    return [list $path $options]
+}
+
+proc table::value {option type text} {
+    variable number
+    variable integer
+    switch -- $type {
+        count - integer {
+            if {![regexp $integer $text] || [scan $text %d value] != 1} {
+                error "option $option: '$text' is not an integer"
+            }
+            if {$type eq "count" && $value < 0} {
+                error "option $option: $text is negative"
+            }
+        }
+        real - positive {
+            if {![regexp $number $text] || [scan $text %g value] != 1} {
+                error "option $option: '$text' is not a number"
+            }
+            if {$type eq "positive" && $value <= 0} {
+                error "option $option: $text is not positive"
+            }
+        }
+        name {
+            if {![regexp {^[a-z][a-z0-9_]*$} $text]} {
+                error "option $option: '$text' is not a figure name"
+            }
+            set value $text
+        }
+        default {
+            error "option $option has unknown type $type"
+        }
+    }
+    return $value
+}
+
+# READING
+
+# Reads a file written by wrdata with wr_singlescale and wr_vecnames and
+# returns a dict of column name -> list of values for the wanted columns.
+proc table::load {path wanted} {
+    variable number
+    if {![file isfile $path]} {
+        error "$path: no such file"
+    }
+    set channel [open $path r]
+    set text [string trimright [::read $channel]]
+    close $channel
+    if {$text eq ""} {
+        error "$path: empty file"
+    }
+
+    set lines [split $text \n]
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    set positions [dict create]
+    foreach name $header {
+        if {[regexp $number $name]} {
+            error "$path: no header line, the first line is numeric"
+        }
+        if {[dict exists $positions $name]} {
+            error "$path: column $name appears twice"
+        }
+        dict set positions $name [dict size $positions]
+    }
+    foreach name $wanted {
+        if {![dict exists $positions $name]} {
+            error "$path: no column $name (columns: [join $header { }])"
+        }
+    }
+
+    set columns [dict create]
+    foreach name $wanted {
+        dict set columns $name {}
+    }
+    set width [llength $header]
+    set lineNumber 1
+    foreach line [lrange $lines 1 end] {
+        incr lineNumber
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $width} {
+            error "$path:$lineNumber: expected $width fields, found [llength $fields]"
+        }
+        foreach field $fields {
+            if {![regexp $number $field] || [scan $field %g value] != 1
+                    || !(abs($value) < Inf)} {
+                error "$path:$lineNumber: '$field' is not a number"
+            }
+        }
+        foreach name $wanted {
+            scan [lindex $fields [dict get $positions $name]] %g value
+            dict lappend columns $name $value
+        }
+    }
+    return $columns
+}
+
+# Turns a column of output codes into integers, failing on anything that is
+# not a code of the converter.
+proc table::codes {values {name code}} {
+    set codes {}
+    foreach value $values {
+        set code [expr {round($value)}]
+        if {abs($value - $code) > 1e-6 || $code < 0 || $code > 31} {
+            error "$name [format %.10g $value] is not a code in 0..31"
+        }
+        lappend codes $code
+    }
+    return $codes
+}
+
+# OUTPUT
+
+proc table::main {body} {
+    if {[catch {uplevel 1 $body} message]} {
+        puts stderr "[file tail $::argv0]: $message"
+        exit 1
+    }
+}
+
+# Figures are printed together at the end so that a failure leaves no
+# partial set behind.
+proc table::report {figures} {
+    foreach {name value} $figures {
+        puts "$name = $value"
+    }
+}
