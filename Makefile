@@ -12,11 +12,34 @@ OUTPUT_PORTS := code[4:0]
 
 port_list = $$(sed -n 's/^VL_DATA([0-9]*,\([a-z]*\),\([0-9]*\),\([0-9]*\))$$/\1[\2:\3]/p' $(1) | xargs)
 
-.PHONY: all test test-icarus test-cosim clean
+.PHONY: all test test-tcl test-icarus test-cosim signoff check netlists clean
 
 all: $(ENCODER_LIB)
 
-test: test-icarus test-cosim
+test: test-tcl test-icarus test-cosim
+
+# The project's test command: unit tests, then sign-off of every configuration.
+check: test signoff
+
+# MEASUREMENT SCRIPTS
+test-tcl:
+	tclsh tests/all.tcl
+
+# SIGN-OFF
+# Every configuration in signoff/ is run whole; its last line is the verdict.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: all
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+# GENERATED NETLISTS
+# The bank and the trip deck are written by Tcl generators and committed.
+netlists:
+	tclsh tools/gen_bank.tcl
+	tclsh tools/gen_trip.tcl
 
 clean:
 	rm -rf build

@@ -6,12 +6,14 @@ full-scale ramp through the whole converter and its encoder
 .model encoder_model d_cosim simulation="$ROOT/build/encoder/encoder.so" delay=200p
 
 * STIMULUS
-* The clock rises 0.1 ns before each multiple of 2.5 ns, where the input and
-* the code are sampled. The ramp runs from 1 LSB below full scale to 1 LSB
-* above it at 0.5 LSB a sample, after 4 samples of settling.
+* The clock rises 0.2 ns after each multiple of 2.5 ns. The input and the code
+* are sampled at the multiples, where the code is 2.1 ns past its last update
+* and the comparators are 0.5 ns short of their next decision. The ramp runs
+* from 1 LSB below full scale to 1 LSB above it at 0.5 LSB a sample, after 4
+* samples of settling.
 vdd vdd 0 {vdd}
 vpd pd 0 0
-vclk clk_source 0 pulse(0 {vdd} 2.35n 50p 50p 1.2n 2.5n)
+vclk clk_source 0 pulse(0 {vdd} 0.2n 50p 50p 1.2n 2.5n)
 vinp inp_source 0 pwl(0 {vcm - 0.10625} 10n {vcm - 0.10625} 180n {vcm + 0.10625})
 vinn inn_source 0 pwl(0 {vcm + 0.10625} 10n {vcm + 0.10625} 180n {vcm - 0.10625})
 

@@ -7,13 +7,13 @@ coherent 96.875 MHz sine at -0.5 dBFS through the whole converter
 
 * STIMULUS
 * 31 cycles in 128 samples at 400 MS/s. The differential peak is 0.2 V less
-* 0.5 dB (0.18881 V), split between the two sides. The clock rises 0.1 ns
-* before each multiple of 2.5 ns, where the code is sampled; the first 4
-* samples fill the pipeline and are skipped.
+* 0.5 dB (0.18881 V), split between the two sides. The clock rises 0.2 ns
+* after each multiple of 2.5 ns, and the code is sampled at the multiples,
+* between its updates; the first 4 samples fill the pipeline and are skipped.
 .param amplitude=0.094405
 vdd vdd 0 {vdd}
 vpd pd 0 0
-vclk clk_source 0 pulse(0 {vdd} 2.35n 50p 50p 1.2n 2.5n)
+vclk clk_source 0 pulse(0 {vdd} 0.2n 50p 50p 1.2n 2.5n)
 vinp inp_source 0 sin({vcm} {amplitude} 96.875meg 0 0 17)
 vinn inn_source 0 sin({vcm} {-amplitude} 96.875meg 0 0 17)
 

@@ -8,11 +8,11 @@ start-up of the whole converter on a 200 ns supply ramp from 0 V
 * STIMULUS
 * The supply rises from 0 V to vdd in 200 ns with no initial conditions. The
 * clock comes from an inverter on the same supply, so its swing follows the
-* ramp; it rises 0.1 ns before each multiple of 2.5 ns, where the code is
-* sampled. PD is held low and the input sits at the middle of code 24.
+* ramp; it rises 0.2 ns after each multiple of 2.5 ns, and the code is
+* sampled at the multiples. PD is held low and the input sits at the middle of code 24.
 vdd vdd 0 pwl(0 0 200n {vdd})
 vpd pd 0 0
-vclkdrive clk_drive 0 pulse({vdd} 0 2.35n 50p 50p 1.2n 2.5n)
+vclkdrive clk_drive 0 pulse({vdd} 0 0.2n 50p 50p 1.2n 2.5n)
 xclkp clk_source clk_drive vdd vdd sg13_lv_pmos w=8u l=0.13u
 xclkn clk_source clk_drive 0 0 sg13_lv_nmos w=4u l=0.13u
 vinp inp_source 0 {vcm + 0.053125}

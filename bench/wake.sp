@@ -7,12 +7,13 @@ wake from power-down with a three-quarter-scale input
 
 * STIMULUS
 * PD falls at 5 ns through a 100 ps edge. The input sits at +106.25 mV, the
-* middle of code 24. The clock runs throughout and rises 0.1 ns before each
-* multiple of 2.5 ns, where the code is sampled.
+* middle of code 24. The clock runs throughout and rises 0.2 ns after each
+* multiple of 2.5 ns; the code is sampled at the multiples, so a wake time
+* reads up to 2.1 ns longer than the register update that ends it.
 vdd vdd 0 {vdd}
 vpd pd_source 0 pwl(0 {vdd} 4.95n {vdd} 5.05n 0)
 rpd pd_source pd 100
-vclk clk_source 0 pulse(0 {vdd} 2.35n 50p 50p 1.2n 2.5n)
+vclk clk_source 0 pulse(0 {vdd} 0.2n 50p 50p 1.2n 2.5n)
 vinp inp_source 0 {vcm + 0.053125}
 vinn inn_source 0 {vcm - 0.053125}
 

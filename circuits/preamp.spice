@@ -26,6 +26,12 @@ xp2b OUTN REFN cs2 cs2 sg13_lv_pmos w=30u l=0.5u ng=6
 xdp OUTP OUTP VSS VSS sg13_lv_nmos w=3u l=1u
 xdn OUTN OUTN VSS VSS sg13_lv_nmos w=3u l=1u
 
+* Pull the loads to ground in power-down. Left alone they discharge only
+* through their own diodes, and the latch mirrors copy that tail of current
+* for tens of nanoseconds after PD rises.
+xparkp OUTP PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xparkn OUTN PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
 * BLEEDS
 * A quarter-size copy of the tail (10 uA) into a 2u/2u diode, mirrored 6:1
 * into each output, takes about three quarters of the 80 uA load current.

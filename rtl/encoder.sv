@@ -14,7 +14,7 @@ module encoder (
   logic [4:0]  tree;
 
   // RESET SYNCHRONISER
-  always_ff @(negedge clk or posedge pd)
+  always_ff @(posedge clk or posedge pd)
     if (pd)
       reset_sync <= '0;
     else
@@ -23,7 +23,11 @@ module encoder (
   assign reset_n = reset_sync[1];
 
   // THERMOMETER CAPTURE
-  always_ff @(negedge clk or negedge reset_n)
+  // Taken on the rising edge that starts the next evaluation. The slices hold
+  // each decision through the reset phase, so this edge lies near the middle
+  // of the window in which t is valid, clear of slow decisions and of the
+  // clock buffer's delay.
+  always_ff @(posedge clk or negedge reset_n)
     if (!reset_n)
       therm <= '0;
     else
@@ -48,7 +52,7 @@ module encoder (
   end
 
   // OUTPUT REGISTER
-  always_ff @(negedge clk or negedge reset_n)
+  always_ff @(posedge clk or negedge reset_n)
     if (!reset_n)
       code <= '0;
     else

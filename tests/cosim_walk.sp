@@ -80,8 +80,8 @@ let tstep = time[1] - time[0]
 
 * EXPECTED CODES
 * The code of the sample taken in cycle n is read in cycle n+2, 0.5 ns after
-* the rising edge, which is between the two falling edges for any d_cosim
-* delay up to 1 ns.
+* the rising edge that loads it, which holds for any d_cosim delay under
+* 0.5 ns.
 let tper = 2.5n
 let checks = 69
 let when = vector(checks)

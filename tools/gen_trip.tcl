@@ -95,7 +95,7 @@ for {set k 1} {$k <= $slices} {incr k} {
 puts $out "  set measured = \"\""
 for {set k 1} {$k <= $slices} {incr k} {
     puts $out "  let level = thresholds\[[expr {$k - 1}]\]"
-    puts $out "  set measured = \"\$measured \$&level\""
+    puts $out "  set measured = \"\$measured (\$&level)\""
 }
 puts $out "  destroy all"
 puts $out "  setplot const"

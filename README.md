@@ -1,0 +1,78 @@
+# regflash
+
+regflash is a 5-bit, 400 MS/s flash ADC hard macro in IHP SG13G2 for the
+baseband of a burst-mode receiver. It wakes from power-down to valid codes
+within 50 ns, so the receiver can sleep between packets. Each of its 31
+comparators is a preamplifier that feeds a latch which resets to mid-rail,
+followed by a self-biased post-amplifier. The analog blocks are hand-written
+SPICE on the kit's sg13_lv MOS and rppd resistors; the encoder is
+SystemVerilog and runs inside ngspice through d_cosim with Verilator. The
+architecture follows K. Lad and M. S. Bhat, "A 1-V 1-GS/s 6-bit Low-Power
+Flash ADC in 90-nm CMOS with 15.75 mW Power Consumption", ICCCI 2013,
+section II.
+
+```
+ INP, INN (50 ohm a side, 0.4 Vppd, common mode 0.25 V)     REFH, REFL
+     |                                                         |
+ +---v---------------------------------------------------------v---+
+ | bank: 31 slices on two rppd ladders                             |
+ |   slice k = ladder segments + comparator k                      |
+ |   comparator = preamp -> latch -> post-amplifier -> t[k]        |
+ +----^-------------------^-----------------------+----------------+
+      | ISLICE1..31       | CLK, CLKB, PD, PDB    | T1..T31, held through reset
+  +---+----+      +-------+------+      +---------v--------------------+
+  | bias   |<-PD  | clock_buffer |<-CLK | encoder: capture, 1-of-N,    |
+  +--------+      +--------------+  PD  | fat tree, output register    |
+                                        +------------> CODE[4:0]       |
+```
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| VDD, VSS | supply | 1.08 V to 1.32 V |
+| INP, INN | in | differential input, 0.4 Vppd full scale, common mode 0.25 V |
+| REFH, REFL | in | ladder ends, 0.35 V and 0.15 V |
+| CLK | in | 400 MHz sample clock, high evaluates, low resets |
+| PD | in | power-down, active high |
+| T1..T31 | out | comparator outputs (thermometer), valid from the decision through the next reset phase |
+| CODE[4:0] | out | registered binary code from the encoder, two clocks after the sample |
+
+## Results
+
+RESULTS_TABLE
+
+## Building and testing
+
+The project needs these tools on the machine: `signoff` (the sign-off
+command), ngspice 45 with d_cosim, Verilator, Icarus Verilog, Tcl 8.6 with
+tcllib, GNU make, and the IHP SG13G2 kit under `PDK_ROOT`. `.ci/run`
+installs Tcl, tcllib and make from Debian's packages and checks the others.
+
+The test command is
+
+```
+make check
+```
+
+It builds the encoder library, runs the Tcl tests of the measurement scripts,
+the Icarus compile check and the d_cosim walking test, and then runs
+`signoff run` whole on every configuration in `signoff/`. The last line of
+each sign-off run is its verdict, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is on the list of open items
+in `signoff/pending`, which also holds every part of the specification that is
+not built yet. `signoff sim signoff/regflash.toml BENCH --corner tt` runs one
+testbench at one corner.
+
+## Files
+
+| path | content |
+|---|---|
+| circuits/ | one block a file: ladder_segment, preamp, latch, postamp, comparator, slice, bias, clock_buffer, bank (generated), regflash |
+| rtl/ | the encoder and its d_cosim wrapper |
+| bench/ | ngspice testbenches: trip (generated), ramp, sine, wake, startup, powerdown, bias, and the shared converter and encoder includes |
+| scripts/ | Tcl measurement scripts: codes, sndr, dnl, wake |
+| tools/ | Tcl generators of the bank netlist and the trip testbench |
+| tests/ | tcltest tests of the scripts and the d_cosim walking test |
+| signoff/ | the sign-off configuration, the locked limits and the open items |
+| doc/ | design notes and the design review |

@@ -1,0 +1,200 @@
+# regflash design notes
+
+These notes record the design choices of the first cut, the operating points
+behind them, every design failure with its cause and fix, and the CPU cost of
+each testbench. Figures name the run that made them. All of them come from
+schematic simulation (sg13_lv MOS and rppd from the kit, estimated wire
+loads); nothing here is extracted or from the model yet.
+
+## Input common mode and pair polarity
+
+We use PMOS input pairs at an input common mode of 0.25 V, so REFH is 0.35 V
+and REFL 0.15 V. PMOS pairs need about a third of the NMOS area for the same
+threshold mismatch in this kit, and at a low common mode they leave the NMOS
+diode loads room below their drains.
+
+The plan's 0.20 V assumed |Vth,p| near 0.57 V. The kit's lv PMOS at
+L = 0.5 um measures 0.44 V at ss_cold and 0.28 V at ff_hot, so the drain
+limit of a pair (lowest gate plus |Vth,p|) sits lower than planned, and at
+0.20 V the pair of comparator 1 left saturation at ff_hot. Raising the common
+mode by 50 mV moves that limit up and takes the same 50 mV from the tail,
+where ss_cold has it to spare.
+
+Saturation margins (Vds - Vdsat) from an operating point of one preamplifier
+with its slice bias diode, at the trip points of comparators 1, 16 and 31
+(scratch deck of the preamplifier with the bias current that the bias
+generator gives at each corner):
+
+| corner | bias current | lowest pair margin | lowest tail margin | load voltage |
+|---|---|---|---|---|
+| ss_cold, 1.08 V | 24.3 uA | 169 mV | 103 mV | 0.384 V |
+| tt, 1.2 V | 40.4 uA | 74 mV | 211 mV | 0.402 V |
+| ff_hot, 1.32 V | 61.2 uA | -30 mV | 325 mV | 0.429 V |
+
+Every pair is saturated at ss_cold, 1.08 V. At ff_hot the pair that sees
+REFL + 6 mV (comparators 1 and 31) is 30 mV into triode because the bias
+generator gives 1.5 times its typical current there, which raises the load
+voltage. Its gain falls to 1.9 but the comparator still decides correctly.
+With a fixed 40 uA the same margin is +11 mV, and at a common mode of 0.20 V
+it is -39 mV. Tightening the bias spread is the fix that the corner work
+will take up.
+
+## Operating points
+
+### Preamplifier gain
+Differential gain d(OUTP - OUTN)/d(vin) at the trip point, from a DC sweep of
+the same scratch deck:
+
+| corner | comparator 1 | comparator 16 | comparator 31 | diode current |
+|---|---|---|---|---|
+| tt | 2.64 | 2.69 | 2.64 | 13.3 uA |
+| ss_cold | 4.10 | 4.06 | 4.10 | 3.5 uA |
+| ff_hot | 1.91 | 2.28 | 1.91 | 27.1 uA |
+
+The gain target of 2.5 holds at tt and ss_cold only. The bleed share tracks
+the tail current through a quarter-size copy, but the two see different drain
+voltages, so the diode keeps 3.5 uA at ss_cold and 27 uA at ff_hot. A larger
+gain at ff_hot and a larger diode current at ss_cold both need the bleed
+reference to follow the tail more closely.
+
+### Post-amplifier bias window
+From an operating point of one comparator in reset at ss_cold, 1.08 V, with
+24.3 uA of slice bias: Vth,n = 0.385 V and |Vth,p| = 0.448 V for the input
+devices (L = 0.5 um), so VDD - Vth,n - |Vth,p| = 0.247 V, above the 0.15 V
+that the plan requires. The amplifier draws 4.9 uA in reset there.
+
+### Bias generator
+From the bias bench (bench/bias.sp, schematic), per slice current and settling:
+
+| corner | ISLICE | start_ratio | settle_ns | wake to 1% |
+|---|---|---|---|---|
+| tt | 40.4 uA | 1 | 2.26 | 3.0 ns |
+| ss_cold | 24.3 uA | 1 | 2.62 | 3.4 ns |
+| ff_hot | 61.2 uA | 1 | 1.96 | 2.5 ns |
+
+The current spreads 0.6 to 1.5 times typical over the corners, wider than the
+0.7 that the plan assumed. The load in that bench is the comparator's bias
+input device for device (diode, park switch, tail and bleed-mirror gates) and
+the bank's 100 fF of ISLICE wire, because 93 whole comparators over a 10 us
+ramp would not fit the CI time.
+
+## Changes from the plan
+
+- The input common mode is 0.25 V, not 0.20 V, for the pair saturation
+  margins given above; REFH and REFL move with it.
+- The post-amplifier holds its output in a clocked latch through the reset
+  phase and takes CLK and CLKB, so the comparator outputs stay valid from
+  one decision to the next. The encoder captures them on the rising edge
+  that starts the next evaluation instead of the falling edge, and its
+  output register loads on the following rising edge. A code appears three
+  clocks after its sample in the benches' sampling.
+- The self-biased amplifier output is parked low by a PD switch, and the
+  preamplifier loads are parked at ground, so no node of the comparator
+  floats in power-down.
+- The preamplifier takes PD as well as PDB, for the PMOS switches in its
+  tails and bleed reference.
+- The clock buffer also buffers PD and PDB for the bank (ports PDBUF and
+  PDB), and the bias generator makes its own PDB.
+- The ladder switches are 120u/0.13u NMOS devices at the REFL end of each
+  ladder, placed in the bank.
+- The bias generator drives its sinks from an output diode outside the core
+  loop and has a one-shot wake kick; see the failures below.
+
+## Design failures
+
+Each entry gives what was seen, its cause and the fix.
+
+- **Preamplifier gain of 1 with the first load sizes.** A 6u/1u diode with a
+  4:1 tail copy carried 82 uA at 0.53 V, the gain was 1.0 and the pairs of the
+  end comparators left saturation. The tail copy was halved to 2:1 and the
+  diode narrowed to 3u/1u, so it runs at about 13 uA in strong inversion near
+  0.40 V.
+- **A wider or shorter bleed cost gain or saturation.** Bleeds of 6u/1u gave
+  the diode more of the current and the gain fell to 2.0 at ff_hot with a
+  pair out of saturation. The 12u/2u bleed stayed.
+- **Comparator hysteresis of about 2 mV.** A ramp through one comparator
+  tripped at +2.9 mV going up and -1.6 mV going down (1u reset gate). The
+  1u transmission gate left 8 mV of the last decision on the latch after the
+  1.25 ns reset phase, and the latch swing kicked the preamplifier outputs by
+  24 mV through the mirror overlap, of which 2.8 mV remained at the next
+  decision. A 4u reset gate and cascoded mirrors brought it to +2.9/-1.4 mV
+  at tt and +1.0/-0.8 mV at ss_cold, which includes about 0.4 mV of ramp
+  delay. The rest comes from the preamplifier's 0.5 ns recovery.
+- **Current drawn after PD rose from an active state.** The powerdown bench
+  read 72 uA at ff_hot 15 ns after PD was asserted during an evaluation,
+  against 5 uA from the power-down operating point. The preamplifier loads
+  discharged only through their own diodes and the latch mirrors copied that
+  tail. Small PD switches now park both loads at ground, and the reading fell
+  to 15.7 uA, still decaying towards the 4.3 uA of the long sleep.
+- **Ladder span short by 4 %.** Comparator 1 tripped at -180 mV against
+  -187.5 mV. The 60u ladder switches and the 2 ohm reference sources took
+  about 22 ohm from each 528 ohm ladder. The switches were doubled to 120u;
+  the gain error is now -2.7 % (trip bench at tt), and the comparator offsets
+  are taken against the measured tap voltages so that it is not counted as
+  offset.
+- **Encoder capture too early for slow decisions.** In the first sine run
+  the comparator outputs settled up to 0.98 ns after the bank clock rose,
+  which itself lags the CLK pin by 0.32 ns, so the capture at the falling
+  edge (1.25 ns after the pin) took some bits from the previous sample. The
+  slices hold every decision through the reset phase, so the capture and the
+  output register moved to the rising edge, near the middle of the valid
+  window. The benches now sample the code 0.2 ns ahead of each rising edge,
+  and the code follows its sample by three clocks.
+- **Threshold motion at the ladder taps.** In the sine run at tt the
+  threshold of comparator 16 (REFP - REFN at its taps) swung by +/-20 mV, and
+  that of comparator 28 by about +/-11 mV, in proportion to the input slope.
+  The plan expected about 6 mV. Being proportional to slope it acts as a
+  delay of about 0.17 ns, nearly equal across the bank, but it is three times
+  the estimate.
+
+- **Bias sinks on the core diode settled slowly.** With the 31 sinks on the
+  beta-multiplier's own NMOS diode, the current took 4 to 5 ns a time
+  constant at ss_cold, because the core's positive feedback (loop gain about
+  0.7) cuts that node's conductance about threefold. The sinks now hang on
+  their own 100 uA output diode, fed from the core's PMOS line and outside
+  the loop.
+- **A static start-up alone left the core nearly off after PD.** A diode
+  stack between the core gates stopped injecting at ss_cold with 0.5 V
+  between them, and the core was still nearly off 40 ns after release. The
+  stack stays for supply ramps, and a one-shot kick, precharged in
+  power-down and discharged once the sink gate line passes a threshold,
+  pulls the PMOS line down and charges the sink gate line after each
+  release.
+- **The first kick overshot by 2.2 times.** Its source node coupled the kick
+  gate down on release. The switch moved to the top of the kick stack, the
+  kick on the PMOS line became smaller, the gate line got its own injector
+  and the core L went to 0.3 um.
+- **Sinks of 2u/1u made the gate line slow.** They gave 0.55 pF of gate and
+  1.2 ns a time constant at ss_cold. Sinks of 1u/0.5u keep W/L, have a
+  quarter of the gate, and cost 4.4 mV of threshold sigma and an output
+  resistance near 80 kohm; each stays saturated at ss_cold.
+- **Bias current spread of 0.6 to 1.5 times typical.** A moderate-inversion
+  core was worse (0.43 times at ss_cold); K = 8 in strong inversion was the
+  best variant run.
+- **Clock buffer misses its own targets at ss_cold.** Into 0.45 pF on each
+  of CLK and CLKB it gives 79 to 85 ps edges against 60 ps, and 10 to 14.5 ps
+  of CLK/CLKB skew against 10 ps; both are met at tt and ff_hot. Larger final
+  drivers did not help because the pre-drivers set the edge. It draws
+  1.35 mW at tt against a 0.4 mW budget line, which the two loads alone
+  (0.52 mW of CV^2 f) already exceed.
+
+## Testbench traps
+
+- `compose NAME values a b c` reads its list as an expression, so a value
+  with a leading minus was subtracted from the one before it. Each value is
+  now written in parentheses.
+- A `let` after a transient creates its vector in the transient's plot and
+  hides the one of the same name in the constants plot. The trip bench keeps
+  its search vectors in the constants plot, passes decisions through shell
+  variables and destroys each transient plot.
+- A maximum step of 5 ps (the print step) made whole-converter runs crawl;
+  the decks set a 20 ps maximum. A 100 ps maximum was slower still, because
+  the solver cut its steps at every clock edge, and reltol = 1e-4 took 1.6
+  times the CPU time of the default.
+- `>` in a control line redirects output to a file; the decks compare with
+  `gt`, `ge`, `lt` and `eq`.
+- vlnggen takes the library name only from a `.v` source and exits 0 when it
+  fails. The Makefile checks for the library and for the port order of the
+  generated inputs.h and outputs.h.
+- d_cosim sends vectors most significant bit first, so the wrapper's `t` is
+  wired from T30 down to T0 and `code` from CODE4 down to CODE0.
