@@ -93,16 +93,24 @@ S1 to S4. Results of the runs are in the design notes.
        model captures about 1 ps after the pin.
      - blocks function in silicon
      - The post-amplifier holds its decision in a clocked latch through the
-       whole reset phase, so the capture window spans the reset phase. The
-       output window for the flow is still to be constrained.
-     - Ramp bench at every corner; the flow bench (not built yet) is to
-       constrain t[30:0].
+       reset phase, and the encoder captures on the rising edge that starts
+       the next evaluation, near the middle of the window in which t is
+       valid. The first sine run showed the race in simulation too: slow
+       decisions settled up to 1.3 ns after the pin edge and the falling-edge
+       capture took stale bits (14.8 dB). The window for t[30:0] in the flow
+       is still to be constrained.
+     - Sine and ramp benches; the flow bench (not built yet) is to constrain
+       t[30:0] with its earliest and latest change at each corner.
    * - S2
      - Under overdrive one diode load cuts off and its bleed pulls the node
        low, so a comparator recovers slowly near a fast crossing, and a
        model fed by ramp-derived delays can miss it at 196.875 MHz.
      - risks SNDR near Nyquist
-     - Not fixed in the first cut. The rule for the model is to take its
+     - Open. The sine run at tt shows the codes compressed to 2..29 (fitted
+       amplitude 13.8 codes against 15.1), while the ramp has no code error,
+       so the end comparators miss the peaks. A back-to-back NMOS clamp
+       between the preamplifier outputs held the low node above 0.12 V but
+       did not change the codes, and was not kept. The model is to take its
        rising and falling delays from a bank run with the 196.875 MHz sine
        itself.
      - Sine bench at tt; model bench (not built yet).

@@ -40,7 +40,32 @@ section II.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from one `signoff run signoff/regflash.toml` on the
+schematic (kit transistors and rppd resistors with estimated wire loads).
+No layout is drawn yet, so no figure is extracted, and the model does not
+exist yet. Each corner's figure is listed where the row spans corners.
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| DNL from trip points (trip) | 0.5 LSB | 0.03 | 0.03 | 0.03 | met on the schematic |
+| offset sigma, 4 mismatch samples (mismatch) | 3 mV | 3.81 to 4.60 | | | missed, open |
+| DNL under mismatch (mismatch) | 1 LSB | 0.78 to 1.58 | | | missed, open |
+| missing codes under mismatch (mismatch) | 0 | 0 to 1 | | | missed, open |
+| SNDR, 96.875 MHz, -0.5 dBFS, 128 samples (sine) | 28 dB min | 29.68 | | | met on the schematic |
+| analog power at 400 MS/s (sine) | 22 mW | 10.62 | | | met |
+| wake from PD release (wake) | 50 ns, stretch 25 ns | 15.0 | 17.5 | 12.5 | met, stretch met |
+| power-down current, worst of four held states (powerdown) | 20 uA | | | 15.7 | met |
+| ramp code errors over 1 LSB (ramp) | 0 | 0 | 0 | 0 | met |
+| missing codes on the ramp (ramp) | 0 | 0 | 0 | 0 | met |
+| start-up after a 200 ns supply ramp (startup) | 100 ns | 0 | 10 | 0 | met |
+| bias start on a 10 us ramp (bias) | 0.99 min | 1 | 1 | 1 | met |
+| bias loop settling after a kick (bias) | 10 ns | 2.28 | 2.62 | 2.01 | met |
+| model SNDR at 196.875 MHz | 28 dB min | | | | model not built |
+| encoder bench, reset test, flow rows | | | | | not built |
+
+The verdict of that run is SIGNOFF OPEN: every failing item is listed in
+`signoff/pending`. The design notes give the operating
+points, the failures met on the way and the CPU cost of each testbench.
 
 ## Building and testing
 

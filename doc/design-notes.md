@@ -198,3 +198,30 @@ Each entry gives what was seen, its cause and the fix.
   generated inputs.h and outputs.h.
 - d_cosim sends vectors most significant bit first, so the wrapper's `t` is
   wired from T30 down to T0 and `code` from CODE4 down to CODE0.
+
+## Simulation cost
+
+CPU seconds of each testbench, from `signoff sim signoff/regflash.toml BENCH
+--corner CORNER` under `/usr/bin/time` (user time of ngspice and the post
+script), with four to nine runs sharing the 8 cores. The whole-converter
+decks run with a 20 ps maximum step and the default tolerances.
+
+| bench | corner | simulated | CPU seconds |
+|---|---|---|---|
+| trip | tt | 10 searches of 2.4 ns, each from an operating point | 223 |
+| mismatch | tt | 4 samples as trip | 984 in all |
+| ramp | tt / ss_cold / ff_hot | 190 ns | 929 / 1021 / 879 |
+| sine | tt | 330 ns | 1609 |
+| wake | tt / ss_cold / ff_hot | 75 ns | 336 / 397 / 330 |
+| startup | tt / ss_cold / ff_hot | 300 ns | 965 / 1098 / 1096 |
+| powerdown | ff_hot | 130 ns, mostly in power-down | 305 |
+| bias | ss_cold | 10.56 us of the bias generator alone | 50 |
+
+The whole converter costs 4.9 CPU seconds per simulated ns at tt (sine and
+ramp) and 5.4 at ss_cold (ramp), against the 1.4 that the plan's budget of
+8 CPU minutes for a 350 ns run allows, so it misses by a factor of 3.5. The
+runs of one sign-off add up to about 170 CPU minutes, and on 8 cores a whole
+`signoff run` is set by its longest run, the sine at about 27 minutes. The
+sine and the three start-up runs cost the most. The plan's budget will be
+met by shorter records where a row allows it and by a cheaper deck
+(fewer timepoints at the clock edges) before the model runs are added.
