@@ -1,5 +1,3 @@
-* Comparator: preamplifier, mid-rail-reset latch and post-amplifier, with the
-* slice's own bias diode. OUT is high when (INP - INN) exceeds (REFP - REFN).
 .subckt comparator INP INN REFP REFN CLK CLKB ISLICE PD PDB OUT VDD VSS
 
 * SLICE BIAS

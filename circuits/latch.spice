@@ -1,6 +1,3 @@
-* Latch: NMOS copies of the preamp loads, a cross-coupled pair with a
-* clocked tail, and a transmission gate that holds the outputs together near
-* mid-rail while CLK is low. OUTP goes high when the preamp's OUTP is higher.
 .subckt latch INP INN CLK CLKB OUTP OUTN VDD VSS
 
 * INPUT MIRRORS

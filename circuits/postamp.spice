@@ -1,5 +1,3 @@
-* Post-amplifier: self-biased differential amplifier, an inverter, a latch
-* that holds the decision through the reset phase, and a NOR with PD.
 .subckt postamp INP INN CLK CLKB PD PDB OUT VDD VSS
 
 * SELF-BIASED AMPLIFIER

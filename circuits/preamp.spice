@@ -1,6 +1,5 @@
-* Preamplifier: two cross-connected PMOS pairs into NMOS diode loads with
-* bleed sources. OUTP rises when (INP - INN) exceeds (REFP - REFN).
 .subckt preamp INP INN REFP REFN OUTP OUTN BIASP PD PDB VDD VSS
+* OUTP rises when INP - INN exceeds REFP - REFN.
 
 * TAILS
 * 2:1 copies of the slice's 20u/0.5u bias diode, 80 uA each at typical. Wide

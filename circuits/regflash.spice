@@ -1,5 +1,3 @@
-* regflash: the bank of 31 slices, its bias generator and its clock buffer.
-* The encoder takes T1..T31, CLK and PD in the testbenches.
 .subckt regflash INP INN REFH REFL CLK PD
 + T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20
 + T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 VDD VSS

@@ -2,6 +2,8 @@
 # Writes circuits/bank.spice: 31 slices on both ladders, the ladder end
 # segments and switches, and the estimated bus wire loads.
 
+source [file join [file dirname [info script]] ladder.tcl]
+
 set slices 31
 set out [open [file join [file dirname [info script]] .. circuits bank.spice] w]
 
@@ -20,11 +22,7 @@ puts $out "+ [ports T 1 $slices] VDD VSS"
 puts $out ""
 puts $out "* SLICES"
 for {set k 1} {$k <= $slices} {incr k} {
-    set plo p[expr {$k - 1}]
-    set phi p$k
-    set nlo n[expr {32 - $k}]
-    set nhi n[expr {33 - $k}]
-    if {$nhi eq "n32"} {set nhi REFH}
+    lassign [slice_taps $k REFH] plo phi nlo nhi
     puts $out "xs$k in$k inn$k $plo $phi $nlo $nhi clk$k clkb$k ISLICE$k PD PDB T$k VDD VSS slice"
 }
 puts $out ""

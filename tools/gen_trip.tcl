@@ -3,6 +3,8 @@
 # from its own differential source, and a parallel bisection of the trip
 # points with the clock running. The mismatch bench runs the same deck.
 
+source [file join [file dirname [info script]] ladder.tcl]
+
 set slices 31
 set vcm 0.25
 set window 0.024 ;# half-width of each search around its ideal trip point
@@ -33,11 +35,7 @@ puts $out "* SLICES"
 puts $out "* Each input comes through 50 ohm a side, and each output drives an"
 puts $out "* encoder input with its wire (5 fF)."
 for {set k 1} {$k <= $slices} {incr k} {
-    set plo p[expr {$k - 1}]
-    set phi p$k
-    set nlo n[expr {32 - $k}]
-    set nhi n[expr {33 - $k}]
-    if {$nhi eq "n32"} {set nhi refh}
+    lassign [slice_taps $k refh] plo phi nlo nhi
     puts $out "vp$k sp$k 0 dc $vcm"
     puts $out "rp$k sp$k inp$k 50"
     puts $out "vn$k sn$k 0 dc $vcm"

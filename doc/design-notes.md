@@ -64,13 +64,16 @@ devices (L = 0.5 um), so VDD - Vth,n - |Vth,p| = 0.247 V, above the 0.15 V
 that the plan requires. The amplifier draws 4.9 uA in reset there.
 
 ### Bias generator
-From the bias bench (bench/bias.sp, schematic), per slice current and settling:
+From the bias bench in the first sign-off run (schematic), the current of one
+slice output, the loop settling after a charge kick, the time from PD
+release to 1 % of the final current, and the bias block's own power-down
+current:
 
-| corner | ISLICE | start_ratio | settle_ns | wake to 1% |
-|---|---|---|---|---|
-| tt | 40.4 uA | 1 | 2.26 | 3.0 ns |
-| ss_cold | 24.3 uA | 1 | 2.62 | 3.4 ns |
-| ff_hot | 61.2 uA | 1 | 1.96 | 2.5 ns |
+| corner | ISLICE | start_ratio | settle_ns | wake to 1 % | power-down |
+|---|---|---|---|---|---|
+| tt | 41.2 uA | 1 | 2.28 | 2.34 ns | 0.5 nA |
+| ss_cold | 24.3 uA | 1 | 2.62 | 3.39 ns | 0.02 nA |
+| ff_hot | 63.3 uA | 1 | 2.01 | 1.92 ns | 33 nA |
 
 The current spreads 0.6 to 1.5 times typical over the corners, wider than the
 0.7 that the plan assumed. The load in that bench is the comparator's bias
@@ -198,6 +201,44 @@ Each entry gives what was seen, its cause and the fix.
   generated inputs.h and outputs.h.
 - d_cosim sends vectors most significant bit first, so the wrapper's `t` is
   wired from T30 down to T0 and `code` from CODE4 down to CODE0.
+
+## First sign-off run
+
+The figures below come from `signoff run signoff/regflash.toml` on the
+schematic, the run recorded in the README's table.
+
+- **Function.** The ramp gives no code error and no missing code at any
+  corner, and start-up is valid within 10 ns of the supply reaching its
+  final value at ss_cold (0 ns at tt and ff_hot).
+- **Sine at tt.** SNDR is 29.7 dB and SFDR 36.1 dB. The codes span 2 to 29
+  and the fitted amplitude is 13.8 codes against 15.1 for the input, while
+  the residual after the fit is 0.32 LSB rms. The ladder's -2.7 % gain error
+  explains a fifth of that compression; the rest is the end comparators
+  missing the peaks after deep overdrive (second review, S2). A clamp of two
+  6u/1u NMOS diodes between the preamplifier outputs held the low node above
+  0.12 V but left the codes as they were (fitted amplitude 13.6 codes in
+  the same scratch run), so it was not kept.
+- **Mismatch at tt (R1).** Offset sigma is 3.81 to 4.60 mV over the four
+  samples, DNL 0.78 to 1.58 LSB and up to one missing code, so the three
+  mismatch rows are open. The plan's 2.1 mV budget left out the latch's own
+  pair (1u/0.13u devices, about 10.8 mV of threshold sigma each at
+  3.9 mV um), which is referred to the input through the mirror gm and the
+  preamplifier gain, and the bleeds, whose gm (0.47 mS at tt, from the
+  preamplifier's operating point) is close to that of an input device
+  (0.48 mS), so their mismatch reaches the input nearly undivided. Both are
+  the next sizing steps; these two contributions are estimates, not
+  separate mismatch runs.
+- **Ladder.** The trip bench reads a ladder gain error of -2.7 % at tt,
+  -3.0 % at ss_cold and -2.8 % at ff_hot, and a mean offset of 0.75 to
+  1.35 mV, with DNL of 0.03 LSB at every corner.
+- **Power-down (R5, R8, S3).** At ff_hot the converter draws 4.3 uA from the
+  power-down operating point with the clock held low, 4.2 uA with it held
+  high, and 15.7 uA and 9.2 uA 15 to 50 ns after PD was asserted during an
+  evaluation (clock held high, then low). The row takes the worst, 15.7 uA.
+- **Operating points by transient.** signoff notes that the start-up and
+  bias decks reach their operating point only through ngspice's transient
+  fallback. Both start with the supply at 0 V, where every node is at
+  ground, so this is expected there.
 
 ## Simulation cost
 
