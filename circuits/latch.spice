@@ -10,10 +10,15 @@ xcp OUTN VDD mn VSS sg13_lv_nmos w=1u l=0.13u
 xcn OUTP VDD mp VSS sg13_lv_nmos w=1u l=0.13u
 
 * REGENERATION
+* Minimum-length pairs for fast regeneration; they are also the latch's
+* largest offset term (see the design notes). In reset the PMOS pair, shorted
+* by the gate below, carries the mirror currents and sets the mid-rail level,
+* about 0.6 V at tt.
 xpp OUTP OUTN VDD VDD sg13_lv_pmos w=1u l=0.13u
 xpn OUTN OUTP VDD VDD sg13_lv_pmos w=1u l=0.13u
 xnp OUTP OUTN tail VSS sg13_lv_nmos w=1u l=0.13u
 xnn OUTN OUTP tail VSS sg13_lv_nmos w=1u l=0.13u
+* Twice the pair width, so the tail does not limit regeneration.
 xtail tail CLK VSS VSS sg13_lv_nmos w=2u l=0.13u
 
 * RESET

@@ -264,8 +264,7 @@ ramp) and 5.4 at ss_cold (ramp), against the 1.4 that the plan's budget of
 runs of one sign-off add up to about 170 CPU minutes, and on 8 cores a whole
 `signoff run` is set by its longest runs, the sine and the three start-up
 runs. A whole `.ci/run` on a clean clone took 28 minutes on 8 cores, of which
-the sign-off simulations took 1534 s; the configuration lists the longest
-benches first so that they start first. On a machine of 2 cores the same run
+the sign-off simulations took 1534 s. On a machine of 2 cores the same run
 would take about 90 minutes. The plan's budget will be
 met by shorter records where a row allows it and by a cheaper deck
 (fewer timepoints at the clock edges) before the model runs are added.
