@@ -108,9 +108,9 @@ S1 to S4. Results of the runs are in the design notes.
      - risks SNDR near Nyquist
      - Open. The sine run at tt shows the codes compressed to 2..29 (fitted
        amplitude 13.8 codes against 15.1), while the ramp has no code error,
-       so the end comparators miss the peaks. A back-to-back NMOS clamp
+       which points to the end comparators missing the peaks. A back-to-back NMOS clamp
        between the preamplifier outputs held the low node above 0.12 V but
-       did not change the codes, and was not kept. The model is to take its
+       did not change the fitted amplitude, and was not kept. The model is to take its
        rising and falling delays from a bank run with the 196.875 MHz sine
        itself.
      - Sine bench at tt; model bench (not built yet).

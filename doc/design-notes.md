@@ -149,7 +149,6 @@ Each entry gives what was seen, its cause and the fix.
   The plan expected about 6 mV. Being proportional to slope it acts as a
   delay of about 0.17 ns, nearly equal across the bank, but it is three times
   the estimate.
-
 - **Bias sinks on the core diode settled slowly.** With the 31 sinks on the
   beta-multiplier's own NMOS diode, the current took 4 to 5 ns a time
   constant at ss_cold, because the core's positive feedback (loop gain about
@@ -213,11 +212,13 @@ schematic, the run recorded in the README's table.
 - **Sine at tt.** SNDR is 29.7 dB and SFDR 36.1 dB. The codes span 2 to 29
   and the fitted amplitude is 13.8 codes against 15.1 for the input, while
   the residual after the fit is 0.32 LSB rms. The ladder's -2.7 % gain error
-  explains a fifth of that compression; the rest is the end comparators
-  missing the peaks after deep overdrive (second review, S2). A clamp of two
-  6u/1u NMOS diodes between the preamplifier outputs held the low node above
-  0.12 V but left the codes as they were (fitted amplitude 13.6 codes in
-  the same scratch run), so it was not kept.
+  explains about a third of that 8.6 % compression. We attribute the rest to
+  the end comparators missing the peaks after deep overdrive (second review,
+  S2), because the slow ramp through the same comparators has no code error.
+  A clamp of two 6u/1u NMOS diodes between the preamplifier outputs held the
+  low node above 0.12 V but left the fitted amplitude at 13.6 codes, the
+  same as without it (both scratch runs still had the falling-edge capture),
+  so it was not kept.
 - **Mismatch at tt (R1).** Offset sigma is 3.81 to 4.60 mV over the four
   samples, DNL 0.78 to 1.58 LSB and up to one missing code, so the three
   mismatch rows are open. The plan's 2.1 mV budget left out the latch's own
