@@ -14,8 +14,8 @@ xcore1 vbc vbc VSS VSS sg13_lv_nmos w=2u l=0.3u  ; short L keeps the core's slow
 xcore2 ndeg vbc nres VSS sg13_lv_nmos w=16u l=0.3u ng=8  ; K = 8
 xcoresw vbp pdb ndeg VSS sg13_lv_nmos w=2u l=0.13u  ; opens the long core2 in power-down
 xres nres VSS VSS rppd w=0.5u l=4.9u b=0  ; about 2.6 kohm at tt, sets 40 uA a sink
-xcore4 vbp vbp VDD VDD sg13_lv_pmos w=2u l=0.3u
-xcore3 vbc vbp VDD VDD sg13_lv_pmos w=2u l=0.3u
+xcore4 vbp vbp VDD VDD sg13_lv_pmos w=2u l=0.3u  ; 1:1 PMOS mirror, same L as the NMOS for the same slow mode
+xcore3 vbc vbp VDD VDD sg13_lv_pmos w=2u l=0.3u  ; sized as core4 so both branches carry 40 uA
 
 * OUTPUT DIODE AND GATE LINE
 * The sinks hang on their own diode, not on core1, because the core's positive
@@ -24,6 +24,8 @@ xout5 vbn vbp VDD VDD sg13_lv_pmos w=4.3u l=0.3u ng=2  ; 100 uA at tt
 xout6 vbn vbn VSS VSS sg13_lv_nmos w=2.5u l=0.5u ng=2  ; 2.5 sink units
 
 * POWER-DOWN CLAMPS
+* Small switches, because they only hold the three gate lines at their off
+* rails and carry no current once there.
 xclampp vbp pdb VDD VDD sg13_lv_pmos w=1u l=0.13u
 xclampc vbc PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xclampn vbn PD VSS VSS sg13_lv_nmos w=1u l=0.13u

@@ -149,6 +149,12 @@ Each entry gives what was seen, its cause and the fix.
   The plan expected about 6 mV. Being proportional to slope it acts as a
   delay of about 0.17 ns, nearly equal across the bank, but it is three times
   the estimate.
+The next five entries come from scratch runs of the bias generator alone
+under stand-in slice loads (a 4u/0.5u PMOS diode and 175 fF a slice), and
+the last from a scratch deck of
+the clock buffer alone driving 0.45 pF on CLK and CLKB, with CLKIN through
+50 ohm and 50 ps edges.
+
 - **Bias sinks on the core diode settled slowly.** With the 31 sinks on the
   beta-multiplier's own NMOS diode, the current took 4 to 5 ns a time
   constant at ss_cold, because the core's positive feedback (loop gain about
