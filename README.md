@@ -47,9 +47,9 @@ exist yet. Each corner's figure is listed where the row spans corners.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| DNL from trip points (trip) | 0.5 LSB | 0.03 | 0.03 | 0.03 | met on the schematic |
-| offset sigma, 4 mismatch samples (mismatch) | 3 mV | 3.81 to 4.60 | | | missed, open |
-| DNL under mismatch (mismatch) | 1 LSB | 0.78 to 1.58 | | | missed, open |
+| DNL from trip points (trip) | 0.5 LSB | 0.030 | 0.034 | 0.030 | met on the schematic |
+| offset sigma, 4 mismatch samples (mismatch) | 3 mV | 3.76 to 4.56 | | | missed, open |
+| DNL under mismatch (mismatch) | 1 LSB | 0.77 to 1.57 | | | missed, open |
 | missing codes under mismatch (mismatch) | 0 | 0 to 1 | | | missed, open |
 | SNDR, 96.875 MHz, -0.5 dBFS, 128 samples (sine) | 28 dB min | 29.68 | | | met on the schematic |
 | analog power at 400 MS/s (sine) | 22 mW | 10.62 | | | met |

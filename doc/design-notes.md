@@ -149,11 +149,11 @@ Each entry gives what was seen, its cause and the fix.
   The plan expected about 6 mV. Being proportional to slope it acts as a
   delay of about 0.17 ns, nearly equal across the bank, but it is three times
   the estimate.
+
 The next five entries come from scratch runs of the bias generator alone
 under stand-in slice loads (a 4u/0.5u PMOS diode and 175 fF a slice), and
-the last from a scratch deck of
-the clock buffer alone driving 0.45 pF on CLK and CLKB, with CLKIN through
-50 ohm and 50 ps edges.
+the last from a scratch deck of the clock buffer alone driving 0.45 pF on
+CLK and CLKB, with CLKIN through 50 ohm and 50 ps edges.
 
 - **Bias sinks on the core diode settled slowly.** With the 31 sinks on the
   beta-multiplier's own NMOS diode, the current took 4 to 5 ns a time
@@ -225,8 +225,8 @@ schematic, the run recorded in the README's table.
   low node above 0.12 V but left the fitted amplitude at 13.6 codes, the
   same as without it (both scratch runs still had the falling-edge capture),
   so it was not kept.
-- **Mismatch at tt (R1).** Offset sigma is 3.81 to 4.60 mV over the four
-  samples, DNL 0.78 to 1.58 LSB and up to one missing code, so the three
+- **Mismatch at tt (R1).** Offset sigma is 3.76 to 4.56 mV over the four
+  samples, DNL 0.77 to 1.57 LSB and up to one missing code, so the three
   mismatch rows are open. The plan's 2.1 mV budget left out the latch's own
   pair (1u/0.13u devices, about 10.8 mV of threshold sigma each at
   3.9 mV um), which is referred to the input through the mirror gm and the
@@ -236,8 +236,8 @@ schematic, the run recorded in the README's table.
   the next sizing steps; these two contributions are estimates, not
   separate mismatch runs.
 - **Ladder.** The trip bench reads a ladder gain error of -2.7 % at tt,
-  -3.0 % at ss_cold and -2.8 % at ff_hot, and a mean offset of 0.75 to
-  1.35 mV, with DNL of 0.03 LSB at every corner.
+  -3.0 % at ss_cold and -2.8 % at ff_hot, and a mean offset of 0.73 to
+  1.35 mV, with DNL of 0.030 to 0.034 LSB.
 - **Power-down (R5, R8, S3).** At ff_hot the converter draws 4.3 uA from the
   power-down operating point with the clock held low, 4.2 uA with it held
   high, and 15.7 uA and 9.2 uA 15 to 50 ns after PD was asserted during an
