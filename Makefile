@@ -12,7 +12,7 @@ OUTPUT_PORTS := code[4:0]
 
 port_list = $$(sed -n 's/^VL_DATA([0-9]*,\([a-z]*\),\([0-9]*\),\([0-9]*\))$$/\1[\2:\3]/p' $(1) | xargs)
 
-.PHONY: all test test-tcl test-icarus test-cosim signoff check netlists clean
+.PHONY: all test test-tcl test-icarus test-cosim signoff check netlists clean layout layout-png
 
 all: $(ENCODER_LIB)
 
@@ -29,7 +29,7 @@ test-tcl:
 # Every configuration in signoff/ is run whole; its last line is the verdict.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: all
+signoff: all layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -43,6 +43,27 @@ netlists:
 
 clean:
 	rm -rf build
+
+# SLICE LAYOUT
+# Magic draws the slice from the kit's generators; KLayout then adds the
+# EXTBlock that Magic leaves off the rppd resistors. Magic exits 0 after a
+# script error, so the log must end with the cell's size.
+LAYOUT_DIR := build/layout
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(LAYOUT_DIR)/slice.gds
+
+$(LAYOUT_DIR)/slice.gds: layout/slice.tcl layout/extblock.py
+	mkdir -p $(LAYOUT_DIR)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/slice.tcl < /dev/null > $(LAYOUT_DIR)/magic.log 2>&1
+	@if grep -E '^(clash|Error)' $(LAYOUT_DIR)/magic.log || ! grep -q '^slice .* um$$' $(LAYOUT_DIR)/magic.log; then \
+	  tail -20 $(LAYOUT_DIR)/magic.log; exit 1; fi
+	klayout -zz -r layout/extblock.py -rd source=$(LAYOUT_DIR)/slice_magic.gds -rd target=$@
+
+layout-png: doc/slice_layout.png
+
+doc/slice_layout.png: $(LAYOUT_DIR)/slice.gds layout/png.py
+	klayout -zz -r layout/png.py -rd source=$< -rd target=$@
 
 # ENCODER LIBRARY
 # The wrapper is listed first so that the core inherits its timescale.

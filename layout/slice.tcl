@@ -1,0 +1,745 @@
+# Run from the project root (make layout):
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/slice.tcl
+# Writes build/layout/slice_magic.gds; layout/extblock.py makes slice.gds of it.
+
+# DEVICE SIZES
+# Total width, length and fingers of each device of circuits/*.spice, under
+# a key that names its devices.
+
+# preamplifier: xs1 xs2, xt1 xt2, the four pair devices, xdp xdn, xparkp
+# xparkn, bleed devices
+array set size {
+    xs {20 0.13 4}  xt {40 0.5 8}  xp {30 0.5 6}  xd {3 1 1}  xpark {0.3 0.13 1}
+    xsr {2 0.13 1}  xmr {5 0.5 1}  xdr {2 2 1}  xsd {2 0.13 1}  xb {12 2 2}  xsb {4 0.13 1}
+}
+
+# latch: input mirrors xmp xmn, cascodes xcp xcn, pairs, tail, reset gates
+array set size {
+    xm {3 1 1}  xc {1 0.13 1}  xlp {1 0.13 1}  xln {1 0.13 1}
+    xtail {2 0.13 1}  xrn {4 0.13 1}  xrp {4 0.13 1}
+}
+
+# post-amplifier: switches, tails, input pairs, park, inverter, clocked
+# inverter, hold latch and its keeper, output NOR (both devices of a pair or
+# stack under one key)
+array set size {
+    xps {4 0.13 1}  xpt {4 0.5 1}  xpin {2 0.5 1}  xnin {1 0.5 1}  xnt {2 0.5 1}
+    xns {2 0.13 1}  xppark {0.3 0.13 1}  xi1p {1 0.13 1}  xi1n {0.5 0.13 1}
+    xcp {1 0.13 1}  xcn {0.5 0.13 1}  xfip {0.3 0.13 1}  xfin {0.15 0.13 1}
+    xkp {0.3 0.13 1}  xkn {0.15 0.13 1}  xop {2 0.13 1}  xon {0.5 0.13 1}
+}
+
+# slice bias diode and its park switch, ladder segment (w, l)
+array set size {
+    xbias {20 0.5 4}  xbpark {1 0.13 1}
+    rseg {20 1}
+}
+
+set width 25.0
+set out build/layout
+
+# HELPERS
+proc um {value} {
+    return [format "%.3fum" [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# Straight wire between two points on one layer, ends extended by half the width
+proc wire {layer x1 y1 x2 y2 {w 0.3}} {
+    set h [expr {$w / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
+        [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
+}
+
+# Cut between metal n and n+1. The pads match the wires that meet them:
+# vertical metal 1 and 2 in 0.26 and 0.2, the rest in 0.3.
+proc via {n x y} {
+    set lower [expr {$n == 1 ? 0.13 : ($n == 2 ? 0.1 : 0.15)}]
+    set upper [expr {$n == 1 ? 0.1 : 0.15}]
+    rect m$n [expr {$x - $lower}] [expr {$y - 0.15}] [expr {$x + $lower}] [expr {$y + 0.15}]
+    rect m[expr {$n + 1}] [expr {$x - $upper}] [expr {$y - 0.15}] [expr {$x + $upper}] [expr {$y + 0.15}]
+    rect via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc stack {x y from to} {
+    for {set n $from} {$n < $to} {incr n} {via $n $x $y}
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    label $name c $layer
+    port make
+}
+
+proc labelpoint {inst label} {
+    box 0 0 0 0
+    findlabel $inst/$label
+    set b [box values]
+    if {[lindex $b 0] == 0 && [lindex $b 1] == 0} {error "no label $label in $inst"}
+    return [list [lindex $b 0] [lindex $b 1]]
+}
+
+# Place a generator transistor with its lower left corner at (x, y) and
+# record where its contacts and gates are. Contact k is numbered from the
+# left, gate k lies between contacts k and k+1.
+proc mos {inst type w l nf x y args} {
+    global dev
+    box [um $x] [um $y] [um $x] [um $y]
+    # Below 0.5 um the kit's gate contact sits 0.16 um from the drain metal
+    if {$w < 0.5} {lappend args gate_to_polycont 0.26}
+    magic::gencell sg13g2::$type $inst w $w l $l nf $nf guard 0 \
+        conn_gates [expr {$nf > 1}] topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 {*}$args
+    select cell $inst
+    set bb [box values]
+    if {$nf > 1} {
+        lassign [labelpoint $inst D0] x0 yc
+        lassign [labelpoint $inst S1] x1
+        set gl [expr {[dict exists $args conn_gates] && ![dict get $args conn_gates] ? "G0" : "G"}]
+    } else {
+        lassign [labelpoint $inst D] x0 yc
+        lassign [labelpoint $inst S] x1
+        set gl G
+    }
+    lassign [labelpoint $inst $gl] gx gy
+    set dev($inst) [dict create x0 $x0 pitch [expr {$x1 - $x0}] yc $yc w $w l $l nf $nf \
+        gy $gy bbox $bb]
+    select clear
+    return $bb
+}
+
+proc g {inst key} {
+    global dev
+    return [dict get $dev($inst) $key]
+}
+
+# Contact k of a device: x and y of its centre
+proc contact {inst k} {
+    return [list [expr {[g $inst x0] + $k * [g $inst pitch]}] [g $inst yc]]
+}
+
+# Gate k of a device: x and y of its top contact
+proc gate {inst {k 0}} {
+    return [list [expr {[g $inst x0] + ($k + 0.5) * [g $inst pitch]}] [g $inst gy]]
+}
+
+proc bottom {inst} {return [expr {[g $inst yc] - [g $inst w] / 2.0}]}
+proc top {inst} {return [expr {[g $inst yc] + [g $inst w] / 2.0}]}
+proc right {inst} {return [lindex [g $inst bbox] 2]}
+proc left {inst} {return [lindex [g $inst bbox] 0]}
+
+# Finger width and length of a size entry
+proc finger {key} {
+    global size
+    lassign $size($key) w l nf
+    return [list [expr {$w / double($nf)}] $l]
+}
+
+proc nmos {inst key nf x y args} {
+    lassign [finger $key] w l
+    return [mos $inst sg13_lv_nmos $w $l $nf $x $y {*}$args]
+}
+
+proc pmos {inst key nf x y args} {
+    lassign [finger $key] w l
+    return [mos $inst sg13_lv_pmos $w $l $nf $x $y {*}$args]
+}
+
+
+# ROWS AND CHANNELS
+# Devices stand in rows. A row sends its gates to the channel on one side and
+# its sources and drains to the channel on the other, each terminal on its own
+# metal 2 drop to the net's metal 3 track there. Metal 4 trunks join a net's
+# tracks in different channels and meet the metal 5 buses.
+set grid 0.6                    ;# track and trunk pitch
+set floor 0.0                   ;# top of what is drawn so far
+set drops {}
+
+proc shift {inst dy} {
+    global dev
+    select cell $inst
+    if {$dy > 0} {move n [um $dy]} elseif {$dy < 0} {move s [um [expr {-$dy}]]}
+    select clear
+    dict set dev($inst) yc [expr {[g $inst yc] + $dy}]
+    dict set dev($inst) gy [expr {[g $inst gy] + $dy}]
+    lassign [g $inst bbox] x1 y1 x2 y2
+    dict set dev($inst) bbox [list $x1 [expr {$y1 + $dy}] $x2 [expr {$y2 + $dy}]]
+}
+
+# A row of the devices that the blocks put in it, placed left to right with
+# gap between diffusions; {at X} moves the next one to X. Up rows have their
+# gates on top, down rows at the bottom.
+proc row {name orient gap} {
+    global dev rows floor specs
+    set members {}
+    set x 1.0
+    foreach spec $specs($name) {
+        lassign $spec inst kind key nf extra
+        if {$inst eq "at"} {
+            set x $kind
+            continue
+        }
+        set well [expr {$kind eq "p" ? 0.31 : 0.0}]
+        set gates [expr {$orient eq "up" ? {topc 1 botc 0} : {topc 0 botc 1}}]
+        ${kind}mos $inst $key $nf [expr {$x - $well}] 0 {*}$gates {*}$extra
+        dict set dev($inst) orient $orient
+        dict set dev($inst) row $name
+        if {$orient eq "up"} {shift $inst [expr {-[bottom $inst]}]} else {shift $inst [expr {-[top $inst]}]}
+        set x [expr {[right $inst] - $well + $gap}]
+        lappend members $inst
+    }
+    if {$orient eq "up"} {
+        set low 0.0
+        set high [tcl::mathfunc::max {*}[lmap inst $members {expr {[g $inst gy] + 0.6}}]]
+    } else {
+        set low [tcl::mathfunc::min {*}[lmap inst $members {expr {[g $inst gy] - 0.6}}]]
+        set high 0.0
+    }
+    set dy [expr {$floor + 0.25 - $low}]
+    foreach inst $members {shift $inst $dy}
+    set rows($name) [list $members [expr {$low + $dy}] [expr {$high + $dy}]]
+    set floor [expr {$high + $dy}]
+    return $members
+}
+
+proc device {name args} {
+    global specs
+    foreach spec $args {lappend specs($name) $spec}
+}
+
+# Wiring waits until every row and channel is placed
+set pending {}
+proc later {script} {
+    global pending
+    lappend pending $script
+}
+
+# A channel of tracks above what is drawn so far. Nets in one group share a
+# track and must keep apart along it.
+proc channel {name groups} {
+    global track floor grid
+    set y [expr {$floor + 0.4}]
+    foreach group $groups {
+        foreach net $group {set track($name,$net) $y}
+        set y [expr {$y + $grid}]
+    }
+    set floor [expr {$y - $grid + 0.15}]
+}
+
+proc reach {chan net x} {
+    global extent
+    if {[info exists extent($chan,$net)]} {
+        lassign $extent($chan,$net) a b
+        set extent($chan,$net) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+    } else {
+        set extent($chan,$net) [list $x $x]
+    }
+}
+
+proc drop2 {net chan x y} {
+    global track drops landed
+    set ty $track($chan,$net)
+    if {abs($ty - $y) < 0.45} {
+        # Short drops reach back over their own contact for metal 2 area
+        set far [expr {$ty > $y ? $ty - 0.55 : $ty + 0.55}]
+        wire m2 $x $far $x $ty 0.2
+    } else {
+        wire m2 $x $y $x $ty 0.2
+    }
+    set near ""
+    if {[info exists landed($chan,$net)]} {
+        foreach xv $landed($chan,$net) {
+            if {abs($xv - $x) < 0.5} {set near $xv}
+        }
+    }
+    if {$near eq ""} {
+        via 2 $x $ty
+        lappend landed($chan,$net) $x
+    } else {
+        # A via of the same net is too close for a second one: join it in metal 2
+        rect m2 [expr {min($x, $near) - 0.15}] [expr {$ty - 0.15}] [expr {max($x, $near) + 0.15}] [expr {$ty + 0.15}]
+    }
+    reach $chan $net $x
+    lappend drops [list $net $x [expr {min($y, $ty)}] [expr {max($y, $ty)}]]
+}
+
+# Source or drain contact k to its net's track. The via sits at the end of the
+# contact away from the gate, or beyond it on narrow devices.
+proc away {inst} {
+    return [expr {[g $inst orient] eq "up" ? -1 : 1}]
+}
+
+proc sd {inst k net} {
+    global sdchan
+    lassign [contact $inst $k] x y
+    set half [expr {[g $inst w] / 2.0}]
+    if {$half >= 0.3} {
+        set yv [expr {$y + [away $inst] * ($half - 0.2)}]
+    } else {
+        set yv [expr {$y + [away $inst] * ($half + 0.25)}]
+        wire m1 $x $y $x $yv 0.26
+    }
+    if {$net ne "-"} {
+        via 1 $x $yv
+        drop2 $net $sdchan([g $inst row]) $x $yv
+    }
+}
+
+# Gate k to its net's track, through a metal 1 stub
+proc gt {inst net {k ""}} {
+    global gchan
+    if {$k eq ""} {set k [expr {[g $inst nf] / 2}]}
+    lassign [gate $inst $k] x y
+    set yv [expr {$y - 0.45 * [away $inst]}]
+    rect m1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $yv
+    via 1 $x $yv
+    drop2 $net $gchan([g $inst row]) $x $yv
+}
+
+# Dummy: gate and both contacts under one metal 1 plate, then to the net
+proc dummy {inst net} {
+    lassign [contact $inst 0] x0 y
+    lassign [contact $inst 1] x1
+    lassign [gate $inst 0] gx gy
+    set edge [expr {$gy - 0.13 * [away $inst]}]
+    rect m1 [expr {$x0 - 0.13}] $y [expr {$x1 + 0.13}] $edge
+    sd $inst 0 $net
+    sd $inst 1 $net
+}
+
+# Every contact and gate of a device, nets listed from the left
+proc hook {inst contacts gates} {
+    set k 0
+    foreach net $contacts {
+        sd $inst $k $net
+        incr k
+    }
+    if {[llength $gates] == 1} {
+        gt $inst [lindex $gates 0]
+    } else {
+        set k 0
+        foreach net $gates {
+            gt $inst $net $k
+            incr k
+        }
+    }
+}
+
+# Tap strip: implant, contacts and metal 1
+proc tap {kind x1 y1 x2 y2} {
+    rect m1 [expr {$x1 - 0.05}] [expr {$y1 - 0.07}] [expr {$x2 + 0.05}] [expr {$y2 + 0.07}]
+    rect ${kind}sd [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
+    rect ${kind}sc $x1 $y1 $x2 $y2
+}
+
+proc trunk {net x chans {ends {}}} {
+    global track bus
+    set ys $ends
+    foreach chan $chans {
+        set y $track($chan,$net)
+        via 3 $x $y
+        reach $chan $net $x
+        lappend ys $y
+    }
+    if {[info exists bus($net)]} {
+        via 4 $x $bus($net)
+        lappend ys $bus($net)
+    }
+    set y1 [tcl::mathfunc::min {*}$ys]
+    set y2 [tcl::mathfunc::max {*}$ys]
+    if {$y2 - $y1 < 0.3} {set y2 [expr {$y1 + 0.3}]}
+    wire m4 $x $y1 $x $y2 0.3
+}
+
+proc bus {net y {w 0.6}} {
+    global bus width
+    set bus($net) $y
+    pin $net m5 0 [expr {$y - $w / 2.0}] $width [expr {$y + $w / 2.0}]
+}
+
+proc tracks {} {
+    global extent track width
+    foreach key [array names extent] {
+        lassign $extent($key) a b
+        if {$b - $a < 0.3} {
+            set a [expr {($a + $b) / 2.0 - 0.15}]
+            set b [expr {$a + 0.3}]
+        }
+        set y $track($key)
+        rect m3 [expr {max($a - 0.15, 0)}] [expr {$y - 0.15}] [expr {min($b + 0.15, $width)}] [expr {$y + 0.15}]
+    }
+}
+
+
+# Vertical well or substrate tap strip at x from y1 to y2, tied to a track
+# from its end at ye
+proc welltap {kind x y1 y2 ye net chan} {
+    tap $kind [expr {$x - 0.08}] $y1 [expr {$x + 0.08}] $y2
+    via 1 $x $ye
+    drop2 $net $chan $x $ye
+}
+
+proc nwell {x1 y1 x2 y2} {
+    rect nwell $x1 $y1 $x2 $y2
+}
+
+# Bounding box of rows, for their well
+proc span {args} {
+    global rows
+    set boxes {}
+    foreach name $args {
+        foreach inst [lindex $rows($name) 0] {lappend boxes [g $inst bbox]}
+    }
+    set x1 [tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 0}]]
+    set y1 [tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 1}]]
+    set x2 [tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 2}]]
+    set y2 [tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 3}]]
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# Horizontal substrate tap across the cell, tied to the VSS track below it
+proc subtap {chan xs} {
+    global floor width
+    set y [expr {$floor + 0.4}]
+    tap p 0.5 [expr {$y - 0.08}] [expr {$width - 0.5}] [expr {$y + 0.08}]
+    foreach x $xs {
+        via 1 $x $y
+        drop2 VSS $chan $x $y
+    }
+    set floor [expr {$y + 0.3}]
+}
+
+# LADDER SEGMENT
+# The strip that faces the pairs is the tap: its net's track in chan and the
+# right-hand pin. The far strip reaches the left edge at the same height, so
+# neighbouring slices join end to end.
+proc ladder {inst near far nearside chan} {
+    global size width floor track
+    lassign $size(rseg) w l
+    set x [expr {($width - $w) / 2.0}]
+    set y [expr {$floor + 0.3}]
+    box [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sg13g2::rppd $inst w $w l $l bar 0 guard 0
+    select cell $inst
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    set bottom [expr {$y1 + 0.19}]
+    set top [expr {$y2 - 0.19}]
+    if {$nearside eq "bottom"} {
+        lassign [list $bottom $top] yn yf
+    } else {
+        lassign [list $top $bottom] yn yf
+    }
+    set track($chan,$near) $yn
+    foreach xv [list [expr {$x1 + 0.5}] [expr {($x1 + $x2) / 2.0}] [expr {$x2 - 0.5}]] {
+        via 2 $xv $yn
+        reach $chan $near $xv
+    }
+    reach $chan $near $width
+    pin $near m3 [expr {$width - 0.3}] [expr {$yn - 0.15}] $width [expr {$yn + 0.15}]
+
+    via 2 [expr {$x1 + 0.5}] $yf
+    wire m3 0.6 $yf [expr {$x1 + 0.5}] $yf
+    via 2 0.6 $yf
+    wire m2 0.6 $yf 0.6 $yn 0.2
+    via 2 0.6 $yn
+    rect m3 0 [expr {$yn - 0.15}] 0.75 [expr {$yn + 0.15}]
+    pin $far m3 0 [expr {$yn - 0.15}] 0.3 [expr {$yn + 0.15}]
+    set floor [expr {$y2 + 0.1}]
+    return [list $yn $yf]
+}
+
+# POST-AMPLIFIER
+proc postamp {} {
+    device R1 {xns n xns 1} {xnt n xnt 1} {xnin n xnin 2 {conn_gates 0}} {xppark n xppark 1} \
+        {xi1n n xi1n 1} {xcn n xcn 2 {conn_gates 0}} {xfin n xfin 1} \
+        {xkn n xkn 2 {conn_gates 0}} {xon n xon 2 {conn_gates 0}}
+    device R2 {xps p xps 1} {xpt p xpt 1} {xpin p xpin 2 {conn_gates 0}} {xi1p p xi1p 1} \
+        {xcp p xcp 2 {conn_gates 0}} {xfip p xfip 1} {xkp p xkp 2 {conn_gates 0}} \
+        {xop p xop 2 {conn_gates 0}}
+    later {
+        hook xns    {vns VSS} PDB
+        hook xnt    {vns vn} pnb
+        hook xnin   {pnb vn amp} {lop lon}
+        hook xppark {amp VSS} PD
+        hook xi1n   {inv VSS} amp
+        hook xcn    {VSS - hold} {inv CLK}
+        hook xfin   {fb VSS} hold
+        hook xkn    {VSS - hold} {fb CLKB}
+        hook xon    {VSS OUT VSS} {fb PD}
+
+        hook xps    {vps VDD} PD
+        hook xpt    {vps vp} pnb
+        hook xpin   {pnb vp amp} {lop lon}
+        hook xi1p   {inv VDD} amp
+        hook xcp    {VDD - hold} {inv CLKB}
+        hook xfip   {fb VDD} hold
+        hook xkp    {VDD - hold} {fb CLK}
+        hook xop    {VDD - OUT} {fb PD}
+    }
+}
+
+# LATCH
+# The input mirrors xmp and xmn stand in the preamplifier's load row.
+proc latch {} {
+    device R3 {xlpd1 p xlp 1 {viagate 0}} {xlp p xlp 2 {conn_gates 0}} {xlpd2 p xlp 1 {viagate 0}} {xrp p xrp 1}
+    device R4 {xlnd1 n xln 1 {viagate 0}} {xln n xln 2 {conn_gates 0}} {xlnd2 n xln 1 {viagate 0}} {xtail n xtail 1} \
+        {xrn n xrn 1} {xcasp n xc 1} {xcasn n xc 1}
+    later {
+        dummy xlpd1 VDD
+        hook xlp    {lop VDD lon} {lon lop}
+        dummy xlpd2 VDD
+        hook xrp    {lop lon} CLK
+        dummy xlnd1 VSS
+        hook xln    {lop tail lon} {lon lop}
+        dummy xlnd2 VSS
+        hook xtail  {tail VSS} CLK
+        hook xrn    {lop lon} CLKB
+        hook xcasp  {lon mn} VDD
+        hook xcasn  {lop mp} VDD
+    }
+}
+
+# PREAMPLIFIER
+# Pair fingers run A B B A A B B A ..., so each pair's two devices share one
+# centroid and every A to B boundary is a shared source. Needs an even ng.
+proc pairrow {inst row a b} {
+    global size
+    lassign $size(xp) w l ng
+    lassign $a adrain agate
+    lassign $b bdrain bgate
+    set contacts {}
+    for {set k 0} {$k <= 2 * $ng} {incr k} {
+        if {$k % 2} {
+            lappend contacts cs
+        } elseif {($k / 2) % 2 == 0} {
+            lappend contacts $adrain
+        } else {
+            lappend contacts $bdrain
+        }
+    }
+    set gates {}
+    for {set f 0} {$f < 2 * $ng} {incr f} {
+        lappend gates [expr {$f % 4 == 0 || $f % 4 == 3 ? $agate : $bgate}]
+    }
+    return [list $contacts $gates]
+}
+
+proc preamp {} {
+    global size
+    lassign $size(xp) w l ng
+    if {$size(xm) ne $size(xd)} {error "the load row draws xm at the size of xd"}
+    device R1 {xparkp n xpark 1} {xparkn n xpark 1}
+    device R3 {xsr p xsr 1} {xmr p xmr 1}
+    device R4 {xldd1 n xd 1 {viagate 0}} {xmdp n xd 2} {xmdn n xd 2} {xldd2 n xd 1 {viagate 0}}
+    device R5 {xsd n xsd 1} {xdr n xdr 1} {xbp n xb 2} {xsp n xsb 1} {xsn n xsb 1} {xbn n xb 2}
+    device R6 [list at 4.36] {xp2dl p xp 1 {viagate 0}} [list xp2 p xp [expr {2 * $ng}] {conn_gates 0}] {xp2dr p xp 1 {viagate 0}}
+    device R7 {xs2 p xs 4} {xt2 p xt 8} {xt1 p xt 8} {xs1 p xs 4}
+    device R8 [list at 4.36] {xp1dl p xp 1 {viagate 0}} [list xp1 p xp [expr {2 * $ng}] {conn_gates 0}] {xp1dr p xp 1 {viagate 0}}
+    later {
+        hook xparkp {pop VSS} PD
+        hook xparkn {pon VSS} PD
+        hook xsr    {vr VDD} PD
+        hook xmr    {vr nb} ISLICE
+        dummy xldd1 VSS
+        hook xmdp   {mn VSS pop} pop
+        hook xmdn   {pon VSS mp} pon
+        dummy xldd2 VSS
+        hook xsd    {nbs VSS} PDB
+        hook xdr    {nb nbs} nb
+        hook xbp    {pop bps pop} nb
+        hook xsp    {bps VSS} PDB
+        hook xsn    {VSS bns} PDB
+        hook xbn    {pon bns pon} nb
+
+        lassign [pairrow xp2 R6 {pop INN} {pon NLO}] contacts gates
+        hook xp2 [string map {cs cs2} $contacts] $gates
+        dummy xp2dl cs2
+        dummy xp2dr cs2
+        lassign [pairrow xp1 R8 {pon INP} {pop PHI}] contacts gates
+        hook xp1 [string map {cs cs1} $contacts] $gates
+        dummy xp1dl cs1
+        dummy xp1dr cs1
+
+        hook xs2 {vt2 VDD vt2 VDD vt2} PD
+        hook xt2 {cs2 vt2 cs2 vt2 cs2 vt2 cs2 vt2 cs2} ISLICE
+        hook xt1 {cs1 vt1 cs1 vt1 cs1 vt1 cs1 vt1 cs1} ISLICE
+        hook xs1 {vt1 VDD vt1 VDD vt1} PD
+    }
+}
+
+# SLICE BIAS
+proc bias {} {
+    device R3 {xbias p xbias 4} {xbpark p xbpark 1}
+    later {
+        hook xbias  {ISLICE VDD ISLICE VDD ISLICE} ISLICE
+        hook xbpark {ISLICE VDD} PDB
+    }
+}
+
+# FLOORPLAN
+# From the bottom: post-amplifier, latch and preamplifier loads, bleeds, the
+# N ladder, pair 2, the tails, pair 1 and the P ladder.
+cellname create slice
+load slice
+select top cell
+snap internal
+
+postamp
+latch
+preamp
+bias
+
+tap p 0.5 0.3 [expr {$width - 0.5}] 0.46
+set floor 0.6
+channel C0 {VSS {vns hold pop} {vn inv OUT pon} {pnb fb} amp}
+row R1 up 0.6
+channel C1 {PDB pnb lop lon CLKB PD amp inv CLK hold fb}
+row R2 down 0.6
+channel C2 {vps vp pnb amp inv hold fb OUT VDD ISLICE vr nb lop lon}
+row R3 up 0.6
+channel C3 {ISLICE PDB PD lon lop CLK CLKB VDD pop pon}
+row R4 down 0.6
+channel C4 {lop lon tail mn mp VSS pop pon nbs nb bps bns}
+row R5 up 0.6
+channel C5 {nb PDB VSS}
+subtap C5 {2.0 12.5 23.0}
+ladder rn NLO NHI top C6
+channel C6 {INN}
+row R6 down 0.58
+channel C7 {pop pon cs2 cs1 {vt1 vt2} VDD}
+row R7 up 0.58
+channel C8 {ISLICE PD cs1 pop pon}
+row R8 up 0.58
+channel C9 {INP}
+ladder rp PHI PLO bottom C9
+set height [expr {$floor + 0.3}]
+
+set sdchan(R1) C0; set gchan(R1) C1
+set sdchan(R2) C2; set gchan(R2) C1
+set sdchan(R3) C2; set gchan(R3) C3
+set sdchan(R4) C4; set gchan(R4) C3
+set sdchan(R5) C4; set gchan(R5) C5
+set sdchan(R6) C7; set gchan(R6) C6
+set sdchan(R7) C7; set gchan(R7) C8
+set sdchan(R8) C8; set gchan(R8) C9
+
+
+# WELLS AND TAPS
+proc wells {} {
+    global rows track
+    lassign [span R2 R3] x1 y1 x2 y2
+    nwell 0 $y1 $x2 $y2
+    set ys [lmap net {vps lon} {set track(C2,$net)}]
+    welltap n 0.45 [expr {[lindex $ys 0] - 0.3}] [expr {[lindex $ys 1] + 0.3}] \
+        [expr {$track(C2,VDD) - 0.5}] VDD C2
+
+    lassign [span R7] x1 y1 x2 y2
+    lassign $rows(R7) members low high
+    set xr [expr {$x2 - 0.31 + 0.6}]
+    nwell 0 $y1 [expr {$xr + 0.55}] $y2
+    foreach x [list 0.45 $xr] {
+        welltap n $x [expr {$low + 0.3}] [expr {$low + 4.5}] [expr {$low + 0.3}] VDD C7
+    }
+
+    foreach {row chan net side} {R6 C7 cs2 top R8 C8 cs1 bottom} {
+        lassign [span $row] x1 y1 x2 y2
+        set d1 [expr {$x1 + 0.31}]
+        set d2 [expr {$x2 - 0.31}]
+        set ya [expr {$y1 + 0.6}]
+        set yb [expr {$y2 - 0.6}]
+        set ye [expr {$side eq "top" ? $yb : $ya}]
+        welltap n [expr {$d1 - 0.9}] $ya $yb $ye $net $chan
+        welltap n [expr {$d2 + 0.9}] $ya $yb $ye $net $chan
+        nwell [expr {$d1 - 1.3}] $y1 [expr {$d2 + 1.3}] $y2
+    }
+}
+
+# BUSES, TRUNKS AND PINS
+proc buses {} {
+    global track
+    bus VSS 1.6 1.2
+    bus CLK 8.2
+    bus CLKB 9.4
+    bus PD 10.6
+    bus PDB 11.8
+    bus VDD $track(C2,VDD) 1.2
+    bus INN $track(C6,INN)
+    bus INP $track(C9,INP)
+}
+
+proc trunks {} {
+    global height width
+    trunk VSS 0.4 {C0 C4 C5}
+    trunk lop 1.0 {C1 C2 C3 C4}
+    trunk lon 1.6 {C1 C2 C3 C4}
+    trunk PDB 2.2 {C1 C3 C5}
+    trunk nb 3.0 {C2 C4 C5}
+    trunk pnb 4.34 {C0 C1 C2}
+    trunk PD 5.0 {C1 C3 C8}
+    trunk amp 6.1 {C0 C1 C2}
+    trunk CLK 6.8 {C1 C3}
+    trunk CLKB 7.6 {C1 C3}
+    trunk inv 8.41 {C0 C1 C2}
+    trunk hold 11.0 {C0 C1 C2}
+    trunk fb 11.74 {C0 C1 C2}
+    trunk cs1 13.0 {C7 C8}
+    trunk OUT 15.76 {C0 C2} 0
+    trunk ISLICE 16.4 {C2 C3 C8} $height
+    trunk pop 17.17 {C0 C3 C4 C7 C8}
+    trunk pon 18.58 {C0 C3 C4 C7 C8}
+    trunk VDD 24.6 {C2 C3 C7}
+    trunk INN 22.0 {C6}
+    trunk INP 22.0 {C9}
+    pin OUT m4 15.61 0 15.91 0.6
+    pin ISLICE m4 16.25 [expr {$height - 0.6}] 16.55 $height
+}
+
+wells
+buses
+foreach script $pending {eval $script}
+trunks
+tracks
+
+# Metal 2 drops of different nets that come too close
+proc clashes {} {
+    global drops
+    set n [llength $drops]
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $drops $i] net x y1 y2
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            lassign [lindex $drops $j] other u v1 v2
+            if {$net ne $other && abs($x - $u) < 0.46 && $y1 < $v2 + 0.36 && $v1 < $y2 + 0.36} {
+                puts [format "clash %s and %s at x %.3f %.3f, y %.2f..%.2f and %.2f..%.2f" $net $other $x $u $y1 $y2 $v1 $v2]
+            }
+        }
+    }
+}
+
+proc report {} {
+    global rows track
+    foreach name [lsort [array names rows]] {
+        lassign $rows($name) members low high
+        puts [format "%s %.2f..%.2f" $name $low $high]
+        foreach inst $members {
+            puts [format "   %-8s x %.2f..%.2f gate %s" $inst [left $inst] [right $inst] [lmap v [gate $inst 0] {format %.2f $v}]]
+        }
+    }
+}
+
+report
+clashes
+
+# OUTPUT
+box 0 0 [um $width] [um $height]
+property FIXED_BBOX [box values -internal]
+file mkdir $out
+gds write $out/slice_magic.gds
+puts [format "slice %.2f x %.2f um" $width $height]
+quit -noprompt
