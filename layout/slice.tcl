@@ -66,10 +66,6 @@ proc via {n x y} {
     rect via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-proc stack {x y from to} {
-    for {set n $from} {$n < $to} {incr n} {via $n $x $y}
-}
-
 proc pin {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
@@ -132,7 +128,6 @@ proc gate {inst {k 0}} {
 proc bottom {inst} {return [expr {[g $inst yc] - [g $inst w] / 2.0}]}
 proc top {inst} {return [expr {[g $inst yc] + [g $inst w] / 2.0}]}
 proc right {inst} {return [lindex [g $inst bbox] 2]}
-proc left {inst} {return [lindex [g $inst bbox] 0]}
 
 # Finger width and length of a size entry
 proc finger {key} {
@@ -151,7 +146,6 @@ proc pmos {inst key nf x y args} {
     return [mos $inst sg13_lv_pmos $w $l $nf $x $y {*}$args]
 }
 
-
 # ROWS AND CHANNELS
 # Devices stand in rows. A row sends its gates to the channel on one side and
 # its sources and drains to the channel on the other, each terminal on its own
@@ -161,6 +155,7 @@ set grid 0.6                    ;# track and trunk pitch
 set floor 0.0                   ;# top of what is drawn so far
 set drops {}
 
+# Move a placed device up by dy
 proc shift {inst dy} {
     global dev
     select cell $inst
@@ -242,7 +237,7 @@ proc reach {chan net x} {
     }
 }
 
-proc drop2 {net chan x y} {
+proc drop {net chan x y} {
     global track drops landed
     set ty $track($chan,$net)
     if {abs($ty - $y) < 0.45} {
@@ -287,7 +282,7 @@ proc sd {inst k net} {
     }
     if {$net ne "-"} {
         via 1 $x $yv
-        drop2 $net $sdchan([g $inst row]) $x $yv
+        drop $net $sdchan([g $inst row]) $x $yv
     }
 }
 
@@ -299,7 +294,7 @@ proc gt {inst net {k ""}} {
     set yv [expr {$y - 0.45 * [away $inst]}]
     rect m1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $yv
     via 1 $x $yv
-    drop2 $net $gchan([g $inst row]) $x $yv
+    drop $net $gchan([g $inst row]) $x $yv
 }
 
 # Dummy: gate and both contacts under one metal 1 plate, then to the net
@@ -339,7 +334,7 @@ proc tap {kind x1 y1 x2 y2} {
 }
 
 proc trunk {net x chans {ends {}}} {
-    global track bus
+    global track bus height
     set ys $ends
     foreach chan $chans {
         set y $track($chan,$net)
@@ -354,7 +349,7 @@ proc trunk {net x chans {ends {}}} {
     set y1 [tcl::mathfunc::min {*}$ys]
     set y2 [tcl::mathfunc::max {*}$ys]
     if {$y2 - $y1 < 0.3} {set y2 [expr {$y1 + 0.3}]}
-    wire m4 $x $y1 $x $y2 0.3
+    rect m4 [expr {$x - 0.15}] [expr {max($y1 - 0.15, 0)}] [expr {$x + 0.15}] [expr {min($y2 + 0.15, $height)}]
 }
 
 proc bus {net y {w 0.6}} {
@@ -373,20 +368,22 @@ proc tracks {} {
         }
         set y $track($key)
         rect m3 [expr {max($a - 0.15, 0)}] [expr {$y - 0.15}] [expr {min($b + 0.15, $width)}] [expr {$y + 0.15}]
+        lassign [split $key ,] chan net
+        foreach other [array names extent $chan,*] {
+            lassign $extent($other) c d
+            if {$other ne $key && $track($other) == $y && $c < $b + 0.6 && $a < $d + 0.6} {
+                error "tracks $key and $other overlap"
+            }
+        }
     }
 }
-
 
 # Vertical well or substrate tap strip at x from y1 to y2, tied to a track
 # from its end at ye
 proc welltap {kind x y1 y2 ye net chan} {
     tap $kind [expr {$x - 0.08}] $y1 [expr {$x + 0.08}] $y2
     via 1 $x $ye
-    drop2 $net $chan $x $ye
-}
-
-proc nwell {x1 y1 x2 y2} {
-    rect nwell $x1 $y1 $x2 $y2
+    drop $net $chan $x $ye
 }
 
 # Bounding box of rows, for their well
@@ -410,7 +407,7 @@ proc subtap {chan xs} {
     tap p 0.5 [expr {$y - 0.08}] [expr {$width - 0.5}] [expr {$y + 0.08}]
     foreach x $xs {
         via 1 $x $y
-        drop2 VSS $chan $x $y
+        drop VSS $chan $x $y
     }
     set floor [expr {$y + 0.3}]
 }
@@ -537,8 +534,8 @@ proc preamp {} {
     if {$size(xm) ne $size(xd)} {error "the load row draws xm at the size of xd"}
     device R1 {xparkp n xpark 1} {xparkn n xpark 1}
     device R3 {xsr p xsr 1} {xmr p xmr 1}
-    device R4 {xldd1 n xd 1 {viagate 0}} {xmdp n xd 2} {xmdn n xd 2} {xldd2 n xd 1 {viagate 0}}
-    device R5 {xsd n xsd 1} {xdr n xdr 1} {xbp n xb 2} {xsp n xsb 1} {xsn n xsb 1} {xbn n xb 2}
+    device R4 [list at 12.235] {xldd1 n xd 1 {viagate 0}} {xmdp n xd 2} {xmdn n xd 2} {xldd2 n xd 1 {viagate 0}}
+    device R5 {xsd n xsd 1} {xdr n xdr 1} {xsp n xsb 1} {xsn n xsb 1} [list at 12.515] {xbp n xb 2} {xbn n xb 2}
     device R6 [list at 4.36] {xp2dl p xp 1 {viagate 0}} [list xp2 p xp [expr {2 * $ng}] {conn_gates 0}] {xp2dr p xp 1 {viagate 0}}
     device R7 {xs2 p xs 4} {xt2 p xt 8} {xt1 p xt 8} {xs1 p xs 4}
     device R8 [list at 4.36] {xp1dl p xp 1 {viagate 0}} [list xp1 p xp [expr {2 * $ng}] {conn_gates 0}] {xp1dr p xp 1 {viagate 0}}
@@ -598,15 +595,15 @@ bias
 
 tap p 0.5 0.3 [expr {$width - 0.5}] 0.46
 set floor 0.6
-channel C0 {VSS {vns hold pop} {vn inv OUT pon} {pnb fb} amp}
+channel C0 {VSS {vns pnb amp hold pop} {vn inv fb OUT pon}}
 row R1 up 0.6
-channel C1 {PDB pnb lop lon CLKB PD amp inv CLK hold fb}
+channel C1 {{PDB CLKB} {lon CLK} PD {pnb amp hold} {lop inv fb}}
 row R2 down 0.6
-channel C2 {vps vp pnb amp inv hold fb OUT VDD ISLICE vr nb lop lon}
+channel C2 {{vps vp amp inv hold OUT} {pnb fb} VDD {lop vr ISLICE} lon nb}
 row R3 up 0.6
-channel C3 {ISLICE PDB PD lon lop CLK CLKB VDD pop pon}
+channel C3 {PDB {PD ISLICE} {lon CLK} lop {CLKB pop pon} VDD}
 row R4 down 0.6
-channel C4 {lop lon tail mn mp VSS pop pon nbs nb bps bns}
+channel C4 {lop {lon mp} {tail mn} VSS pop pon {nbs bns} {bps nb}}
 row R5 up 0.6
 channel C5 {nb PDB VSS}
 subtap C5 {2.0 12.5 23.0}
@@ -615,7 +612,7 @@ channel C6 {INN}
 row R6 down 0.58
 channel C7 {pop pon cs2 cs1 {vt1 vt2} VDD}
 row R7 up 0.58
-channel C8 {ISLICE PD cs1 pop pon}
+channel C8 {ISLICE PD cs1 pon pop}
 row R8 up 0.58
 channel C9 {INP}
 ladder rp PHI PLO bottom C9
@@ -630,12 +627,11 @@ set sdchan(R6) C7; set gchan(R6) C6
 set sdchan(R7) C7; set gchan(R7) C8
 set sdchan(R8) C8; set gchan(R8) C9
 
-
 # WELLS AND TAPS
 proc wells {} {
     global rows track
     lassign [span R2 R3] x1 y1 x2 y2
-    nwell 0 $y1 $x2 $y2
+    rect nwell 0 $y1 $x2 $y2
     set ys [lmap net {vps lon} {set track(C2,$net)}]
     welltap n 0.45 [expr {[lindex $ys 0] - 0.3}] [expr {[lindex $ys 1] + 0.3}] \
         [expr {$track(C2,VDD) - 0.5}] VDD C2
@@ -643,7 +639,7 @@ proc wells {} {
     lassign [span R7] x1 y1 x2 y2
     lassign $rows(R7) members low high
     set xr [expr {$x2 - 0.31 + 0.6}]
-    nwell 0 $y1 [expr {$xr + 0.55}] $y2
+    rect nwell 0 $y1 [expr {$xr + 0.55}] $y2
     foreach x [list 0.45 $xr] {
         welltap n $x [expr {$low + 0.3}] [expr {$low + 4.5}] [expr {$low + 0.3}] VDD C7
     }
@@ -657,7 +653,7 @@ proc wells {} {
         set ye [expr {$side eq "top" ? $yb : $ya}]
         welltap n [expr {$d1 - 0.9}] $ya $yb $ye $net $chan
         welltap n [expr {$d2 + 0.9}] $ya $yb $ye $net $chan
-        nwell [expr {$d1 - 1.3}] $y1 [expr {$d2 + 1.3}] $y2
+        rect nwell [expr {$d1 - 1.3}] $y1 [expr {$d2 + 1.3}] $y2
     }
 }
 
@@ -722,18 +718,6 @@ proc clashes {} {
     }
 }
 
-proc report {} {
-    global rows track
-    foreach name [lsort [array names rows]] {
-        lassign $rows($name) members low high
-        puts [format "%s %.2f..%.2f" $name $low $high]
-        foreach inst $members {
-            puts [format "   %-8s x %.2f..%.2f gate %s" $inst [left $inst] [right $inst] [lmap v [gate $inst 0] {format %.2f $v}]]
-        }
-    }
-}
-
-report
 clashes
 
 # OUTPUT
