@@ -30,4 +30,5 @@ while not layer.at_end():
     view.set_layer_properties(layer, props)
     layer.next()
 view.zoom_fit()
-view.save_image(target, 360, 1250)
+box = view.active_cellview().layout().top_cell().dbbox()
+view.save_image(target, 360, int(360 * box.height() / box.width() * 1.04))

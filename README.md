@@ -42,8 +42,10 @@ section II.
 
 All figures come from one `signoff run signoff/regflash.toml` on the
 schematic (kit transistors and rppd resistors with estimated wire loads).
-No layout is drawn yet, so no figure is extracted, and the model does not
-exist yet. Each corner's figure is listed where the row spans corners.
+The slice is drawn and passes DRC, LVS and extraction in its own
+configuration, `signoff/slice.toml`, but `signoff/regflash.toml` still
+simulates its schematic, so no figure here is extracted, and the model does
+not exist yet. Each corner's figure is listed where the row spans corners.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -70,9 +72,10 @@ points, the failures met on the way and the CPU cost of each testbench.
 ## Building and testing
 
 The project needs these tools on the machine: `signoff` (the sign-off
-command), ngspice 45 with d_cosim, Verilator, Icarus Verilog, Tcl 8.6 with
-tcllib, GNU make, and the IHP SG13G2 kit under `PDK_ROOT`. `.ci/run`
-installs Tcl, tcllib and make from Debian's packages and checks the others.
+command), ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic,
+KLayout, Tcl 8.6 with tcllib, GNU make, and the IHP SG13G2 kit under
+`PDK_ROOT`. `.ci/run` installs Tcl, tcllib and make from Debian's packages
+and checks the others.
 
 The test command is
 
@@ -81,7 +84,8 @@ make check
 ```
 
 It builds the encoder library, runs the Tcl tests of the measurement scripts,
-the Icarus compile check and the d_cosim walking test, and then runs
+the Icarus compile check and the d_cosim walking test, draws the slice
+(`make layout`, which writes `build/layout/slice.gds`), and then runs
 `signoff run` whole on every configuration in `signoff/`. The last line of
 each sign-off run is its verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the list of open items
@@ -98,6 +102,7 @@ testbench at one corner.
 | bench/ | ngspice testbenches: trip (generated), ramp, sine, wake, startup, powerdown, bias, and the shared converter and encoder includes |
 | scripts/ | Tcl measurement scripts: codes, sndr, dnl, wake |
 | tools/ | Tcl generators of the bank netlist and the trip testbench |
-| tests/ | tcltest tests of the scripts and the d_cosim walking test |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
+| layout/ | the Magic script that draws the slice, the EXTBlock step and the picture script |
+| tests/ | tcltest tests of the scripts, the d_cosim walking test and the planted faults |
+| signoff/ | the sign-off configurations (converter and drawn slice), the locked limits and the open items |
 | doc/ | design notes and the design review |

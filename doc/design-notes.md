@@ -2,9 +2,10 @@
 
 These notes record the design choices of the first cut, the operating points
 behind them, every design failure with its cause and fix, and the CPU cost of
-each testbench. Figures name the run that made them. All of them come from
-schematic simulation (sg13_lv MOS and rppd from the kit, estimated wire
-loads); nothing here is extracted or from the model yet.
+each testbench, and the slice layout. Figures name the run that made them.
+All of them come from schematic simulation (sg13_lv MOS and rppd from the
+kit, estimated wire loads), except those of the slice layout section, which
+come from the extracted layout. Nothing here is from the model yet.
 
 ## Input common mode and pair polarity
 
@@ -275,3 +276,136 @@ the sign-off simulations took 1534 s. On a machine of 2 cores the same run
 would take about 90 minutes. The plan's budget will be
 met by shorter records where a row allows it and by a cheaper deck
 (fewer timepoints at the clock edges) before the model runs are added.
+
+## Slice layout
+
+The slice is drawn by `layout/slice.tcl`, a Magic script that places the
+kit's sg13_lv MOS and rppd generator cells and wires them in metal 1 to 5.
+`make layout` runs it and then adds the EXTBlock layer that Magic leaves off
+the resistors, which gives `build/layout/slice.gds`. `make layout-png`
+draws `doc/slice_layout.png` from it. The device sizes stand in one table at
+the top of the script, and each block (preamplifier, latch, post-amplifier,
+slice bias, ladder segment) is one procedure that names its devices, the row
+that each stands in and the net of every terminal. The cell is 25.00 um wide
+and 76.58 um high (1914.5 um2).
+
+### Floorplan
+
+Devices stand in rows with their diffusions aligned. A row sends its gates
+to the routing channel on one side and its sources and drains to the
+channel on the other, each terminal on its own metal 2 drop to its net's
+metal 3 track. Metal 4 trunks join a net's tracks in different channels and
+meet the metal 5 buses. From the bottom of the cell:
+
+| y (um) | row | contents |
+|---|---|---|
+| 0.3 | | substrate tap across the cell |
+| 2.6 to 5.4 | R1, NMOS | post-amplifier NMOS, preamplifier park switches xparkp and xparkn |
+| 8.6 to 13.4 | R2, PMOS | post-amplifier PMOS |
+| 17.2 to 23.1 | R3, PMOS | latch PMOS pair between dummies, xrp, bleed reference xsr and xmr, slice bias diode xbias and xbpark |
+| 26.9 to 31.7 | R4, NMOS | latch NMOS pair between dummies, xtail, xrn, cascodes xcp and xcn, load row |
+| 36.7 to 43.5 | R5, NMOS | bleed switches and reference xsd, xdr, xsp, xsn, bleeds xbp and xbn |
+| 45.7 | | substrate tap across the cell |
+| 46.3 to 48.1 | | N ladder segment, NLO tap on its upper strip |
+| 49.0 to 54.8 | R6, PMOS | pair 2 in its own n-well (cs2) |
+| 58.6 to 64.5 | R7, PMOS | tails and their switches xs2, xt2, xt1, xs1 in a VDD well |
+| 67.7 to 73.5 | R8, PMOS | pair 1 in its own n-well (cs1) |
+| 74.3 to 76.2 | | P ladder segment, PHI tap on its lower strip |
+
+Rows R2 and R3 share one VDD well with a tap at its left end, and R7 has a
+tap at each end. The channels between the rows hold 2 to 8 tracks at a
+0.6 um pitch.
+
+Each input pair is one 12-finger generator cell of 5 um by 0.5 um fingers,
+whose gates are wired finger by finger in the order A B B A A B B A A B B A.
+The two devices of a pair therefore share one centroid in the middle of the
+row, and every boundary between A and B falls on a shared source. In pair 1,
+A is xp1a (INP, drain pon) and B is xp1b (PHI, drain pop). In pair 2, A is
+xp2a (INN, drain pop) and B is xp2b (NLO, drain pon). The A device holds
+both end drains, so each preamplifier output collects seven drain contacts,
+four from one pair and three from the other. A one-finger dummy stands at
+each end of both rows with its gate, source and drain on the pair's common
+source, and each pair's n-well is tied to that source by taps at both ends.
+The pair rows stand half a finger pitch off the tail fingers, so that no
+drop of a pair lands next to one of a tail.
+
+The P ladder segment lies directly above pair 1, and the six xp1b gates land
+on its PHI strip. The N segment lies directly below pair 2 and feeds the
+xp2b gates from its NLO strip. The far strips (PLO and NHI) are brought to
+the left edge at the height of PHI and NLO, which leave at the right edge,
+so abutting slices continue both ladders.
+
+The latch's PMOS and NMOS regeneration pairs are each one two-finger cell on
+a shared source, with a dummy on each side. The load row holds a dummy, xmp
+and xdp as one two-finger cell on a shared VSS source, xdn and xmn likewise,
+and another dummy, so each latch mirror stands next to the preamplifier
+diode that it copies. The bleeds xbp and xbn and the park switches are
+mirrored about the axis of the load row, and the track order in the pair
+channels was chosen for nearly equal wiring on pop and pon.
+
+| port | layer | place |
+|---|---|---|
+| VSS, CLK, CLKB, PD, PDB, VDD | Metal5, full width | y = 1.6, 8.2, 9.4, 10.6, 11.8, 15.04 um (supplies 1.2 um wide, the others 0.6 um) |
+| INN, INP | Metal5, full width | y = 48.61 and 73.87 um |
+| NHI, NLO | Metal3 | left and right edge at y = 47.92 um |
+| PLO, PHI | Metal3 | left and right edge at y = 74.51 um |
+| OUT | Metal4 | bottom edge at x = 15.76 um |
+| ISLICE | Metal4 | top edge at x = 16.40 um |
+
+### Sign-off of the drawn slice
+
+From `signoff run signoff/slice.toml -v` on the layout as committed,
+extracted with capacitance only:
+
+| check | result |
+|---|---|
+| DRC, the kit's KLayout decks (ihp-sg13g2.drc and sg13g2_maximal.drc, one thread) | no violation |
+| LVS, Magic's extraction against circuits/slice.spice | 60 devices and 14 ports match |
+| extraction | 269.7 fF of wiring capacitance |
+| area | 1914.5 um2 |
+| planted fault layout_pair_drains_swapped | caught by LVS (pop and pon wired differently) |
+
+The verdict is SIGNOFF OPEN, with `slice:spec` as the only open item. A
+configuration of kind analog must hold a spec row; without one, signoff
+reports the spec check as an error ("the configuration has no [[spec]] row")
+and the verdict is FAIL. The row is listed in `signoff/pending` until the
+slice's overdrive bench exists.
+
+Wiring capacitance of the main nets, summed from the extracted netlist of
+the same run:
+
+| net | fF | net | fF |
+|---|---|---|---|
+| pop | 26.9 | pon | 25.7 |
+| lop | 21.5 | lon | 22.4 |
+| cs1 | 23.5 | cs2 | 19.9 |
+| ISLICE | 29.2 | PD | 27.3 |
+| PHI | 13.0 | NLO | 12.8 |
+| INP | 9.1 | INN | 9.1 |
+| VSS | 83.5 | VDD | 45.5 |
+
+cs1 carries the trunk from the tail row to pair 1 and so has 3.6 fF more
+than cs2. Magic gives each rppd body a node of its own (3.8 fF and 3.6 fF),
+which signoff ties to ground through 1e15 ohm in the simulated netlist.
+
+### Layout failures
+
+Each entry gives what was seen, its cause and the fix.
+
+- **No cell slice in the GDS.** Saving the cell as `build/layout/slice.mag` renamed it to its path, so the script now writes only the GDS.
+- **M1.b at 80 places, then M2.b at 96 and V1.b at 36.** The generator's source and drain vias grow metal 1 to 0.16 um of the gate contact, and its gate vias sit 0.15 um from the via strips of multi-finger devices with L of 0.42 um or more. Its vias are off, and the script puts one via at the end of each contact away from the gate.
+- **M1.b on devices narrower than 0.5 um.** The kit's gate contact lies 0.16 um from the drain metal there, so those devices get gate_to_polycont = 0.26 um.
+- **M1.b and M2.b notches.** Via pads of 0.3 um on 0.26 um contact metal and on 0.2 um drops left narrow steps, so the pads now match the wires.
+- **M2.b and V2.b between two drops of one net.** Drops from opposite rows landed 0.26 to 0.37 um apart. The second via is left out and the drops are joined in metal 2, and the pair rows moved half a pitch off the tails.
+- **M1.d to M4.d minimum areas.** Narrow contacts, internal nodes of stacked pairs, and tracks and trunks of one point were too small. Metal is extended over the contact, and tracks and trunks have a minimum length.
+- **NW.e at the cell edge.** The well tap at x = 0.38 um had 0.23 um of well around it and moved to 0.45 um.
+- **LU.a in the tail row.** Its right end was more than 20 um from a well tap, so the row has a tap at each end.
+- **LVS short between the bleed sources bps and bns.** A reordered row made two nets that shared a track overlap, so the script now stops when nets on one track overlap.
+
+### Open items of the layout
+
+- `signoff/regflash.toml` still simulates the slice's schematic, so the
+  converter's rows do not see the layout yet.
+- pop has 1.2 fF more wiring than pon.
+- The right third of rows R1 to R3 is empty, so the cell could lose about
+  one row height.
