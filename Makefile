@@ -51,7 +51,7 @@ clean:
 LAYOUT_DIR := build/layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: $(LAYOUT_DIR)/slice.gds
+layout: $(LAYOUT_DIR)/slice.gds $(LAYOUT_DIR)/slice_row3.gds
 
 $(LAYOUT_DIR)/slice.gds: layout/slice.tcl layout/extblock.py
 	mkdir -p $(LAYOUT_DIR)
@@ -59,6 +59,9 @@ $(LAYOUT_DIR)/slice.gds: layout/slice.tcl layout/extblock.py
 	@if grep -E '^(clash|Error)' $(LAYOUT_DIR)/magic.log || ! grep -q '^slice .* um$$' $(LAYOUT_DIR)/magic.log; then \
 	  tail -20 $(LAYOUT_DIR)/magic.log; exit 1; fi
 	klayout -zz -r layout/extblock.py -rd source=$(LAYOUT_DIR)/slice_magic.gds -rd target=$@
+
+$(LAYOUT_DIR)/slice_row3.gds: $(LAYOUT_DIR)/slice.gds layout/row.py
+	klayout -zz -r layout/row.py -rd source=$< -rd target=$@
 
 layout-png: doc/slice_layout.png
 

@@ -168,7 +168,7 @@ proc shift {inst dy} {
 }
 
 # A row of the devices that the blocks put in it, placed left to right with
-# gap between diffusions; {at X} moves the next one to X. Up rows have their
+# gap between diffusions; {at X} moves the next one on to X. Up rows have their
 # gates on top, down rows at the bottom.
 proc row {name orient gap} {
     global dev rows floor specs
@@ -177,7 +177,7 @@ proc row {name orient gap} {
     foreach spec $specs($name) {
         lassign $spec inst kind key nf extra
         if {$inst eq "at"} {
-            set x $kind
+            set x [expr {max($x, $kind)}]
             continue
         }
         set well [expr {$kind eq "p" ? 0.31 : 0.0}]
@@ -532,10 +532,12 @@ proc preamp {} {
     global size
     lassign $size(xp) w l ng
     if {$size(xm) ne $size(xd)} {error "the load row draws xm at the size of xd"}
+    # The load row, the bleeds and the park switches mirror about x = 17.875 um
     device R1 {xparkp n xpark 1} {xparkn n xpark 1}
     device R3 {xsr p xsr 1} {xmr p xmr 1}
     device R4 [list at 12.235] {xldd1 n xd 1 {viagate 0}} {xmdp n xd 2} {xmdn n xd 2} {xldd2 n xd 1 {viagate 0}}
     device R5 {xsd n xsd 1} {xdr n xdr 1} {xsp n xsb 1} {xsn n xsb 1} [list at 12.515] {xbp n xb 2} {xbn n xb 2}
+    # Pair fingers sit half a pitch off the tail fingers
     device R6 [list at 4.36] {xp2dl p xp 1 {viagate 0}} [list xp2 p xp [expr {2 * $ng}] {conn_gates 0}] {xp2dr p xp 1 {viagate 0}}
     device R7 {xs2 p xs 4} {xt2 p xt 8} {xt1 p xt 8} {xs1 p xs 4}
     device R8 [list at 4.36] {xp1dl p xp 1 {viagate 0}} [list xp1 p xp [expr {2 * $ng}] {conn_gates 0}] {xp1dr p xp 1 {viagate 0}}
