@@ -102,7 +102,7 @@ testbench at one corner.
 | bench/ | ngspice testbenches: trip (generated), ramp, sine, wake, startup, powerdown, bias, and the shared converter and encoder includes |
 | scripts/ | Tcl measurement scripts: codes, sndr, dnl, wake |
 | tools/ | Tcl generators of the bank netlist and the trip testbench |
-| layout/ | the Magic script that draws the slice, the EXTBlock step and the picture script |
+| layout/ | the Magic script that draws the slice, the EXTBlock step, the row of three slices for the abutment check and the picture script |
 | tests/ | tcltest tests of the scripts, the d_cosim walking test and the planted faults |
 | signoff/ | the sign-off configurations (converter and drawn slice), the locked limits and the open items |
 | doc/ | design notes and the design review |

@@ -357,13 +357,18 @@ channels was chosen for nearly equal wiring on pop and pon.
 From `signoff run signoff/slice.toml -v` on the layout as committed,
 extracted with capacitance only:
 
-| check | result |
-|---|---|
-| DRC, the kit's KLayout decks (ihp-sg13g2.drc and sg13g2_maximal.drc, one thread) | no violation |
-| LVS, Magic's extraction against circuits/slice.spice | 60 devices and 14 ports match |
-| extraction | 269.7 fF of wiring capacitance |
-| area | 1914.5 um2 |
-| planted fault layout_pair_drains_swapped | caught by LVS (pop and pon wired differently) |
+| check | slice | three slices in a row |
+|---|---|---|
+| DRC, the kit's KLayout decks (ihp-sg13g2.drc and sg13g2_maximal.drc, one thread) | no violation | no violation |
+| LVS, Magic's extraction against the schematic | 60 devices and 14 ports match | 180 devices and 18 ports match |
+| extraction | 269.7 fF of wiring capacitance | 811.7 fF |
+| area | 1914.5 um2 | 5743.5 um2 |
+
+The planted fault `layout_pair_drains_swapped` is caught by LVS (pop and pon
+wired differently). The row of three is the abutment check. `make layout`
+places three copies of the slice side by side (`layout/row.py`), and
+`layout/slice_row3.spice` chains their ladders as the bank does, so DRC sees
+every shared edge and LVS every ladder and bus joint.
 
 The verdict is SIGNOFF OPEN, with `slice:spec` as the only open item. A
 configuration of kind analog must hold a spec row; without one, signoff
