@@ -378,6 +378,21 @@ proc tracks {} {
     }
 }
 
+# Metal 2 drops of different nets that come too close
+proc clashes {} {
+    global drops
+    set n [llength $drops]
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $drops $i] net x y1 y2
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            lassign [lindex $drops $j] other u v1 v2
+            if {$net ne $other && abs($x - $u) < 0.46 && $y1 < $v2 + 0.36 && $v1 < $y2 + 0.36} {
+                puts [format "clash %s and %s at x %.3f %.3f, y %.2f..%.2f and %.2f..%.2f" $net $other $x $u $y1 $y2 $v1 $v2]
+            }
+        }
+    }
+}
+
 # Vertical well or substrate tap strip at x from y1 to y2, tied to a track
 # from its end at ye
 proc welltap {kind x y1 y2 ye net chan} {
@@ -449,7 +464,6 @@ proc ladder {inst near far nearside chan} {
     rect m3 0 [expr {$yn - 0.15}] 0.75 [expr {$yn + 0.15}]
     pin $far m3 0 [expr {$yn - 0.15}] 0.3 [expr {$yn + 0.15}]
     set floor [expr {$y2 + 0.1}]
-    return [list $yn $yf]
 }
 
 # POST-AMPLIFIER
@@ -631,7 +645,7 @@ set sdchan(R8) C8; set gchan(R8) C9
 
 # WELLS AND TAPS
 proc wells {} {
-    global rows track
+    global track
     lassign [span R2 R3] x1 y1 x2 y2
     rect nwell 0 $y1 $x2 $y2
     set ys [lmap net {vps lon} {set track(C2,$net)}]
@@ -639,11 +653,10 @@ proc wells {} {
         [expr {$track(C2,VDD) - 0.5}] VDD C2
 
     lassign [span R7] x1 y1 x2 y2
-    lassign $rows(R7) members low high
-    set xr [expr {$x2 - 0.31 + 0.6}]
+    set xr [expr {$x2 + 0.29}]
     rect nwell 0 $y1 [expr {$xr + 0.55}] $y2
     foreach x [list 0.45 $xr] {
-        welltap n $x [expr {$low + 0.3}] [expr {$low + 4.5}] [expr {$low + 0.3}] VDD C7
+        welltap n $x [expr {$y1 + 0.6}] [expr {$y2 - 0.6}] [expr {$y1 + 0.6}] VDD C7
     }
 
     foreach {row chan net side} {R6 C7 cs2 top R8 C8 cs1 bottom} {
@@ -673,7 +686,7 @@ proc buses {} {
 }
 
 proc trunks {} {
-    global height width
+    global height
     trunk VSS 0.4 {C0 C4 C5}
     trunk lop 1.0 {C1 C2 C3 C4}
     trunk lon 1.6 {C1 C2 C3 C4}
@@ -699,27 +712,12 @@ proc trunks {} {
     pin ISLICE m4 16.25 [expr {$height - 0.6}] 16.55 $height
 }
 
+# WIRING
 wells
 buses
 foreach script $pending {eval $script}
 trunks
 tracks
-
-# Metal 2 drops of different nets that come too close
-proc clashes {} {
-    global drops
-    set n [llength $drops]
-    for {set i 0} {$i < $n} {incr i} {
-        lassign [lindex $drops $i] net x y1 y2
-        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
-            lassign [lindex $drops $j] other u v1 v2
-            if {$net ne $other && abs($x - $u) < 0.46 && $y1 < $v2 + 0.36 && $v1 < $y2 + 0.36} {
-                puts [format "clash %s and %s at x %.3f %.3f, y %.2f..%.2f and %.2f..%.2f" $net $other $x $u $y1 $y2 $v1 $v2]
-            }
-        }
-    }
-}
-
 clashes
 
 # OUTPUT
