@@ -289,6 +289,8 @@ slice bias, ladder segment) is one procedure that names its devices, the row
 that each stands in and the net of every terminal. The cell is 25.00 um wide
 and 76.58 um high (1914.5 um2).
 
+![The slice, from make layout-png: P ladder at the top, pair 1, tails, pair 2, N ladder, bleeds, latch and loads, post-amplifier at the bottom](slice_layout.png)
+
 ### Floorplan
 
 Devices stand in rows with their diffusions aligned. A row sends its gates
@@ -361,7 +363,7 @@ extracted with capacitance only:
 |---|---|---|
 | DRC, the kit's KLayout decks (ihp-sg13g2.drc and sg13g2_maximal.drc, one thread) | no violation | no violation |
 | LVS, Magic's extraction against the schematic | 60 devices and 14 ports match | 180 devices and 18 ports match |
-| extraction | 269.7 fF of wiring capacitance | 811.7 fF |
+| extraction | 269.8 fF of wiring capacitance | 811.8 fF |
 | area | 1914.5 um2 | 5743.5 um2 |
 
 The planted fault `layout_pair_drains_swapped` is caught by LVS (pop and pon
@@ -371,10 +373,14 @@ places three copies of the slice side by side (`layout/row.py`), and
 every shared edge and LVS every ladder and bus joint.
 
 The verdict is SIGNOFF OPEN, with `slice:spec` as the only open item. A
-configuration of kind analog must hold a spec row; without one, signoff
+configuration of kind analog must hold a spec row. Without one, signoff
 reports the spec check as an error ("the configuration has no [[spec]] row")
-and the verdict is FAIL. The row is listed in `signoff/pending` until the
+and the verdict is FAIL, so the row is listed in `signoff/pending` until the
 slice's overdrive bench exists.
+
+A scratch transient of the extracted netlist at tt (taps 20 mV apart,
+40 uA into ISLICE, a 400 MHz clock, not kept) decided correctly at 3 mV of
+overdrive either way, as the schematic does.
 
 Wiring capacitance of the main nets, summed from the extracted netlist of
 the same run:
@@ -387,7 +393,7 @@ the same run:
 | ISLICE | 29.2 | PD | 27.3 |
 | PHI | 13.0 | NLO | 12.8 |
 | INP | 9.1 | INN | 9.1 |
-| VSS | 83.5 | VDD | 45.5 |
+| VSS | 83.5 | VDD | 45.6 |
 
 cs1 carries the trunk from the tail row to pair 1 and so has 3.6 fF more
 than cs2. Magic gives each rppd body a node of its own (3.8 fF and 3.6 fF),
@@ -411,6 +417,6 @@ Each entry gives what was seen, its cause and the fix.
 
 - `signoff/regflash.toml` still simulates the slice's schematic, so the
   converter's rows do not see the layout yet.
+- The slice has no spec row of its own yet.
 - pop has 1.2 fF more wiring than pon.
-- The right third of rows R1 to R3 is empty, so the cell could lose about
-  one row height.
+- The right third of rows R1 to R3 (x above 16 um) is empty.
