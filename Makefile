@@ -12,7 +12,7 @@ OUTPUT_PORTS := code[4:0]
 
 port_list = $$(sed -n 's/^VL_DATA([0-9]*,\([a-z]*\),\([0-9]*\),\([0-9]*\))$$/\1[\2:\3]/p' $(1) | xargs)
 
-.PHONY: all test test-tcl test-icarus test-cosim signoff check netlists clean
+.PHONY: all test test-tcl test-icarus test-cosim signoff check netlists offset-shares clean
 
 all: $(ENCODER_LIB)
 
@@ -40,6 +40,13 @@ signoff: all
 netlists:
 	tclsh tools/gen_bank.tcl
 	tclsh tools/gen_trip.tcl
+
+# OFFSET SHARES
+# Mismatch runs with one device group mismatched at a time, and the trip
+# shift of single perturbed devices. Not part of check: it costs about two
+# CPU hours, three simulations at a time.
+offset-shares:
+	tclsh tools/offset_shares.tcl
 
 clean:
 	rm -rf build

@@ -87,7 +87,8 @@ each sign-off run is its verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the list of open items
 in `signoff/pending`, which also holds every part of the specification that is
 not built yet. `signoff sim signoff/regflash.toml BENCH --corner tt` runs one
-testbench at one corner.
+testbench at one corner. `make offset-shares` measures each device group's
+share of the comparator offset (about two CPU hours, outside `make check`).
 
 ## Files
 
@@ -97,7 +98,7 @@ testbench at one corner.
 | rtl/ | the encoder and its d_cosim wrapper |
 | bench/ | ngspice testbenches: trip (generated), ramp, sine, wake, startup, powerdown, bias, and the shared converter and encoder includes |
 | scripts/ | Tcl measurement scripts: codes, sndr, dnl, wake |
-| tools/ | Tcl generators of the bank netlist and the trip testbench |
+| tools/ | Tcl generators of the bank netlist and the trip testbench, and the offset share study |
 | tests/ | tcltest tests of the scripts and the d_cosim walking test |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | doc/ | design notes and the design review |

@@ -174,7 +174,7 @@ CLK and CLKB, with CLKIN through 50 ohm and 50 ps edges.
   and the core L went to 0.3 um.
 - **Sinks of 2u/1u made the gate line slow.** They gave 0.55 pF of gate and
   1.2 ns a time constant at ss_cold. Sinks of 1u/0.5u keep W/L, have a
-  quarter of the gate, and cost 4.4 mV of threshold sigma and an output
+  quarter of the gate, and cost 5.5 mV of threshold sigma and an output
   resistance near 80 kohm; each stays saturated at ss_cold.
 - **Bias current spread of 0.6 to 1.5 times typical.** A moderate-inversion
   core was worse (0.43 times at ss_cold); K = 8 in strong inversion was the
@@ -232,9 +232,9 @@ schematic, the run recorded in the README's table.
   3.9 mV um), which is referred to the input through the mirror gm and the
   preamplifier gain, and the bleeds, whose gm (0.47 mS at tt, from the
   preamplifier's operating point) is close to that of an input device
-  (0.48 mS), so their mismatch reaches the input nearly undivided. Both are
-  the next sizing steps; these two contributions are estimates, not
-  separate mismatch runs.
+  (0.48 mS), so their mismatch reaches the input nearly undivided. The
+  offset shares below measure both; the latch pair alone accounts for
+  about 80 % of the variance.
 - **Ladder.** The trip bench reads a ladder gain error of -2.7 % at tt,
   -3.0 % at ss_cold and -2.8 % at ff_hot, and a mean offset of 0.73 to
   1.35 mV, with DNL of 0.030 to 0.034 LSB.
@@ -246,6 +246,179 @@ schematic, the run recorded in the README's table.
   bias decks reach their operating point only through ngspice's transient
   fallback. Both start with the supply at 0 V, where every node is at
   ground, so this is expected there.
+
+## Offset shares
+
+We ran the mismatch bench with mismatch on one device group at a time to
+find where the offset comes from. Every kit device outside the group gets
+mm_ok=0 in a scratch copy of the cells, and the bench (the trip deck and its
+DNL script) runs unchanged under `signoff sim ... mismatch --corner tt`, so
+the seeds are those of the sign-off run (1 to 4, or 1 and 2 where two
+samples were run). `make offset-shares` repeats the whole study and prints
+both tables below. All figures are from the schematic at tt.
+
+The run with every device mismatched reproduces the sign-off figures
+exactly. The bench's two ladder switches keep their mismatch in every run,
+which is harmless because they move every tap alike and the offsets are
+taken against the measured taps.
+
+The kit draws no random number for a device with mm_ok=0, so the draws of
+every later device move along the sequence. A group run is therefore a
+fresh sample of that group and not a slice of the sign-off samples. The
+variance from four samples of 31 comparators scatters by about 13 %, and
+from two samples by about 18 %. The shares are given against both the run
+with every device mismatched and the sum over the groups. Rows with two
+sigmas are seeds 1 and 2.
+
+| group | devices | offset sigma, seeds 1 to 4 (mV) | rms sigma (mV) | share of all | share of the sum |
+|---|---|---|---|---|---|
+| latch regeneration pair | latch xpp xpn xnp xnn | 4.25, 4.86, 3.85, 4.71 | 4.44 | 113 % | 80.8 % |
+| latch input mirrors and cascodes | latch xmp xmn xcp xcn | 1.29, 1.22 | 1.26 | 9 % | 6.5 % |
+| preamplifier bleeds | preamp xbp xbn xsp xsn, reference xsr xmr xdr xsd | 0.99, 1.11 | 1.05 | 6 % | 4.5 % |
+| preamplifier input pairs | preamp xp1a xp1b xp2a xp2b | 0.90, 1.10 | 1.01 | 6 % | 4.2 % |
+| preamplifier diode loads | preamp xdp xdn, park switches | 1.01, 0.96 | 0.99 | 6 % | 4.0 % |
+| post-amplifier | every device | 0.15, 0.11 | 0.13 | 0.1 % | 0.1 % |
+| preamplifier tails | preamp xt1 xt2 and their switches | 0.02, 0.02 | 0.02 | 0 | 0 |
+| latch reset switches and tail | latch xrn xrp xtail | 0.03, 0.02 | 0.02 | 0 | 0 |
+| slice bias diode | comparator xbias xbpark | 0.03, 0.02 | 0.03 | 0 | 0 |
+| bias generator slice sinks | bias xsink1..31 xswitch1..31 | 0.02, 0.04 | 0.03 | 0 | 0 |
+| ladder resistors | ladder_segment xrp xrn | 0.02, 0.02 | 0.02 | 0 | 0 |
+| every device | | 4.56, 3.99, 4.33, 3.76 | 4.17 | 100 % | |
+
+The mean of the sample sigmas is within 0.02 mV of the rms in every row.
+Only the latch pair and the run of every device had four samples; the
+other groups had two, to keep the study near two CPU hours, and the device
+sensitivities below confirm each of them. The deterministic trip bench
+reads 0.022 mV, so the last five groups are at that floor. The ladder
+resistors can reach the offsets only through the comparators, because the
+offsets are taken against the measured taps, but their DNL also stays at
+the nominal 0.03 LSB. DNL under the
+latch pair alone is 0.81 to 1.12 LSB with one missing code in seed 1, and
+under any other group at most 0.37 LSB.
+
+### Sensitivity to single devices
+
+A deterministic run of the trip deck at tt, with one device of one slice
+offset by a delvto, length or mobility step, gives each device's trip shift.
+It runs in ngspice directly with the header that signoff writes for tt,
+because signoff reads the kit's model names inside the copied device as
+cells. The nominal trip bench under signoff is the reference. The
+unperturbed slices moved by 0.004 to 0.013 mV, and the bisection resolves
+0.023 mV, so shifts under about 0.03 mV are at the floor.
+
+The kit sigma of each device is 3.9 mV um (NMOS) or 2.2 mV um (PMOS) over
+sqrt(WL) for the threshold, 2 nm for the length and 0.5 % um (NMOS) or
+0.33 % um (PMOS) over sqrt(WL) for the mobility factor, which the kit also
+draws. The last column is the trip sigma that one device gives.
+
+| device | W/L (um) | step | trip shift | kit sigma | sigma (mV) |
+|---|---|---|---|---|---|
+| latch xpp (PMOS) | 1/0.13 | delvto +10 and -10 mV | 0.38 mV/mV | 6.10 mV | 2.34 |
+| | | length +6 nm | 0.46 mV/nm | 2 nm | 0.93 |
+| | | mobility +2 % | -0.46 mV/% | 0.92 % | 0.42 |
+| latch xnp (NMOS) | 1/0.13 | delvto +10 and -10 mV | -0.16 mV/mV | 10.8 mV | 1.73 |
+| | | length +6 nm | 0.19 mV/nm | 2 nm | 0.38 |
+| | | mobility +2 % | 0.10 mV/% | 1.39 % | 0.14 |
+| preamp xp1a, xp2b (PMOS) | 30/0.5 | delvto +2 mV | -1.02 mV/mV | 0.57 mV | 0.58 |
+| | | length +6 nm | -0.10 mV/nm | 2 nm | 0.20 |
+| latch mirror xmp (NMOS) | 3/1 | delvto +5 mV | 0.37 mV/mV | 2.25 mV | 0.83 |
+| bleed xbp (NMOS) | 12/2 | delvto +5 mV | -0.89 mV/mV | 0.80 mV | 0.71 |
+| | | length +6 nm | -0.05 mV/nm | 2 nm | 0.10 |
+| preamp load xdp (NMOS) | 3/1 | delvto +5 mV | -0.31 mV/mV | 2.25 mV | 0.69 |
+| post-amplifier xp1 (PMOS) | 2/0.5 | delvto +10 mV | -0.025 mV/mV | 2.20 mV | 0.06 |
+| post-amplifier xn1 (NMOS) | 1/0.5 | delvto +10 mV | 0.007 mV/mV | 5.52 mV | 0.04 |
+
+The mirror and load length terms, the cascode xcp, the bleed reference
+diode xdr, the tail xt1, the reset switches, the latch tail, the slice bias
+diode and a bias sink each gave 0.04 mV or less. The positive and negative
+10 mV steps on the latch pair agree within 5 %, so the latch is linear over
+its own sigma.
+
+Summed over the devices of each group (both sides, the width term left
+out), the sensitivities give the group sigmas below against the mismatch
+runs. The agreement checks the runs against the kit's Pelgrom terms.
+
+| group | from sensitivities (mV) | mismatch runs (mV) |
+|---|---|---|
+| latch regeneration pair | 4.40 | 4.44 |
+| latch input mirrors and cascodes | 1.18 | 1.26 |
+| preamplifier bleeds | 1.01 | 1.05 |
+| preamplifier input pairs | 1.23 | 1.01 |
+| preamplifier diode loads | 0.98 | 0.99 |
+| post-amplifier (four input devices) | 0.10 | 0.13 |
+| every device | 4.92 | 4.17 |
+
+The runs show three things.
+
+- The latch pair is referred to the input with 0.16 (NMOS) and 0.38 (PMOS),
+  so its 10.8 mV and 6.1 mV of threshold sigma dominate everything else.
+  The PMOS half is the larger, probably because it carries the mirror
+  currents in reset and early evaluation, and its 2 nm length term
+  (0.93 mV a device) alone exceeds the threshold term of a whole input pair
+  (0.82 mV).
+- The bleeds reach the input with 0.89, as the notes estimated from their
+  gm, and the mirrors and loads with about 1/3, close to one over the
+  preamplifier gain.
+- The four sign-off samples (rms 4.17 mV) sit low. The sum of the group
+  variances is 24.4 mV2 (4.94 mV), and the sensitivities give 4.92 mV. The
+  gap is about two standard deviations of a four-sample estimate, so we
+  take about 4.9 mV as the expected sigma of the current sizes.
+
+### Sizing to 2.5 mV
+
+Each of the four samples must stay under 2.5 mV, so the expected sigma must
+be at most about 2.3 mV (5.3 mV2). Even a latch without mismatch leaves the
+preamplifier and mirror terms at 2.2 mV, so the latch pair alone cannot be
+the fix. We propose to scale W and L together, which keeps W/L, the
+currents and the gm of every device, so the sensitivities above hold to
+first order and each group's sigma falls with the square root of the area.
+
+| devices | now | proposed | area | group sigma (mV) |
+|---|---|---|---|---|
+| latch regeneration pair xpp xpn xnp xnn | 1u/0.13u | 4u/0.52u | 16x | 4.40 to 1.10 |
+| latch input mirrors xmp xmn | 3u/1u | 4.2u/1.4u | 2x | 1.18 to 0.83 |
+| bleeds xbp xbn | 12u/2u ng=2 | 17u/2.8u ng=2 | 2x | 1.01 to 0.71 |
+| input pairs, diode loads | unchanged | | | 1.23 and 0.98 |
+| total | | | | 4.92 to 2.21 |
+
+Scaling the diode loads with the mirrors as well (4.2u/1.4u) brings the
+total to 2.10 mV. The mirrors keep the loads' W/L, so the 1:1 copy holds
+apart from channel-length modulation, which is common to both sides.
+
+The cost of each step:
+
+- **Latch pair.** The gate area grows by 7.8 um2 a comparator. Each latch
+  output then carries two gates of 2.08 um2, up to about 68 fF at the
+  kit's oxide capacitance (15.4 fF/um2 NMOS, 17.5 fF/um2 PMOS) against about
+  4 fF now, beside the post-amplifier's 1.5 um2 of input gate and the 4u
+  reset switches. With gm unchanged we estimate that the regeneration time
+  constant grows two to three times, which must be checked against the 0.6 ns
+  decision budget and the 1.25 ns evaluation phase. The latch tail, at
+  twice the pair width, would go to 8u and add 6 um of gate a slice to the
+  CLK load, where the clock buffer already misses its edge target at
+  ss_cold.
+- **Mirrors.** Each preamplifier output gains 2.9 um2 of gate (about 45 fF),
+  which lowers its pole and slows the overdrive recovery that is already
+  open.
+- **Bleeds.** The gate area grows by 48 um2 a comparator, on the static
+  bleed gate line that the 2u/2u reference diode charges at wake-up, so
+  the slice's wake time needs a recheck. The drains add a few fF to the
+  preamplifier outputs.
+- **Power.** No current changes.
+
+Raising the preamplifier gain would divide the latch, mirror and load terms
+without slowing the latch, but not the bleed term, and the gain is tied to
+the bleed share at every corner. It was not run. None of the proposed
+sizes has been simulated yet; the sensitivity deck and the mismatch bench
+check them first.
+
+### Cost of the study
+
+Thirty runs of the 31-slice trip deck: 28 mismatch samples (four for the
+latch pair and for every device, two for each of the other ten groups) and
+the nominal and perturbed sensitivity runs. They took about 127 CPU minutes
+(about 255 CPU seconds a run, read from the process table) with three runs
+at a time beside the other work on the machine.
 
 ## Simulation cost
 
