@@ -5,10 +5,15 @@ table::main {
         -skip {count 0}
         -samples {count 128}
         -bin {count 31}
+        -amplitude {real 0}
     }] path options
     set skip [dict get $options -skip]
     set size [dict get $options -samples]
     set signal [dict get $options -bin]
+    set amplitude [dict get $options -amplitude]
+    if {$amplitude < 0 || $amplitude > 64} {
+        error "-amplitude $amplitude: the input amplitude must lie in 0..64 LSB"
+    }
 
     if {$size < 8 || $size % 2} {
         error "-samples $size: the record must be even and at least 8 samples"
@@ -57,6 +62,9 @@ table::main {
         }
         set scale [expr {$k == $half ? 1.0 : 2.0}]
         set power($k) [expr {$scale * ($real * $real + $imaginary * $imaginary) / ($size * $size)}]
+        if {$k == $signal} {
+            set phase [expr {atan2($imaginary, $real)}]
+        }
     }
 
     # SIGNAL AND NOISE
@@ -80,7 +88,32 @@ table::main {
 
     set sndr [expr {10.0 * log10($power($signal) / $noise)}]
     set sfdr [expr {10.0 * log10($power($signal) / $spur)}]
-    table::report [list \
-        sndr_db [format %.3f $sndr] \
-        sfdr_db [format %.3f $sfdr]]
+    set figures [list sndr_db [format %.3f $sndr] sfdr_db [format %.3f $sfdr]]
+
+    # CODES AGAINST AN IDEAL QUANTISER
+    # The ideal quantiser sees the input amplitude at the fitted phase, so
+    # codes lost to a compressed or clipped output show up as missing.
+    if {$amplitude > 0} {
+        foreach value $record {
+            set reached([expr {round($value)}]) 1
+        }
+        for {set n 0} {$n < $size} {incr n} {
+            set x [expr {$amplitude * cos(2.0 * $pi * $signal * $n / $size + $phase)}]
+            set code 0
+            for {set k 1} {$k <= 31} {incr k} {
+                if {$x > $k - 16} {incr code}
+            }
+            set ideal($code) 1
+        }
+        set missing 0
+        foreach code [array names ideal] {
+            if {![info exists reached($code)]} {incr missing}
+        }
+        lappend figures \
+            fitted_amplitude_lsb [format %.3f [expr {sqrt(2.0 * $power($signal))}]] \
+            code_min [tcl::mathfunc::min {*}$record] \
+            code_max [tcl::mathfunc::max {*}$record] \
+            missing_ideal_codes $missing
+    }
+    table::report $figures
 }

@@ -120,4 +120,31 @@ test sndr-3.4 {-bin must lie below Nyquist} -body {
     failure sndr [write_table sine.txt {time code} [sine_rows]] -bin 64
 } -match glob -result {failed: *-bin 64*}
 
+# CODES AGAINST THE IDEAL QUANTISER
+
+# A full-scale input of 15.10 LSB (-0.5 dBFS) reaches every code on the
+# ideal quantiser.
+test sndr-4.1 {an ideal record misses no code and fits its own amplitude} -body {
+    figures sndr [write_table sine.txt {time code} [sine_rows -0.5 128 31 0.37]] -amplitude 15.104
+} -match figures -result {{sndr_db 30.9 0.4} {sfdr_db 40 10} {fitted_amplitude_lsb 15.1 0.3} {code_min 0} {code_max 31} {missing_ideal_codes 0}}
+
+# An output compressed to 12 LSB (-2.5 dBFS) spans codes 4 to 27, so the
+# four codes at each end that the input reaches are missing.
+test sndr-4.2 {a compressed record misses the end codes} -body {
+    set result [figures sndr [write_table sine.txt {time code} [sine_rows -2.499 128 31 0.37]] -amplitude 15.104]
+    list [dict get $result missing_ideal_codes] [expr {abs([dict get $result fitted_amplitude_lsb] - 12.0) < 0.3}] \
+        [dict get $result code_min] [dict get $result code_max]
+} -result {8 1 4 27}
+
+# The same record at 196.875 MHz (63 cycles) gives the same count, so the
+# fitted phase is taken at the signal bin and not at bin 31.
+test sndr-4.3 {the ideal codes follow the signal bin} -body {
+    set result [figures sndr [write_table sine.txt {time code} [sine_rows -2.499 128 63 1.1]] -bin 63 -amplitude 15.104]
+    dict get $result missing_ideal_codes
+} -result 8
+
+test sndr-4.4 {a negative amplitude fails} -body {
+    failure sndr [write_table sine.txt {time code} [sine_rows]] -amplitude -3
+} -match glob -result {failed: *-amplitude -3*}
+
 finish
