@@ -12,7 +12,7 @@ OUTPUT_PORTS := code[4:0]
 
 port_list = $$(sed -n 's/^VL_DATA([0-9]*,\([a-z]*\),\([0-9]*\),\([0-9]*\))$$/\1[\2:\3]/p' $(1) | xargs)
 
-.PHONY: all test test-tcl test-icarus test-cosim signoff check netlists offset-shares clean layout layout-png
+.PHONY: all test test-tcl test-icarus test-cosim signoff check netlists offset-shares nyquist clean layout layout-png
 
 all: $(ENCODER_LIB)
 
@@ -40,6 +40,14 @@ signoff: all layout
 netlists:
 	tclsh tools/gen_bank.tcl
 	tclsh tools/gen_trip.tcl
+	tclsh tools/gen_overdrive.tcl
+	tclsh tools/gen_preamp.tcl
+
+# NYQUIST SINE
+# The whole converter on the 196.875 MHz sine at tt and ss_cold. Not part of
+# check: two whole-converter runs of 330 ns, recorded in the design notes.
+nyquist: all layout
+	signoff sim tools/nyquist.toml nyquist
 
 # OFFSET SHARES
 # Mismatch runs with one device group mismatched at a time, and the trip

@@ -5,3 +5,18 @@ proc slice_taps {k top} {
     if {$nhi eq "n32"} {set nhi $top}
     return [list p[expr {$k - 1}] p$k n[expr {32 - $k}] $nhi]
 }
+
+# Segments of the slices that a bench leaves out, as in the bank, and the
+# top segment and bottom switch of each ladder.
+proc ladder_rest {out drawn top} {
+    for {set k 1} {$k <= 31} {incr k} {
+        if {$k in $drawn} continue
+        lassign [slice_taps $k $top] plo phi nlo nhi
+        puts $out "xrp$k $plo $phi 0 rppd w=20u l=1u b=0"
+        puts $out "xrn$k $nlo $nhi 0 rppd w=20u l=1u b=0"
+    }
+    puts $out "xrptop p31 $top 0 rppd w=20u l=1u b=0"
+    puts $out "xrntop n0 n1 0 rppd w=20u l=1u b=0"
+    puts $out "xswp p0 pdb refl 0 sg13_lv_nmos w=120u l=0.13u ng=24"
+    puts $out "xswn n0 pdb refl 0 sg13_lv_nmos w=120u l=0.13u ng=24"
+}
