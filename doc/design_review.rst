@@ -106,14 +106,12 @@ S1 to S4. Results of the runs are in the design notes.
        low, so a comparator recovers slowly near a fast crossing, and a
        model fed by ramp-derived delays can miss it at 196.875 MHz.
      - risks SNDR near Nyquist
-     - Open. The sine run at tt shows the codes compressed to 2..29 (fitted
-       amplitude 13.8 codes against 15.1), while the ramp has no code error,
-       which points to the end comparators missing the peaks. A back-to-back NMOS clamp
-       between the preamplifier outputs held the low node above 0.12 V but
-       did not change the fitted amplitude, and was not kept. The model is to take its
-       rising and falling delays from a bank run with the 196.875 MHz sine
-       itself.
-     - Sine bench at tt; model bench (not built yet).
+     - The preamplifier outputs are equalised after each decision (finding
+       D1). A back-to-back NMOS clamp tried first held the low node above
+       0.12 V but did not change the fitted amplitude, and was not kept. The
+       model is to take its rising and falling delays from a bank run with
+       the 196.875 MHz sine itself.
+     - Overdrive bench; sine bench at tt; model bench (not built yet).
    * - S3
      - In power-down the self-biased amplifier output floats, and after a
        long sleep it can drift to mid-rail and bias the following inverter
@@ -130,3 +128,152 @@ S1 to S4. Results of the runs are in the design notes.
      - A code counts as missing if any sample in its input range reads more
        than 1 LSB from it, and wake and start-up settle on code 24 exactly.
      - Ramp, wake and startup benches at every corner.
+
+Review of the first cut
+-----------------------
+
+The first cut's netlists were read and its own benches and a few short
+decks were run on it. The findings D1 to D6 below come from that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Comparator 30 on the 96.875 MHz, -0.5 dBFS sine at tt: between peaks
+       OUTP rests at 0.04 V with its diode off, because once the pairs give
+       that side nothing its bleed wins. At a peak 14 mV above threshold the
+       differential output reaches only +10 mV and the comparator never
+       fires; the sine codes span 2 to 29.
+     - blocks SNDR near Nyquist, risks sndr
+     - An equaliser switch shorts the preamplifier outputs from just after
+       each decision until the clock falls, so every decision starts from a
+       reset preamplifier and the memory of a full overdrive lasts at most
+       one evaluation. The load nodes are still cut off by a full overdrive
+       during tracking (finding C6), so the criterion kept is recovery.
+     - Overdrive bench at every corner (row overdrive_recovery, on the
+       schematic and on the drawn slice); codes missing against an ideal
+       quantiser in the sine bench (row sine_codes, tt).
+   * - D2
+     - Offset sigma 3.76 to 4.56 mV over the four samples, DNL up to
+       1.57 LSB and one missing code, with the causes estimated.
+     - blocks offset_sigma, dnl_mismatch, missing_codes
+     - Shares measured by group (design notes, offset shares): the latch
+       regeneration pair held about 80 % of the variance. It moved from
+       1u/0.13u to 4u/0.3u and the latch mirrors to twice the load size.
+     - Mismatch bench at tt; the share table and the attempts in the notes.
+   * - D3
+     - Preamplifier gain 1.9 at ff_hot to 4.1 at ss_cold, end pairs 30 mV
+       into triode at ff_hot. The tail copied ISLICE 1.72 to 1.85 times and
+       the bleed its reference 6.1 to 7.1 times, and the diode current is
+       the small difference of the two.
+     - risks offset and DNL at the corners
+     - The bleed reference copies tail fingers through a replica of the
+       input pairs, so it sits at the tails' drain voltage, and the bleeds
+       and their reference use identical fingers and switch current
+       density. The slice diode got a series switch like the tails'.
+     - Preamp bench at every corner (row preamp_gain, at least 2.5); the
+       crossings in the notes.
+   * - D4
+     - The ladder taps move 20 mV at mid-scale and 11 mV near comparator 28
+       under the 96.875 MHz sine, a code-dependent delay of about 80 ps that
+       costs an ideal quantiser 2.3 dB at 196.875 MHz.
+     - risks model_sndr_nyquist
+     - Measured again on the new comparator; no mend yet, open.
+     - Tap motion and clock bus skew in the 196.875 MHz run (make nyquist),
+       recorded in the notes.
+   * - D5
+     - The whole converter at 196.875 MHz: 25.7 dB SNDR at tt and 18.2 dB
+       at ss_cold, codes 4 to 27 and 8 to 22.
+     - blocks an honest model_sndr_nyquist
+     - Preamplifier bandwidth from 0.27 to 0.33 GHz to 0.35 to 0.56 GHz
+       (twice the pair current, short loads); latch pairs at L = 0.3 um for
+       ss_cold. Still short: the bandwidth needed for 1 dB of amplitude loss
+       at ss_cold is about 0.5 GHz, with margin.
+     - make nyquist at tt and ss_cold, recorded in the notes; open in the
+       open items under its own key.
+   * - D6
+     - 4.9 CPU s per simulated ns of the whole converter, one CI run about
+       170 CPU minutes, about 90 minutes on 2 cores.
+     - breaks CI on a 2-core machine
+     - Cheaper decks, recorded in the CPU table of the notes.
+     - The CPU table in the notes, bench by bench and corner by corner.
+
+Review of the comparator change
+-------------------------------
+
+The change to the comparator (equaliser, tracked bleed reference, short
+loads, latch at L = 0.3 um, smaller post-amplifier input devices) was read
+before it was made, against the specification and the plan, with scratch
+decks of one comparator. C1 to C7 are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At ss_cold a 1 mV decision after an opposite 50 mV one repeats the
+       previous decision: the latch resolves at 1.02 ns and the hold node
+       moves only as the clock falls. The post-amplifier and hold latch take
+       0.35 to 0.4 ns after the latch. A systematic latch offset of +1 to
+       +1.5 mV at ss_cold and below -0.5 mV at ff_hot.
+     - breaks the plan's 0.6 ns budget for 1 mV; a window of about 2 mV
+       (0.16 LSB) at ss_cold
+     - Open. With the smaller post-amplifier input devices 2 mV decisions
+       are right at every corner and set the hold node 150 ps before the
+       clock falls at ss_cold.
+     - Scratch decision deck at +/-1 and 2 mV, in the notes; trip and ramp
+       benches at ss_cold.
+   * - C2
+     - The offset estimate from the proposed sizes is 3.3 mV, with the
+       bleeds' gm 1.7 times the pairs' (2.4 mV of it).
+     - blocks offset_sigma
+     - Bleeds at L = 2 um with twice the fingers, latch mirrors at twice the
+       load size. A 24-sample scratch run gave about 3.1 mV.
+     - Mismatch bench at tt.
+   * - C3
+     - Wake at ss_cold: ISLICE settles to 1 % in 18.5 ns (11.5 ns before) and
+       the bleed gate node in 34.5 ns; the preamplifier gain stays low for
+       about 15 ns.
+     - minor, risks wake_fast
+     - None yet; the wake rows are judged on the whole converter.
+     - Wake bench at every corner.
+   * - C4
+     - The switched clock load per slice doubles (CLK 17.9 fF, CLKB
+       19.5 fF), so the bank clock lines carry about 0.7 pF.
+     - minor, risks the delay-spread budget and the ss_cold edges
+     - The first inverter of the equaliser delay was made minimum size and
+       the NOR smaller. Generating EQ once in the clock buffer was not done,
+       to keep the slice's ports.
+     - Clock bus skew in make nyquist.
+   * - C5
+     - At comparator 31's trip point the tail keeps 24 mV of saturation
+       margin at ss_cold (103 mV before) and 7 mV at the ff_low_hot crossing;
+       one replica half is in triode at ff_hot.
+     - minor
+     - Open.
+     - Preamp bench at every corner and the crossings.
+   * - C6
+     - With +200 mV on one comparator the starved load stays at 0.12 V for
+       the whole reset phase; only the equaliser brings the outputs together.
+     - minor
+     - The row is the recovery criterion (missed decisions), not the
+       absence of a cut-off load.
+     - Overdrive bench.
+   * - C7
+     - Each comparator draws 63 uA p-p from its input at full overdrive as
+       the equaliser closes, about 1 mV on the input at the sampling instant
+       for 31 comparators (estimate).
+     - minor, estimated
+     - None unless a bank run shows more.
+     - Trip bench; sine benches.

@@ -421,6 +421,86 @@ the nominal and perturbed sensitivity runs. They took about 127 CPU minutes
 (about 255 CPU seconds a run, read from the process table) with three runs
 at a time beside the other work on the machine.
 
+## Comparator revision
+
+The first cut's comparator kept the memory of a full overdrive, its gain
+spread 1.8 to 4.1 over the corners, its preamplifier had 0.27 to 0.33 GHz of
+bandwidth, and its latch was too slow at ss_cold. We revised the
+preamplifier, the latch and the post-amplifier's input devices together.
+The figures in this section come from single-comparator scratch decks
+(comparator 16 or 30 with ideal tap sources, the bias generator, the clock
+buffer, 50 ohm sources and a 5 fF load), run on the schematic and not kept
+in the project, unless a bench of the project is named.
+
+### What was found on the first cut
+
+- **Memory.** After a -50 mV decision a +2 mV input decided wrong at tt,
+  ss_cold and ff_hot; so did -2 mV after +50 mV. The starved load node sat
+  at 0.03 V and recovered over more than one reset phase.
+- **Gain spread.** The tails copied ISLICE 1.80, 1.72 and 1.85 times (tt,
+  ss_cold, ff_hot), because their drains sit at 0.40, 0.27 and 0.54 V
+  against 0.51 V on the slice diode, and the 12u/2u bleeds copied their 2u/2u
+  reference 6.47, 7.08 and 6.10 times (fingers of 6 um against one of 2 um).
+  The diode current is the difference, 13.6, 3.5 and 28 uA.
+- **Bandwidth.** The diode and latch-mirror gates at L = 1 um dominate the
+  load node: 0.33 GHz at tt and 0.27 GHz at ss_cold (AC of the slice with the
+  clock held low).
+- **Latch at ss_cold.** At 1.08 V and -40 C the 0.13 um NMOS threshold is
+  0.57 V against a mid-rail reset level of 0.48 V, so a 50 mV decision took
+  0.9 to 1.0 ns from the bank clock to the output.
+- **Post-amplifier kick.** The self-biased amplifier's output side swings and
+  couples back through Cgd into one latch node only; with the preamplifier
+  equalised this tipped 2 mV decisions at tt until its devices were halved.
+
+### The revised comparator
+
+- An NMOS equaliser (4u/0.13u) across the preamplifier outputs, driven by
+  NOR(CLKB, CLKB delayed by two inverters), closes 0.3 to 0.4 ns after the
+  bank clock rises and opens as it falls. The latch has taken its decision by
+  then (0.19 to 0.25 ns for 50 mV), and the preamplifier tracks for the whole
+  reset phase from a reset state.
+- Tails copy the slice diode 4:1 (160 uA a pair at tt). The bleed reference
+  takes two tail fingers through a replica of the input pairs (gates on REFP
+  and REFN), so it sees the tails' drain voltage; its NMOS diode and the
+  bleeds share 1u/2u fingers, 4 against 30 each. The slice diode has a series
+  PD switch like the tails.
+- Loads 1.8u/0.5u, latch mirrors 3.6u/0.5u (twice the load), input pairs
+  20u/0.5u.
+- Latch pairs 4u/0.3u, tail 4u, reset gates 4u (NMOS) and 6u (PMOS) at
+  0.2 um.
+- Self-biased amplifier devices at half width.
+
+| figure | first cut | revised |
+|---|---|---|
+| preamplifier gain at the trip points, tt (preamp bench) | 2.6 to 2.7 | 3.25 to 3.29 |
+| same, ss_cold | 4.1 | 3.63 to 4.01 |
+| same, ff_hot | 1.8 to 2.3 | 2.78 to 2.88 |
+| lowest pair saturation margin at ff_hot (operating point, scratch) | -34 mV | +62 mV |
+| preamplifier -3 dB bandwidth tt / ss_cold / ff_hot (AC, scratch) | 0.33 / 0.27 / 0.38 GHz | 0.47 / 0.35 / 0.56 GHz |
+| +2 mV after -50 mV and -2 mV after +50 mV, tt, ss_cold, ff_hot (scratch) | wrong | right |
+| hold node set after the bank clock for 2 mV at ss_cold (scratch) | | 1.00 to 1.07 ns of a 1.22 ns window |
+
+The crossing runs below use the preamp and bias benches of the project.
+
+### Attempts on the offset
+
+Offset sigma of comparator 16 from a scratch deck of eight comparators with
+the kit's mismatch models at tt, one seed per run, by bisection of each
+trip point; the first cut reads 4.5 mV there, close to the sign-off
+mismatch runs (3.76 to 4.56 mV).
+
+| attempt | change | samples | offset sigma |
+|---|---|---|---|
+| 1 | equaliser, 4:1 tails, 1.8u/0.5u loads, 15u/1u bleeds, 4u/0.3u latch | 16 | about 4.8 mV |
+| 2 | bleeds 15u/2u, latch mirrors at twice the loads | 16 | about 2.6 mV |
+| 3 | bleeds 30u/2u against a 4-finger reference (gain at ff_hot held above 2.5) | 24 | about 3.1 mV |
+
+Attempt 3 is the netlist in the project. A group run of attempt 1 gave the
+latch pair 2.8 mV and the bleeds 2.4 mV; the pairs, mirrors and loads were
+each near 1 mV. Attempts 2 and 3 differ by less than their sampling scatter
+(about 15 %). The sign-off figures of the mismatch bench are in the results
+of the whole run below.
+
 ## Simulation cost
 
 CPU seconds of each testbench, from `signoff sim signoff/regflash.toml BENCH
