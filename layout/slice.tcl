@@ -462,6 +462,7 @@ proc subtap {chan xs} {
         drop VSS $chan $x $y
     }
     set floor [expr {$y + 0.3}]
+    puts [format "substrate tap %.2f um" $y]
 }
 
 # LADDER SEGMENT
@@ -598,10 +599,11 @@ proc preamp {} {
     lassign $size(xs) w l sng
     lassign $size(xt) w l tng
     lassign $size(xmr) w l rng
+    if {[finger xm] ne [finger xd]} {error "the load row draws xm in fingers of xd"}
     device R1 {xparkp n xpark 1} {xparkn n xpark 1}
     device R5 [list at 1.6] {xldd1 n xd 1 {viagate 0}} {xmp n xm 2} {xdp n xd 1} {xdn n xd 1} {xmn n xm 2} {xldd2 n xd 1 {viagate 0}} \
         {xeq n xeq 1} {xsd n xsd 1} {xsp n xsb 3} {xsn n xsb 3}
-    # Pair fingers sit half a pitch off the tail fingers
+    # Pair 1 leaves room on its right for the replica pair's own well
     device R6 [list at 4.36] {xp2dl p xp 1 {viagate 0}} [list xp2 p xp [expr {2 * $ng}] {conn_gates 0}] {xp2dr p xp 1 {viagate 0}}
     device R7 [list xs2 p xs $sng] [list xt2 p xt $tng] {xsr p xsr 1}
     device R8 [list xt1 p xt $tng] [list xs1 p xs $sng] [list xmr p xmr $rng]
