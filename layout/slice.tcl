@@ -705,13 +705,13 @@ bleeds
 
 tap p 0.5 0.3 [expr {$width - 0.5}] 0.46
 set floor 0.6
-channel C0 {VSS {vns pnb amp hold pop} {vn inv fb OUT pon}}
+channel C0 {VSS {vns pnb amp hold} {vn inv fb OUT} pop pon}
 row R1 up 0.6
 channel C1 {{PDB CLKB} {lon CLK} PD {pnb amp hold} {lop inv fb}}
 row R2 down 0.6
-channel C2 {{vps vp amp inv hold OUT} {pnb fb} VDD lop lon ISLICE vsd eqc0 clkbd eq}
+channel C2 {{vps vp amp inv OUT} {pnb fb} hold VDD lop lon ISLICE vsd eqc0 clkbd eq}
 row R3 up 0.6
-channel C3 {VSS PDB {PD ISLICE} {lon CLK} lop CLKB eqc0 clkbd VDD}
+channel C3 {VSS PDB PD ISLICE {lon CLK} lop CLKB eqc0 clkbd VDD}
 subtap C3 {0.5}
 row R4 down 0.6
 channel C4 {lop lon tail eqc0 clkbd eq VSS mn mp pop pon nbs bps bns}
@@ -732,11 +732,11 @@ for {set r 1} {$r <= 11} {incr r} {
     row B$r [expr {$r % 2 ? "down" : "up"}] 0.6
     if {$r % 2} {
         set sdchan(B$r) D$r
-        channel D$r {pop pon bps bns VSS}
+        channel D$r {pop bps VSS bns pon}
         if {$r in {3 7 11}} {subtap D$r {0.5}}
         if {$r < 11} {
             set sdchan(B[expr {$r + 1}]) D${r}u
-            channel D${r}u [expr {$r == 5 ? {VSS nb nbs} : {VSS bns bps pon pop}}]
+            channel D${r}u [expr {$r == 5 ? {VSS nb nbs} : {pon bns VSS bps pop}}]
         }
     } else {
         set gchan(B$r) D$r
@@ -828,12 +828,14 @@ proc trunks {} {
     trunk eqc0 9.0 {C2 C3 C4}
     trunk clkbd 9.6 {C2 C3 C4}
     trunk eq 10.2 {C2 C4 C5}
-    trunk hold 11.0 {C0 C1 C2}
+    # pop and pon lie 1.2 um either side of the bleed array's middle, so
+    # their tracks there come out equally long, and away from ISLICE
+    trunk pop 10.8 [list C0 C4 C5 {*}$sd C7 C9]
     trunk fb 11.74 {C0 C1 C2}
+    trunk pon 13.2 [list C0 C4 C5 {*}$sd C7 C9]
+    trunk hold 14.4 {C0 C1 C2}
     trunk OUT 15.76 {C0 C2} 0
     trunk ISLICE 16.4 {C2 C3 C8} $height
-    trunk pop 17.17 [list C0 C4 C5 {*}$sd C7 C9]
-    trunk pon 18.58 [list C0 C4 C5 {*}$sd C7 C9]
     trunk bps 19.8 [list C4 {*}$sd]
     trunk bns 20.4 [list C4 {*}$sd]
     trunk nbs 21.0 {C4 D5u}
