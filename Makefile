@@ -47,7 +47,7 @@ netlists:
 # The whole converter on the 196.875 MHz sine at tt and ss_cold. Not part of
 # check: two whole-converter runs of 330 ns, recorded in the design notes.
 nyquist: all layout
-	signoff sim tools/nyquist.toml nyquist
+	signoff sim tools/nyquist.toml nyquist --out build/signoff/nyquist
 
 # OFFSET SHARES
 # Mismatch runs with one device group mismatched at a time, and the trip

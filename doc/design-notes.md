@@ -482,6 +482,25 @@ in the project, unless a bench of the project is named.
 
 The crossing runs below use the preamp and bias benches of the project.
 
+### Crossings
+
+Each block's shortest bench was run once on the revised comparator at the
+crossings that the specification's ranges allow, outside CI, on the
+schematic. The fast and hot crossing at low supply is `signoff sim ... --at
+vdd=1.08 --corner ff_hot`; the passive crossings rerun the sign-off decks of
+ss_cold and ff_hot with the resistor, capacitor and HBT libraries swapped.
+
+| crossing | preamp gain, smallest of 1/16/31 | bias start_ratio | bias settle_ns | overdrive missed |
+|---|---|---|---|---|
+| ss, 1.08 V, -40 C, wcs (ss_cold) | 3.63 | 1 | 2.62 | 30 of 30 |
+| ff, 1.08 V, 85 C, bcs | 3.11 | 1 | 1.78 | 13 of 32 |
+| ss, 1.08 V, -40 C, bcs | 3.58 | 1 | 2.29 | not run |
+| ff, 1.32 V, 85 C, wcs | 2.91 | 1 | 2.24 | not run |
+
+No block stops working at a crossing. The overdrive row misses there as it
+does at the three corners (below), for the same reason, so the crossings add
+no corner of their own; the row is open.
+
 ### Attempts on the offset
 
 Offset sigma of comparator 16 from a scratch deck of eight comparators with
