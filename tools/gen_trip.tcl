@@ -46,7 +46,8 @@ for {set k 1} {$k <= $slices} {incr k} {
 }
 puts $out ""
 puts $out "* LADDER ENDS"
-puts $out "xtop p31 refh n0 n1 0 ladder_segment"
+puts $out "xtopp p31 refh 0 rppd w=20u l=1u b=0"
+puts $out "xtopn n0 n1 0 rppd w=20u l=1u b=0"
 puts $out "xswp p0 pdb refl 0 sg13_lv_nmos w=120u l=0.13u ng=24"
 puts $out "xswn n0 pdb refl 0 sg13_lv_nmos w=120u l=0.13u ng=24"
 puts $out ""
