@@ -12,7 +12,7 @@ OUTPUT_PORTS := code[4:0]
 
 port_list = $$(sed -n 's/^VL_DATA([0-9]*,\([a-z]*\),\([0-9]*\),\([0-9]*\))$$/\1[\2:\3]/p' $(1) | xargs)
 
-.PHONY: all test test-tcl test-icarus test-cosim signoff check netlists offset-shares nyquist clean layout layout-png
+.PHONY: all test test-tcl test-icarus test-cosim signoff check netlists offset-shares nyquist clean layout layout-png extracted
 
 all: $(ENCODER_LIB)
 
@@ -29,7 +29,7 @@ test-tcl:
 # Every configuration in signoff/ is run whole; its last line is the verdict.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: all layout
+signoff: all extracted
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -43,10 +43,17 @@ netlists:
 	tclsh tools/gen_overdrive.tcl
 	tclsh tools/gen_preamp.tcl
 
+# EXTRACTED SLICE
+# Magic's netlist of the drawn slice, with parallel fingers merged so that
+# the 31 slices of a bench simulate as fast as the schematic.
+extracted: layout
+	signoff extract signoff/slice.toml slice
+	tclsh tools/merge_fingers.tcl build/extracted/slice.spice build/extracted/slice_merged.spice
+
 # NYQUIST SINE
 # The whole converter on the 196.875 MHz sine at tt and ss_cold. Not part of
 # check: two whole-converter runs of 330 ns, recorded in the design notes.
-nyquist: all layout
+nyquist: all extracted
 	signoff sim tools/nyquist.toml nyquist --out build/signoff/nyquist
 
 # OFFSET SHARES
