@@ -565,6 +565,23 @@ array takes most of the growth.
 
 ![The slice, from make layout-png: P ladder at the top, pair 1 and the replica pair, tails, pair 2, N ladder, bleed array, loads, latch and equaliser timing, post-amplifier at the bottom](slice_layout.png)
 
+### Extracted netlist for simulation
+
+Magic extracts each finger as a device of its own and keeps the shorted
+dummies, so the slice's netlist has 230 devices against the schematic's 70
+(and its two resistors). A 31-slice trip run on it had done 8 of its 10
+searches after 15 minutes. `make extracted` therefore passes Magic's netlist
+(from `signoff extract`) through `tools/merge_fingers.tcl`, which merges
+fingers that share model, gate, bulk, length, finger width and the
+drain-source pair into one device with the summed width and junction areas
+and the finger count as ng, and drops the dummies whose drain, gate and
+source share a net. Every wiring capacitor is kept. The sign-off
+configuration simulates this netlist (key `extracted`), and signoff checks
+that it matches the schematic and holds Magic's capacitance. The preamp
+bench gives the same gains on both netlists to four digits (3.2057, 3.5361
+and 2.7579 at tt, ss_cold and ff_hot), and the trip deck at tt takes
+327 CPU s on the merged one.
+
 ### Floorplan
 
 Devices stand in rows with their diffusions aligned. A row sends its gates
