@@ -85,7 +85,8 @@ make check
 
 It builds the encoder library, runs the Tcl tests of the measurement scripts,
 the Icarus compile check and the d_cosim walking test, draws the slice
-(`make layout`, which writes `build/layout/slice.gds`), and then runs
+(`make layout`, which writes `build/layout/slice.gds`), extracts it and
+merges its fingers (`make extracted`), and then runs
 `signoff run` whole on every configuration in `signoff/`. The last line of
 each sign-off run is its verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the list of open items
@@ -93,6 +94,8 @@ in `signoff/pending`, which also holds every part of the specification that is
 not built yet. `signoff sim signoff/regflash.toml BENCH --corner tt` runs one
 testbench at one corner. `make offset-shares` measures each device group's
 share of the comparator offset (about two CPU hours, outside `make check`).
+`make nyquist` runs the whole converter on the 196.875 MHz sine at tt and
+ss_cold on the extracted slice (two 330 ns runs, outside `make check`).
 
 ## Files
 
@@ -100,9 +103,9 @@ share of the comparator offset (about two CPU hours, outside `make check`).
 |---|---|
 | circuits/ | one block a file: ladder_segment, preamp, latch, postamp, comparator, slice, bias, clock_buffer, bank (generated), regflash |
 | rtl/ | the encoder and its d_cosim wrapper |
-| bench/ | ngspice testbenches: trip (generated), ramp, sine, wake, startup, powerdown, bias, and the shared converter and encoder includes |
-| scripts/ | Tcl measurement scripts: codes, sndr, dnl, wake |
-| tools/ | Tcl generators of the bank netlist and the trip testbench, and the offset share study |
+| bench/ | ngspice testbenches: trip, overdrive and preamp (generated), ramp, sine, nyquist, wake, startup, powerdown, bias, and the shared converter and encoder includes |
+| scripts/ | Tcl measurement scripts: codes, sndr, dnl, wake, overdrive |
+| tools/ | Tcl generators of the bank netlist and the trip, overdrive and preamp testbenches, the finger merge of the extracted slice, the 196.875 MHz configuration for `make nyquist`, and the offset share study |
 | layout/ | the Magic script that draws the slice, the EXTBlock step, the row of three slices for the abutment check and the picture script |
 | tests/ | tcltest tests of the scripts, the d_cosim walking test and the planted faults |
 | signoff/ | the sign-off configurations (converter and drawn slice), the locked limits and the open items |
