@@ -74,7 +74,7 @@ test-cosim: $(ENCODER_LIB)
 	rm -rf $(COSIM_DIR)
 	mkdir -p $(COSIM_DIR)
 	echo 'set num_threads=1' > $(COSIM_DIR)/.spiceinit
-	sed 's|\$$ROOT|$(ROOT)|g' tests/cosim_walk.sp > $(COSIM_DIR)/cosim_walk.sp
+	sed 's|\$$ROOT|$(ROOT)|g' tests/cases/cosim_walk.sp > $(COSIM_DIR)/cosim_walk.sp
 	cd $(COSIM_DIR) && timeout 300 ngspice -b cosim_walk.sp > cosim_walk.log 2>&1; \
 	  status=$$?; \
 	  grep -E '^mismatch|passed, ' cosim_walk.log; \

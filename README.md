@@ -81,8 +81,9 @@ make check
 ```
 
 It builds the encoder library, runs the Tcl tests of the measurement scripts,
-the Icarus compile check and the d_cosim walking test, and then runs
-`signoff run` whole on every configuration in `signoff/`. The last line of
+the Icarus compile check and the d_cosim walking test
+(tests/cases/cosim_walk.sp), and then runs `signoff run` whole on every
+configuration in `signoff/`. The last line of
 each sign-off run is its verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the list of open items
 in `signoff/pending`, which also holds every part of the specification that is
@@ -98,6 +99,7 @@ testbench at one corner.
 | bench/ | ngspice testbenches: trip (generated), ramp, sine, wake, startup, powerdown, bias, and the shared converter and encoder includes |
 | scripts/ | Tcl measurement scripts: codes, sndr, dnl, wake |
 | tools/ | Tcl generators of the bank netlist and the trip testbench |
-| tests/ | tcltest tests of the scripts and the d_cosim walking test |
+| tests/ | tcltest tests of the measurement scripts |
+| tests/cases/ | the project's own test inputs: the d_cosim walking deck |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | doc/ | design notes and the design review |
