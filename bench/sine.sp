@@ -17,13 +17,17 @@ vclk clk_source 0 pulse(0 {vdd} 0.2n 50p 50p 1.2n 2.5n)
 vinp inp_source 0 sin({vcm} {amplitude} 96.875meg 0 0 17)
 vinn inn_source 0 sin({vcm} {-amplitude} 96.875meg 0 0 17)
 
-.options method=gear
+.options method=gear klu
 
 .control
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(vdd) i(vdd) i(vrefh) i(vrefl) v(refh_source) v(refl_source)
 set wr_singlescale
 set wr_vecnames
-tran 2.5n 330n 0 20p
+* The encoder's bridges make ngspice cut trtol from 7 to 1 for the whole
+* circuit, which costs half again as many timepoints. Every code is sampled
+* 2 ns away from the edges, so the default is restored.
+set xtrtol=7
+tran 2.5n 330n 0 40p
 
 * ANALOG POWER
 * Supply and both references over the record; the encoder is not included.
