@@ -18,13 +18,17 @@ vinp inp_source 0 pwl(0 {vcm - 0.10625} 10n {vcm - 0.10625} 180n {vcm + 0.10625}
 vinn inn_source 0 pwl(0 {vcm + 0.10625} 10n {vcm + 0.10625} 180n {vcm - 0.10625})
 
 * Default tolerances: reltol=1e-4 took 1.6 times the CPU time on this deck.
-.options method=gear
+.options method=gear klu
 
 .control
 save v(inp) v(inn) v(code0) v(code1) v(code2) v(code3) v(code4) v(vdd)
 set wr_singlescale
 set wr_vecnames
-tran 2.5n 190n 0 20p
+* The encoder's bridges make ngspice cut trtol from 7 to 1 for the whole
+* circuit, which costs half again as many timepoints. Every code is sampled
+* 2 ns away from the edges, so the default is restored.
+set xtrtol=7
+tran 2.5n 190n 0 40p
 linearize
 let half = v(vdd)/2
 let vin = v(inp) - v(inn)
