@@ -27,11 +27,17 @@ vclk clk_source 0 pwl(0 0 20n 0 20.05n {vdd} 40n {vdd} 40.05n 0 45n 0
 vinp inp_source 0 {vcm + 0.053125}
 vinn inn_source 0 {vcm - 0.053125}
 
-.options method=gear
+.options method=gear klu
 
 .control
 save i(vdd) i(vrefh) i(vrefl)
-tran 1n 130n 0 20p
+* The encoder's bridges make ngspice cut trtol from 7 to 1 for the whole
+* circuit. Every current is averaged over a held state, so the default is
+* restored. The operating point leaves latches metastable (889 uA at ff_hot),
+* and the short maximum step lets them resolve in the first nanosecond; with
+* 1 ns steps they stay, so the step must not be raised.
+set xtrtol=7
+tran 1n 130n 0 40p
 
 * CURRENT IN EACH HELD STATE
 * Supply and both references, each taken as a magnitude, averaged over a
