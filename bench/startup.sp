@@ -10,6 +10,8 @@ start-up of the whole converter on a 200 ns supply ramp from 0 V
 * clock comes from an inverter on the same supply, so its swing follows the
 * ramp; it rises 0.2 ns after each multiple of 2.5 ns, and the code is
 * sampled at the multiples. PD is held low and the input sits at the middle of code 24.
+* The record ends 60 ns after the ramp, so a start-up later than about 55 ns
+* fails as never settled instead of being read.
 vdd vdd 0 pwl(0 0 200n {vdd})
 vpd pd 0 0
 vclkdrive clk_drive 0 pulse({vdd} 0 0.2n 50p 50p 1.2n 2.5n)
@@ -18,13 +20,19 @@ xclkn clk_source clk_drive 0 0 sg13_lv_nmos w=4u l=0.13u
 vinp inp_source 0 {vcm + 0.053125}
 vinn inn_source 0 {vcm - 0.053125}
 
+* The default solver: under KLU's round-off alone the start-up during the
+* ramp ran differently and the code settled one clock later at ss_cold.
 .options method=gear
 
 .control
 save v(code0) v(code1) v(code2) v(code3) v(code4)
 set wr_singlescale
 set wr_vecnames
-tran 2.5n 300n 0 20p
+* The encoder's bridges make ngspice cut trtol from 7 to 1 for the whole
+* circuit, which costs half again as many timepoints. Every code is sampled
+* 2 ns away from the edges, so the default is restored.
+set xtrtol=7
+tran 2.5n 260n 0 40p
 linearize
 * The encoder outputs swing from 0 to vddd, which does not ramp.
 let half = 0.5
