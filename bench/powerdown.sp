@@ -33,9 +33,9 @@ vinn inn_source 0 {vcm - 0.053125}
 save i(vdd) i(vrefh) i(vrefl)
 * The encoder's bridges make ngspice cut trtol from 7 to 1 for the whole
 * circuit. Every current is averaged over a held state, so the default is
-* restored. The operating point leaves latches metastable (889 uA at ff_hot),
-* and the short maximum step lets them resolve in the first nanosecond; with
-* 1 ns steps they stay, so the step must not be raised.
+* restored. The operating point leaves latches metastable (889 uA at ff_hot).
+* The 40 ps maximum step lets them resolve within the first nanosecond, and
+* with 1 ns steps they stayed, so the step must not be raised.
 set xtrtol=7
 tran 1n 130n 0 40p
 

@@ -20,8 +20,9 @@ xclkn clk_source clk_drive 0 0 sg13_lv_nmos w=4u l=0.13u
 vinp inp_source 0 {vcm + 0.053125}
 vinn inn_source 0 {vcm - 0.053125}
 
-* The default solver: under KLU's round-off alone the start-up during the
-* ramp ran differently and the code settled one clock later at ss_cold.
+* The default solver is kept, because under KLU's round-off alone the
+* start-up during the ramp ran differently and the code settled one clock
+* later at ss_cold.
 .options method=gear
 
 .control
