@@ -195,10 +195,19 @@ CLK and CLKB, with CLKIN through 50 ohm and 50 ps edges.
   hides the one of the same name in the constants plot. The trip bench keeps
   its search vectors in the constants plot, passes decisions through shell
   variables and destroys each transient plot.
-- A maximum step of 5 ps (the print step) made whole-converter runs crawl;
-  the decks set a 20 ps maximum. A 100 ps maximum was slower still, because
-  the solver cut its steps at every clock edge, and reltol = 1e-4 took 1.6
+- Any XSPICE device in a deck makes ngspice lower trtol from 7 to 1 for the
+  whole circuit, and says so in its log ("Reducing trtol to 1 for xspice 'A'
+  devices"). The encoder's bridges are such devices, so the first decks ran
+  at trtol = 1, where a 100 ps maximum step was slower than 20 ps because
+  steps were rejected at every clock edge. `set xtrtol=7` in the control
+  block (a control variable, not an option) restores the default, and the
+  whole-converter decks now use a 40 ps maximum step. reltol = 1e-4 took 1.6
   times the CPU time of the default.
+- The operating point of the power-down deck leaves latches metastable: the
+  converter draws 889 uA at t = 0 at ff_hot. With the 40 ps maximum step
+  they resolve within the first nanosecond, but without a maximum step
+  (1 ns steps) they stayed, and the first sleep window read 889 uA instead
+  of 4.3 uA.
 - `>` in a control line redirects output to a file; the decks compare with
   `gt`, `ge`, `lt` and `eq`.
 - vlnggen takes the library name only from a `.v` source and exits 0 when it
@@ -249,29 +258,138 @@ schematic, the run recorded in the README's table.
 
 ## Simulation cost
 
-CPU seconds of each testbench, from `signoff sim signoff/regflash.toml BENCH
---corner CORNER` under `/usr/bin/time` (user time of ngspice and the post
-script), with four to nine runs sharing the 8 cores. The whole-converter
-decks run with a 20 ps maximum step and the default tolerances.
+Nearly all of the CPU time of a whole-converter deck goes into the kit's PSP
+models of about 1,900 transistors, which are evaluated at every Newton
+iteration. The matrix load takes 80 % of the analysis time and the
+factorisation 12 %, so the cost follows the number of iterations, and that is
+set by the timepoints, the rejected steps and the iterations a step needs.
+The decks of the first sign-off run took 85 accepted timepoints per simulated
+ns at tt, rejected a fifth of their steps and needed 3.3 iterations a step,
+mostly because ngspice ran them at trtol = 1 (see the testbench traps).
 
-| bench | corner | simulated | CPU seconds |
+### Changes to the decks
+
+We tried each change on a 40 ns cut of the sine deck at tt (the deck of the
+first sign-off run with its transient stopped at 40 ns), one after the
+other, and kept it only where the cut's 18 codes and its power held. The
+table gives Newton iterations, because CPU seconds depend on the machine's
+load.
+
+| deck of the cut | iterations | timepoints (rejected) | power | kept |
+|---|---|---|---|---|
+| first sign-off run: trtol 1, 20 ps maximum step | 14,085 | 4,203 (820) | 10.629 mW | |
+| trtol back to 7 | 9,583 | 2,633 (253) | 10.624 mW | yes, 1.47 times |
+| as above, 40 ps maximum step | 7,816 | 1,983 (308) | 10.619 mW | yes, 1.23 times |
+| as above, 100 ps maximum step | 7,627 | 1,753 (355) | 10.623 mW | no, 2 % |
+| 40 ps, abstol 1e-10 and vntol 1e-5 | 7,614 | 1,987 (310) | 10.619 mW | no, 3 % |
+| 40 ps, clock from a smooth source | 7,418 | 1,809 (348) | 10.618 mW | no, 5 % |
+| 40 ps, trapezoidal integration | 6,333 | 1,558 (166) | 10.651 mW | no |
+
+- With the 40 ps maximum the quiet part of each clock period costs half the
+  timepoints it did. The rest fall in the 0.5 ns after each clock edge
+  (clock buffer, latch regeneration, reset), where the truncation error sets
+  steps of 10 to 15 ps. With a 100 ps maximum three quarters of all
+  timepoints lay there, so a longer maximum gains little.
+- The smooth clock was a tanh of a sine with 50 ps from 10 to 90 %, which
+  sets no breakpoints. It saved 5 %, so the pulse source stays.
+- Trapezoidal integration saved 19 % but moved the power by 0.3 %, where
+  every other change moved it by less than 0.1 %, and gear was chosen for
+  robustness against 'timestep too small' at the corners.
+- Slower dac_bridge edges on the code outputs (50 ps instead of 1 ps) left
+  every count unchanged, because the bridges set no breakpoints.
+- KLU gave the same iterations and figures on the cut and cut the
+  factorisation from 11.8 s to 3.9 s, about 7 % of the CPU time. The sine,
+  ramp, wake, power-down and trip decks use it. The start-up deck does not,
+  because under KLU's round-off the start-up during the supply ramp ran
+  differently and the code at ss_cold settled one clock later (valid_ns 12.5
+  against 10, with a 20 ps and a 40 ps maximum step alike). The default
+  solver gave 10 with trtol 1 or 7 and a 19, 20 or 40 ps maximum step. KLU
+  took about 100 s from each start-up run at similar load.
+- The trip deck had a 5 ps maximum step (its print step) and reltol = 1e-4.
+  At tt a 20 ps maximum cut the iterations from 19,263 to 14,816, and the
+  default reltol then to 9,647. Four trip points moved by one bisection step
+  (47 uV), the tap voltages by up to 50 uV, and DNL stayed at 0.030 LSB. The
+  operating point before each search step (gmin stepping) now takes two
+  fifths of the iterations.
+- The power-down deck keeps a maximum step, because without one the latches
+  left metastable by the operating point did not resolve (see the testbench
+  traps). Dropping the encoder from it would save nothing measurable once
+  trtol is restored, so it keeps the whole converter.
+- The start-up record ends 60 ns after the supply ramp instead of 100 ns,
+  and the wake record 45 ns after the release instead of 70 ns. At ss_cold,
+  the slowest corner of both, the code is at 24 from 10 ns after the ramp to
+  the end (20 samples) and from 17.5 ns after the release to the end (11
+  samples). A start-up later than about 55 ns or a wake later than about
+  40 ns now fails as never settled instead of being read.
+
+### CPU time by bench
+
+CPU seconds are user plus system time of `signoff sim signoff/regflash.toml
+BENCH --corner CORNER` and its children (ngspice and the post script) under
+`/usr/bin/time`, on the schematic. The first decks are those of the first
+sign-off run, the present decks those of this section. The columns of other
+runs count the other ngspice runs on the 8 cores just before each run
+started and just after it ended, or give the load average where the count
+was not taken. Both sets ran in the same two hours. The bias deck is
+unchanged, so one run at each corner stands in both columns.
+
+| bench | corner | simulated, first / present | CPU s, first decks | other runs | CPU s, present decks | other runs |
+|---|---|---|---|---|---|---|
+| sine | tt | 330 ns | 1419 | 0, about 10 | 799 | 6, 9 |
+| start-up | tt | 300 ns / 260 ns | 1084 | 10, about 9 | 554 | 8, 3 |
+| start-up | ss_cold | 300 ns / 260 ns | 976 | 0, 10 | 582 | 8, 2 |
+| start-up | ff_hot | 300 ns / 260 ns | 1135 | 8, 8 | 574 | 2, 10 |
+| ramp | tt | 190 ns | 901 | 7, 9 | 443 | 9, 3 |
+| ramp | ss_cold | 190 ns | 1107 | 8, 3 | 443 | 3, 5 |
+| ramp | ff_hot | 190 ns | 943 | 10, 8 | 495 | 5, 9 |
+| mismatch | tt | 4 samples as trip | 1099 | 10, 8 | 498 | 6, 3 |
+| trip | tt | 10 searches of 2.4 ns | 263 | 9, 5 | 129 | 8, 9 |
+| trip | ss_cold | 10 searches of 2.4 ns | 287 | 3, 10 | 149 | 9, 8 |
+| trip | ff_hot | 10 searches of 2.4 ns | 283 | 10, 10 | 118 | 8, 8 |
+| wake | tt | 75 ns / 50 ns | 370 | 3, 10 | 137 | 8, 10 |
+| wake | ss_cold | 75 ns / 50 ns | 409 | 9, 9 | 114 | 8, 10 |
+| wake | ff_hot | 75 ns / 50 ns | 369 | 10, 9 | 113 | 10, 8 |
+| power-down | ff_hot | 130 ns | 346 | 5, 8 | 144 | 8, 8 |
+| bias | tt | 10.56 us | 52 | 3, 3 | 52 | 3, 3 |
+| bias | ss_cold | 10.56 us | 54 | 3, 3 | 54 | 3, 3 |
+| bias | ff_hot | 10.56 us | 42 | 3, 3 | 42 | 3, 3 |
+| sum | | | 11139 | | 5440 | |
+
+At eight to ten runs on the 8 cores a run takes up to 1.3 times the CPU
+seconds that it takes on a quieter machine. The start-up deck at ss_cold
+needed 71,918 iterations in 976 s in a run that started on an idle machine,
+and 73,247 in 1,319 s (19 ps maximum step) at a load of nine, so ratios are
+safest between runs at the same load. The four mismatch samples ran one
+after the other with the first decks (`-j 1`) and side by side with the
+present ones.
+
+One whole sign-off run (sine once, start-up, ramp, trip, wake and bias at
+three corners, mismatch with four samples, power-down once) adds up to
+11,139 CPU s (186 minutes) with the first decks and 5,440 CPU s (91
+minutes) with the present ones, 2.0 times less. The whole converter now
+costs 2.4 CPU s per simulated ns at tt (sine 799 s for 330 ns, ramp 443 s
+for 190 ns) against 4.3 and 4.7 with the first decks. Of the 150 CPU minutes
+of a CI run, about 60 are left for the extracted slice, the model, the
+logic benches and the fault reruns, which should aim at the shortest bench
+that catches them.
+
+### Figures of the first and present decks
+
+Every figure of the present decks is within the resolution of its bench of
+the figure of the first decks, from the same runs as the table above. The
+trip and mismatch figures move by up to three bisection steps (47 uV or
+0.004 LSB each), and the start-up and wake times are whole clock periods.
+The bias deck is unchanged.
+
+| figure | corner | first decks | present decks |
 |---|---|---|---|
-| trip | tt | 10 searches of 2.4 ns, each from an operating point | 223 |
-| mismatch | tt | 4 samples as trip | 984 in all |
-| ramp | tt / ss_cold / ff_hot | 190 ns | 929 / 1021 / 879 |
-| sine | tt | 330 ns | 1609 |
-| wake | tt / ss_cold / ff_hot | 75 ns | 336 / 397 / 330 |
-| startup | tt / ss_cold / ff_hot | 300 ns | 965 / 1098 / 1096 |
-| powerdown | ff_hot | 130 ns, mostly in power-down | 305 |
-| bias | ss_cold | 10.56 us of the bias generator alone | 50 |
-
-The whole converter costs 4.9 CPU seconds per simulated ns at tt (sine and
-ramp) and 5.4 at ss_cold (ramp), against the 1.4 that the plan's budget of
-8 CPU minutes for a 350 ns run allows, so it misses by a factor of 3.5. The
-runs of one sign-off add up to about 170 CPU minutes, and on 8 cores a whole
-`signoff run` is set by its longest runs, the sine and the three start-up
-runs. A whole `.ci/run` on a clean clone took 28 minutes on 8 cores, of which
-the sign-off simulations took 1534 s. On a machine of 2 cores the same run
-would take about 90 minutes. The plan's budget will be
-met by shorter records where a row allows it and by a cheaper deck
-(fewer timepoints at the clock edges) before the model runs are added.
+| sine.sndr_db | tt | 29.678 | 29.678 |
+| sine.analog_power_mw | tt | 10.622 | 10.611 |
+| startup.valid_ns | tt, ss_cold, ff_hot | 0, 10, 0 | 0, 10, 0 |
+| ramp.code_errors, ramp.missing_codes | every corner | 0, 0 | 0, 0 |
+| wake.wake_ns | tt, ss_cold, ff_hot | 15, 17.5, 12.5 | 15, 17.5, 12.5 |
+| powerdown.idd_ua | ff_hot | 15.706 | 15.696 |
+| trip.dnl_max_lsb | tt, ss_cold, ff_hot | 0.0300, 0.0337, 0.0300 | 0.0300, 0.0300, 0.0300 |
+| mismatch.offset_sigma_mv | samples 1 to 4 | 4.557, 3.991, 4.325, 3.757 | 4.541, 3.978, 4.305, 3.741 |
+| mismatch.dnl_max_lsb | samples 1 to 4 | 1.568, 1.046, 1.054, 0.769 | 1.560, 1.039, 1.043, 0.765 |
+| mismatch.missing_codes | samples 1 to 4 | 1, 0, 1, 0 | 1, 0, 1, 0 |
