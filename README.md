@@ -84,10 +84,11 @@ make check
 ```
 
 It builds the encoder library, runs the Tcl tests of the measurement scripts,
-the Icarus compile check and the d_cosim walking test, draws the slice
-(`make layout`, which writes `build/layout/slice.gds`), extracts it and
-merges its fingers (`make extracted`), and then runs
-`signoff run` whole on every configuration in `signoff/`. The last line of
+the Icarus compile check and the d_cosim walking test
+(tests/cases/cosim_walk.sp), draws the slice (`make layout`, which writes
+`build/layout/slice.gds`), extracts it and merges its fingers (`make
+extracted`), and then runs `signoff run` whole on every configuration in
+`signoff/`. The last line of
 each sign-off run is its verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the list of open items
 in `signoff/pending`, which also holds every part of the specification that is
@@ -107,6 +108,7 @@ ss_cold on the extracted slice (two 330 ns runs, outside `make check`).
 | scripts/ | Tcl measurement scripts: codes, sndr, dnl, wake, overdrive |
 | tools/ | Tcl generators of the bank netlist and the trip, overdrive and preamp testbenches, the finger merge of the extracted slice, the 196.875 MHz configuration for `make nyquist`, and the offset share study |
 | layout/ | the Magic script that draws the slice, the EXTBlock step, the row of three slices for the abutment check and the picture script |
-| tests/ | tcltest tests of the scripts, the d_cosim walking test and the planted faults |
+| tests/ | tcltest tests of the scripts and of the finger merge, and the planted faults |
+| tests/cases/ | the project's own test inputs: the d_cosim walking deck |
 | signoff/ | the sign-off configurations (converter and drawn slice), the locked limits and the open items |
 | doc/ | design notes and the design review |
