@@ -15,13 +15,15 @@ vclk clk_source 0 pulse(0 {vdd} 0.2n 50p 50p 1.2n 2.5n)
 vinp inp_source 0 sin({vcm} {amplitude} 196.875meg 0 0 17)
 vinn inn_source 0 sin({vcm} {-amplitude} 196.875meg 0 0 17)
 
-.options method=gear
+.options method=gear klu
 
 .control
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(vdd) v(xadc.xbank.p16) v(xadc.xbank.n16) v(xadc.xbank.p28) v(xadc.xbank.n4) v(xadc.xbank.clk1) v(xadc.xbank.clk31)
 set wr_singlescale
 set wr_vecnames
-tran 2.5n 330n 0 20p
+* trtol back to 7 under the encoder's bridges, as in the 96.875 MHz deck.
+set xtrtol=7
+tran 2.5n 330n 0 40p
 
 * TAP MOTION AND CLOCK BUS SKEW
 * Peak-to-peak of the thresholds of comparators 16 and 28 at their taps,
