@@ -36,7 +36,8 @@ let threshold16 = v(xadc.xbank.p16) - v(xadc.xbank.n16)
 let threshold28 = v(xadc.xbank.p28) - v(xadc.xbank.n4)
 meas tran motion16 pp threshold16 from=10n to=330n
 meas tran motion28 pp threshold28 from=10n to=330n
-meas tran skew trig v(xadc.xbank.clk1) val={vdd/2} rise=20 targ v(xadc.xbank.clk31) val={vdd/2} rise=20
+let logic = v(vdd)[0]/2
+meas tran skew trig v(xadc.xbank.clk1) val=$&logic rise=20 targ v(xadc.xbank.clk31) val=$&logic rise=20
 if ( (motion16 ge missing) or (motion28 ge missing) or (skew ge missing) )
   echo "error: a tap motion or skew measure failed"
 else

@@ -40,34 +40,42 @@ section II.
 
 ## Results
 
-All figures come from one `signoff run signoff/regflash.toml` on the
-schematic (kit transistors and rppd resistors with estimated wire loads).
-The slice is drawn and passes DRC, LVS and extraction in its own
-configuration, `signoff/slice.toml`, but `signoff/regflash.toml` still
-simulates its schematic, so no figure here is extracted, and the model does
-not exist yet. Each corner's figure is listed where the row spans corners.
+All converter figures come from one `signoff run signoff/regflash.toml` on
+the schematic (kit transistors and rppd resistors with estimated wire loads)
+at 06:11 on the present decks. The slice is drawn and passes DRC, LVS and
+extraction in `signoff/slice.toml`, whose gain row is judged on the
+extracted slice, but the converter's rows are still judged on the schematic,
+and the model does not exist yet. A revised comparator was drawn and run as
+well and was not kept; its figures are in the design notes.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| DNL from trip points (trip) | 0.5 LSB | 0.030 | 0.034 | 0.030 | met on the schematic |
-| offset sigma, 4 mismatch samples (mismatch) | 3 mV | 3.76 to 4.56 | | | missed, open |
-| DNL under mismatch (mismatch) | 1 LSB | 0.77 to 1.57 | | | missed, open |
+| DNL from trip points (trip) | 0.5 LSB | 0.030 | 0.030 | 0.030 | met on the schematic |
+| offset sigma, 4 mismatch samples (mismatch) | 3 mV | 3.74 to 4.54 | | | missed, open |
+| DNL under mismatch (mismatch) | 1 LSB | 0.77 to 1.56 | | | missed, open |
 | missing codes under mismatch (mismatch) | 0 | 0 to 1 | | | missed, open |
 | SNDR, 96.875 MHz, -0.5 dBFS, 128 samples (sine) | 28 dB min | 29.68 | | | met on the schematic |
-| analog power at 400 MS/s (sine) | 22 mW | 10.62 | | | met |
+| analog power at 400 MS/s (sine) | 22 mW | 10.61 | | | met |
 | wake from PD release (wake) | 50 ns, stretch 25 ns | 15.0 | 17.5 | 12.5 | met, stretch met |
-| power-down current, worst of four held states (powerdown) | 20 uA | | | 15.7 | met |
+| power-down current, worst of four held states (powerdown) | 20 uA | | | 15.70 | met |
 | ramp code errors over 1 LSB (ramp) | 0 | 0 | 0 | 0 | met |
 | missing codes on the ramp (ramp) | 0 | 0 | 0 | 0 | met |
 | start-up after a 200 ns supply ramp (startup) | 100 ns | 0 | 10 | 0 | met |
 | bias start on a 10 us ramp (bias) | 0.99 min | 1 | 1 | 1 | met |
 | bias loop settling after a kick (bias) | 10 ns | 2.28 | 2.62 | 2.01 | met |
+| overdrive recovery, comparators 2 and 30, 196.875 MHz (overdrive, own row) | 0 missed | 30 | 30 | 15 | missed, open |
+| preamplifier gain, comparators 1, 16, 31 (preamp, own row) | 2.5 min | 2.63 | 4.06 | 1.89 | missed at ff_hot, open |
+| codes an ideal quantiser reaches and the sine does not (sine, own row) | 0 | 4 | | | missed, open |
 | model SNDR at 196.875 MHz | 28 dB min | | | | model not built |
 | encoder bench, reset test, flow rows | | | | | not built |
 
-The verdict of that run is SIGNOFF OPEN: every failing item is listed in
-`signoff/pending`. The design notes give the operating
-points, the failures met on the way and the CPU cost of each testbench.
+That run ended SIGNOFF FAIL, because the three new rows of the design's own
+were not yet listed in `signoff/pending`; they stand there now with every
+other failing item, so the same figures give SIGNOFF OPEN. `signoff run
+signoff/slice.toml` ends SIGNOFF OPEN with the slice's gain row open. The design notes give the operating points,
+the comparator revision and why it was not kept, the failures met on the
+way and the CPU cost of each testbench; the design review holds the
+findings and what covers each.
 
 ## Building and testing
 

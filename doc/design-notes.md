@@ -187,6 +187,19 @@ CLK and CLKB, with CLKIN through 50 ohm and 50 ps edges.
   1.35 mW at tt against a 0.4 mW budget line, which the two loads alone
   (0.52 mW of CV^2 f) already exceed.
 
+- **Revised comparator: ramp at ss_cold on the extracted slice.** 10 code
+  errors and 10 missing codes, with the codes up to 2 LSB low at the bottom
+  of the ramp; none on the revised schematic. Not mended; the revision was
+  not kept (comparator revision).
+- **Revised comparator: power-down current.** 20.26 uA at ff_hot on its
+  extracted slice (21.2 uA on its schematic), against 15.7 uA. Gate current
+  of the larger PMOS tails, whose gates PD pulls to VDD, is the likely cause.
+  Not mended; the revision was not kept.
+- **Revised comparator: overdrive at 196.875 MHz.** The equaliser removed
+  the memory, but the end comparators still miss the sine's peaks because
+  the preamplifier's bandwidth (0.35 to 0.56 GHz on the schematic, less on
+  the drawn slice with 51 fF on each output) costs the peak amplitude.
+
 ## Testbench traps
 
 - `compose NAME values a b c` reads its list as an expression, so a value
@@ -216,6 +229,13 @@ CLK and CLKB, with CLKIN through 50 ohm and 50 ps edges.
   generated inputs.h and outputs.h.
 - d_cosim sends vectors most significant bit first, so the wrapper's `t` is
   wired from T30 down to T0 and `code` from CODE4 down to CODE0.
+
+- Once the slice is listed with a layout, the levels above it see only its
+  extracted netlist, so a deck that instantiates `ladder_segment` outside a
+  slice fails with an unknown subcircuit. The bank, trip, overdrive and
+  preamp decks draw their extra segments as rppd devices.
+- A `{vdd/2}` value inside a control-block `meas` is not evaluated; the
+  Nyquist deck computes the level with `let` first.
 
 ## First sign-off run
 
@@ -435,7 +455,11 @@ at a time beside the other work on the machine.
 The first cut's comparator kept the memory of a full overdrive, its gain
 spread 1.8 to 4.1 over the corners, its preamplifier had 0.27 to 0.33 GHz of
 bandwidth, and its latch was too slow at ss_cold. We revised the
-preamplifier, the latch and the post-amplifier's input devices together.
+preamplifier, the latch and the post-amplifier's input devices together,
+drew the revised slice and ran every bench on its extracted netlist. The
+revision improved most figures but broke two rows that the first cut meets
+(below, why it was not kept), so the circuits in the project are still the
+first cut's and the revision is the next step once those two are mended.
 The figures in this section come from single-comparator scratch decks
 (comparator 16 or 30 with ideal tap sources, the bias generator, the clock
 buffer, 50 ohm sources and a 5 fF load), run on the schematic and not kept
@@ -491,6 +515,67 @@ in the project, unless a bench of the project is named.
 
 The crossing runs below use the preamp and bias benches of the project.
 
+### Why the revision was not kept
+
+`signoff run signoff/regflash.toml` at 05:36 on the revised comparator's
+extracted slice (merged fingers) and the present decks, 7,760 CPU s:
+
+| row | first cut (schematic) | revised (extracted) |
+|---|---|---|
+| sndr, tt | 29.68 dB | 30.81 dB (SFDR 42.4 dB, fitted amplitude 14.6 of 15.1 LSB, codes 0 to 30) |
+| offset_sigma, 4 samples | 3.74 to 4.54 mV | 3.06 to 3.72 mV |
+| dnl_mismatch | 0.77 to 1.56 LSB | 0.63 to 1.13 LSB |
+| missing_codes | 0 to 1 | 0 to 1 |
+| dnl (trip) | 0.030 LSB | 0.030 to 0.053 LSB |
+| wake, tt / ss_cold / ff_hot | 15 / 17.5 / 12.5 ns | 17.5 / 22.5 / 12.5 ns |
+| function_corners, ss_cold | 0 | **10 code errors, 10 missing codes** |
+| powerdown_current, ff_hot | 15.7 uA | **20.26 uA** (21.2 uA on the schematic) |
+| overdrive_recovery, tt / ss_cold / ff_hot | | 20 / 30 / 15 of 28 to 30 |
+
+- **Ramp at ss_cold.** On the extracted slice the codes trail the input by up
+  to 2 codes at the bottom of the ramp and by none at the top; the same
+  deck on the revised schematic has no code error. The doubled pop and pon
+  wiring of that layout (51 and 54 fF, both nets running the full 158 um of
+  the cell) is the suspect; it has not been isolated.
+- **Power-down current.** A single-slice deck at ff_hot, 15 to 30 ns after PD
+  rises during an evaluation, draws 419 nA a slice against 271 nA for the
+  first cut. The latch takes 191 nA (153 nA before) and the slice's bias
+  diode branch about 195 nA (109 nA). That branch carries no current to the
+  bias sink (1.8 nA), so we take it to be gate current of the PMOS tails,
+  whose gates PD pulls to VDD while their channels sit near ground: the
+  tails' gate area grew from 40 to 80 um2 and the current from 109 to
+  195 nA. Moving the tail switches below the tails, so that a tail's
+  channel follows its gate in power-down, and a PD switch on the latch
+  mirrors are the mends to try.
+- **Overdrive.** The equaliser removes the memory (a 2 mV decision after an
+  opposite 50 mV one is right at every corner), but at 196.875 MHz the
+  preamplifier's bandwidth still costs the end comparators their peaks:
+  its output at the peak of a sine lies below the static threshold, which is
+  an amplitude loss rather than a recovery fault.
+
+### The whole converter at 196.875 MHz
+
+`make nyquist` (the whole converter on the 196.875 MHz, -0.5 dBFS coherent
+sine, 128 samples, on the extracted slice with merged fingers) was run once,
+on the revised comparator's layout, with the first decks' solver settings.
+It took 6,150 CPU s for the two runs. Its deck ended with an error in the
+clock-skew measure (a parameter in a control-block `meas`, since mended), so
+signoff printed no figure; the figures below come from the same runs'
+samples and logs through `scripts/sndr.tcl`.
+
+| corner | SNDR | SFDR | fitted amplitude | codes | ideal codes missing | tap motion, comparator 16 / 28 |
+|---|---|---|---|---|---|---|
+| tt | 29.23 dB | 37.2 dB | 13.3 of 15.1 LSB | 2 to 29 | 4 | 69 / 34 mV p-p |
+| ss_cold | 6.5 dB | 8.0 dB | 6.9 LSB | 5 to 22 | 14 | 65 / 32 mV p-p |
+
+The first cut gave 25.7 dB at tt and 18.2 dB at ss_cold on the schematic
+(review of the first cut, D5). The revision reaches 28 dB at tt on its
+extracted slice but fails at ss_cold, as its ramp does there. The tap motion
+of 69 mV p-p at mid-scale is 2.8 LSB; at the 196.875 MHz zero-crossing slope
+(0.234 V/ns) it is a delay of about 0.15 ns, and the clock-bus skew was not
+measured, so the delay spread of finding D4 is not known. The first cut has
+not been run on this sine on its extracted slice.
+
 ### Crossings
 
 Each block's shortest bench was run once on the revised comparator at the
@@ -507,8 +592,12 @@ ss_cold and ff_hot with the resistor, capacitor and HBT libraries swapped.
 | ff, 1.32 V, 85 C, wcs | 2.91 | 1 | 2.24 | not run |
 
 No block stops working at a crossing. The overdrive row misses there as it
-does at the three corners (below), for the same reason, so the crossings add
-no corner of their own; the row is open.
+does at the three corners, for the same reason, so the crossings add no
+corner of their own; the row is open. The first comparator, which the
+project keeps, gives a preamplifier gain of 2.27 at the fast, hot, low-supply
+crossing, 3.58 at ss with bcs and 2.13 at ff with wcs (2.63, 4.06 and 1.89 at
+tt, ss_cold and ff_hot), from the same runs; its bias generator is the same
+block, so the bias columns hold for it.
 
 ### Attempts on the offset
 
@@ -523,7 +612,7 @@ mismatch runs (3.76 to 4.56 mV).
 | 2 | bleeds 15u/2u, latch mirrors at twice the loads | 16 | about 2.6 mV |
 | 3 | bleeds 30u/2u against a 4-finger reference (gain at ff_hot held above 2.5) | 24 | about 3.1 mV |
 
-Attempt 3 is the netlist in the project. A group run of attempt 1 gave the
+Attempt 3 is the revised netlist that was drawn and run. A group run of attempt 1 gave the
 latch pair 2.8 mV and the bleeds 2.4 mV; the pairs, mirrors and loads were
 each near 1 mV. Attempts 2 and 3 differ by less than their sampling scatter
 (about 15 %). The sign-off figures of the mismatch bench are in the results
@@ -674,31 +763,30 @@ kit's sg13_lv MOS and rppd generator cells and wires them in metal 1 to 5.
 `make layout` runs it and then adds the EXTBlock layer that Magic leaves off
 the resistors, which gives `build/layout/slice.gds`. `make layout-png`
 draws `doc/slice_layout.png` from it. The device sizes stand in one table at
-the top of the script, and each block (preamplifier, bleeds, latch,
-equaliser timing, post-amplifier, slice bias, ladder segment) is one
-procedure that names its devices, the row that each stands in and the net
-of every terminal. The cell is 25.00 um wide and 157.77 um high
-(3944.2 um2). It was 76.58 um high for the first comparator, and the bleed
-array takes most of the growth.
+the top of the script, and each block (preamplifier, latch, post-amplifier,
+slice bias, ladder segment) is one procedure that names its devices, the row
+that each stands in and the net of every terminal. The cell is 25.00 um wide
+and 76.58 um high (1914.5 um2).
 
-![The slice, from make layout-png: P ladder at the top, pair 1 and the replica pair, tails, pair 2, N ladder, bleed array, loads, latch and equaliser timing, post-amplifier at the bottom](slice_layout.png)
+![The slice, from make layout-png: P ladder at the top, pair 1, tails, pair 2, N ladder, bleeds, latch and loads, post-amplifier at the bottom](slice_layout.png)
 
 ### Extracted netlist for simulation
 
 Magic extracts each finger as a device of its own and keeps the shorted
-dummies, so the slice's netlist has 230 devices against the schematic's 70
-(and its two resistors). A 31-slice trip run on it had done 8 of its 10
-searches after 15 minutes. `make extracted` therefore passes Magic's netlist
+dummies, so the netlist of the revised comparator's layout had 230 devices against
+its schematic's 70 (and two resistors), and a 31-slice trip run on it had
+done 8 of its 10 searches after 15 minutes. The first comparator's layout
+gives 113 fingers, of which 10 are dummies, for the schematic's 58 devices. `make extracted` therefore passes Magic's netlist
 (from `signoff extract`) through `tools/merge_fingers.tcl`, which merges
 fingers that share model, gate, bulk, length, finger width and the
 drain-source pair into one device with the summed width and junction areas
 and the finger count as ng, and drops the dummies whose drain, gate and
-source share a net. Every wiring capacitor is kept. The sign-off
-configuration simulates this netlist (key `extracted`), and signoff checks
-that it matches the schematic and holds Magic's capacitance. The preamp
-bench gives the same gains on both netlists to four digits (3.2057, 3.5361
-and 2.7579 at tt, ss_cold and ff_hot), and the trip deck at tt takes
-327 CPU s on the merged one.
+source share a net. Every wiring capacitor is kept. On the revised
+comparator the preamp bench gave the same gains on both netlists to four
+digits (3.2057, 3.5361 and 2.7579 at tt, ss_cold and ff_hot), and the trip
+deck at tt took 327 CPU s on the merged one. `make nyquist` simulates this
+netlist (key `extracted` in its configuration); the sign-off configuration
+still simulates the schematic (see the open items).
 
 ### Floorplan
 
@@ -711,94 +799,69 @@ meet the metal 5 buses. From the bottom of the cell:
 | y (um) | row | contents |
 |---|---|---|
 | 0.3 | | substrate tap across the cell |
-| 3.8 to 6.6 | R1, NMOS | post-amplifier NMOS, preamplifier park switches xparkp and xparkn |
-| 9.8 to 14.6 | R2, PMOS | post-amplifier PMOS |
-| 21.4 to 28.3 | R3, PMOS | latch PMOS pair between dummies, xrp, equaliser timing PMOS, xbsw, slice bias diode xbias, xbpark |
-| 34.6 | | substrate tap across the cell |
-| 35.2 to 40.0 | R4, NMOS | latch NMOS pair between dummies, xtail, xrn, cascodes xcp and xcn, equaliser timing NMOS |
-| 48.6 to 54.4 | R5, NMOS | load row, equaliser xeq, bleed switches xsd, xsp and xsn |
-| 58.4 | | substrate tap across the cell |
-| 58.9 to 113.9 | B1 to B11, NMOS | bleed array, with xdr in B6 and substrate taps at 74.7 and 95.3 |
-| 117.2 | | substrate tap across the cell |
-| 117.6 to 119.9 | | N ladder segment, NLO tap on its upper strip |
-| 120.6 to 126.4 | R6, PMOS | pair 2 in its own n-well (cs2) |
-| 130.2 to 136.0 | R7, PMOS | xs2, xt2 and xsr in a VDD well |
-| 137.4 to 143.2 | R8, PMOS | xt1, xs1 and xmr in the same well |
-| 148.2 to 154.1 | R9, PMOS | pair 1 in its own n-well (cs1), replica pair in a well on rm |
-| 155.3 to 157.6 | | P ladder segment, PHI tap on its lower strip |
+| 2.6 to 5.4 | R1, NMOS | post-amplifier NMOS, preamplifier park switches xparkp and xparkn |
+| 8.6 to 13.4 | R2, PMOS | post-amplifier PMOS |
+| 17.2 to 23.1 | R3, PMOS | latch PMOS pair between dummies, xrp, bleed reference xsr and xmr, slice bias diode xbias and xbpark |
+| 26.9 to 31.7 | R4, NMOS | latch NMOS pair between dummies, xtail, xrn, cascodes xcp and xcn, load row |
+| 36.7 to 43.5 | R5, NMOS | bleed switches and reference xsd, xdr, xsp, xsn, bleeds xbp and xbn |
+| 45.7 | | substrate tap across the cell |
+| 46.3 to 48.1 | | N ladder segment, NLO tap on its upper strip |
+| 49.0 to 54.8 | R6, PMOS | pair 2 in its own n-well (cs2) |
+| 58.6 to 64.5 | R7, PMOS | tails and their switches xs2, xt2, xt1, xs1 in a VDD well |
+| 67.7 to 73.5 | R8, PMOS | pair 1 in its own n-well (cs1) |
+| 74.3 to 76.2 | | P ladder segment, PHI tap on its lower strip |
 
-Rows R2 and R3 share one VDD well, and R7 and R8 another, each with a tap
-at both ends. The channels hold 1 to 14 tracks at a 0.6 um pitch.
+Rows R2 and R3 share one VDD well with a tap at its left end, and R7 has a
+tap at each end. The channels between the rows hold 2 to 8 tracks at a
+0.6 um pitch.
 
-Each input pair is one 8-finger generator cell of 5 um by 0.5 um fingers,
-whose gates are wired finger by finger in the order A B B A A B B A. The two
-devices of a pair therefore share one centroid in the middle of the row, and
-every boundary between A and B falls on a shared source. In pair 1, A is
-xp1a (INP, drain pon) and B is xp1b (PHI, drain pop). In pair 2, A is xp2a
-(INN, drain pop) and B is xp2b (NLO, drain pon). The A device holds both end
-drains, so each preamplifier output collects five drain contacts, three from
-one pair and two from the other. A one-finger dummy stands at each end of
-both rows with its gate, source and drain on the pair's common source, and
-each pair's n-well is tied to that source by taps at both ends.
+Each input pair is one 12-finger generator cell of 5 um by 0.5 um fingers,
+whose gates are wired finger by finger in the order A B B A A B B A A B B A.
+The two devices of a pair therefore share one centroid in the middle of the
+row, and every boundary between A and B falls on a shared source. In pair 1,
+A is xp1a (INP, drain pon) and B is xp1b (PHI, drain pop). In pair 2, A is
+xp2a (INN, drain pop) and B is xp2b (NLO, drain pon). The A device holds
+both end drains, so each preamplifier output collects seven drain contacts,
+four from one pair and three from the other. A one-finger dummy stands at
+each end of both rows with its gate, source and drain on the pair's common
+source, and each pair's n-well is tied to that source by taps at both ends.
+The pair rows stand half a finger pitch off the tail fingers, so that no
+drop of a pair lands next to one of a tail.
 
-Each tail (16 fingers of 5 um by 0.5 um) stands in a row of its own with
-its 8-finger switch, xs2 and xt2 in R7 and xt1 and xs1 in R8, so that each
-tail meets its pair's common source in the channel between them. The bleed
-reference xsr and xmr takes the right ends of R7 and R8, in the tails' well
-and with their fingers. The replica pair xrpa and xrpb is one two-finger
-cell on a shared source rm, directly above xmr at the right end of R9. Its
-n-well is tied to rm by taps at both ends and stands 2.48 um from pair 1's
-well (the script stops below 1.8 um).
+The P ladder segment lies directly above pair 1, and the six xp1b gates land
+on its PHI strip. The N segment lies directly below pair 2 and feeds the
+xp2b gates from its NLO strip. The far strips (PLO and NHI) are brought to
+the left edge at the height of PHI and NLO, which leave at the right edge,
+so abutting slices continue both ladders.
 
-The P ladder segment lies directly above pair 1, and the pair's PHI gates
-and xrpa's gate land on its PHI strip. The N segment lies directly below
-pair 2 and feeds the xp2b gates from its NLO strip, and a trunk takes NLO up
-to xrpb. The far strips (PLO and NHI) are brought to the left edge at the
-height of PHI and NLO, which leave at the right edge, so abutting slices
-continue both ladders.
-
-The two bleeds and their diode xdr have 64 fingers of 1 um by 2 um, which in
-one row would be about 150 um long. They are therefore drawn as an array of
-eleven rows. Each bleed row holds a dummy, three fingers of one bleed, three
-of the other and another dummy. Rows mirrored about
-the middle row B6 have the bleeds on opposite sides, so xbp and xbn share
-the array's centroid. B6 holds xdr's four fingers between dummies, in the
-middle of the array. Alternate rows face each other across a shared gate
-channel (nb), and each row has its own half of the source and drain channel,
-because contacts of facing rows line up whatever the offset. The 15 um bleed
-switches are drawn as three 5 um fingers each.
-
-The latch's PMOS and NMOS regeneration pairs are each one two-finger cell
-on a shared source, with a dummy on each side. The load row holds a dummy,
-xmp (two 1.8 um fingers on a shared VSS source), xdp, xdn, xmn and another
-dummy, so each latch mirror stands next to the preamplifier diode that it
-copies. The equaliser timing inverters and NOR stand next to the latch in
-R3 and R4, and eq reaches xeq in R5 on its own trunk.
-
-The pop and pon trunks lie 1.2 um either side of the bleed array's middle,
-so their tracks in the array come out equally long, and the bleed channels
-keep them three tracks apart.
+The latch's PMOS and NMOS regeneration pairs are each one two-finger cell on
+a shared source, with a dummy on each side. The load row holds a dummy, xmp
+and xdp as one two-finger cell on a shared VSS source, xdn and xmn likewise,
+and another dummy, so each latch mirror stands next to the preamplifier
+diode that it copies. The bleeds xbp and xbn and the park switches are
+mirrored about the axis of the load row, and the track order in the pair
+channels was chosen for nearly equal wiring on pop and pon.
 
 | port | layer | place |
 |---|---|---|
-| VSS, CLK, CLKB, PD, PDB, VDD | Metal5, full width | y = 1.6, 8.2, 9.4, 10.6, 11.8, 16.84 um (supplies 1.2 um wide, the others 0.6 um) |
-| INN, INP | Metal5, full width | y = 120.18 and 154.46 um |
-| NHI, NLO | Metal3 | left and right edge at y = 119.49 um |
-| PLO, PHI | Metal3 | left and right edge at y = 155.70 um |
+| VSS, CLK, CLKB, PD, PDB, VDD | Metal5, full width | y = 1.6, 8.2, 9.4, 10.6, 11.8, 15.04 um (supplies 1.2 um wide, the others 0.6 um) |
+| INN, INP | Metal5, full width | y = 48.61 and 73.87 um |
+| NHI, NLO | Metal3 | left and right edge at y = 47.92 um |
+| PLO, PHI | Metal3 | left and right edge at y = 74.51 um |
 | OUT | Metal4 | bottom edge at x = 15.76 um |
 | ISLICE | Metal4 | top edge at x = 16.40 um |
 
 ### Sign-off of the drawn slice
 
-From `signoff run signoff/slice.toml -v` on the layout drawn by the script
-of commit eb77898, extracted with capacitance only:
+From `signoff run signoff/slice.toml -v` on the layout as committed,
+extracted with capacitance only:
 
 | check | slice | three slices in a row |
 |---|---|---|
 | DRC, the kit's KLayout decks (ihp-sg13g2.drc and sg13g2_maximal.drc, one thread) | no violation | no violation |
-| LVS, Magic's extraction against the schematic | 72 devices and 14 ports match | 216 devices and 18 ports match |
-| extraction | 518.7 fF of wiring capacitance | 1566.7 fF |
-| area | 3944.2 um2 | 11833 um2 |
+| LVS, Magic's extraction against the schematic | 60 devices and 14 ports match | 180 devices and 18 ports match |
+| extraction | 269.8 fF of wiring capacitance | 811.8 fF |
+| area | 1914.5 um2 | 5743.5 um2 |
 
 The planted fault `layout_pair_drains_swapped` is caught by LVS (pop and pon
 wired differently). The row of three is the abutment check. `make layout`
@@ -806,34 +869,32 @@ places three copies of the slice side by side (`layout/row.py`), and
 `layout/slice_row3.spice` chains their ladders as the bank does, so DRC sees
 every shared edge and LVS every ladder and bus joint.
 
-The verdict is SIGNOFF OPEN, with `slice:spec` as the only open item. A
-configuration of kind analog must hold a spec row. Without one, signoff
-reports the spec check as an error ("the configuration has no [[spec]] row")
-and the verdict is FAIL, so the row is listed in `signoff/pending` until the
-slice's overdrive bench exists.
+A configuration of kind analog must hold a spec row; without one, signoff
+reports the spec check as an error. The slice holds the preamp bench's gain
+row (three drawn slices on the bench's ladders), which the first comparator
+misses at ff_hot (1.89 against 2.5, `signoff run signoff/slice.toml` at
+06:12), so the verdict is SIGNOFF OPEN with that row open. DRC, LVS,
+extraction and the planted fault pass in that run.
 
-The extracted netlist of this layout has not been simulated.
+A scratch transient of the extracted netlist at tt (taps 20 mV apart,
+40 uA into ISLICE, a 400 MHz clock, not kept) decided correctly at 3 mV of
+overdrive either way, as the schematic does.
 
 Wiring capacitance of the main nets, summed from the extracted netlist of
-the same run. Each net's figure holds its capacitance to ground and its full
-coupling to every other net, so a coupling counts in both nets.
+the same run:
 
 | net | fF | net | fF |
 |---|---|---|---|
-| pop | 51.2 | pon | 53.5 |
-| lop | 25.5 | lon | 25.7 |
-| cs1 | 18.4 | cs2 | 22.1 |
-| eq | 16.2 | nb | 76.6 |
-| ISLICE | 41.6 | PD | 34.5 |
-| PHI | 11.4 | NLO | 22.7 |
-| INP | 6.3 | INN | 7.8 |
-| VSS | 199.8 | VDD | 80.5 |
+| pop | 26.9 | pon | 25.7 |
+| lop | 21.5 | lon | 22.4 |
+| cs1 | 23.5 | cs2 | 19.9 |
+| ISLICE | 29.2 | PD | 27.3 |
+| PHI | 13.0 | NLO | 12.8 |
+| INP | 9.1 | INN | 9.1 |
+| VSS | 83.5 | VDD | 45.6 |
 
-pop and pon have about twice the wiring of the first cut's layout (26.9 and
-25.7 fF), because they now run the full height of the cell and through
-every bleed channel. Of it, 8.5 fF couples pop to pon. nb carries the gates
-of all 64 bleed and diode fingers. NLO includes the trunk to the replica
-pair. Magic gives each rppd body a node of its own (3.8 fF and 3.6 fF),
+cs1 carries the trunk from the tail row to pair 1 and so has 3.6 fF more
+than cs2. Magic gives each rppd body a node of its own (3.8 fF and 3.6 fF),
 which signoff ties to ground through 1e15 ohm in the simulated netlist.
 
 ### Layout failures
@@ -844,26 +905,19 @@ Each entry gives what was seen, its cause and the fix.
 - **M1.b at 80 places, then M2.b at 96 and V1.b at 36.** The generator's source and drain vias grow metal 1 to 0.16 um of the gate contact, and its gate vias sit 0.15 um from the via strips of multi-finger devices with L of 0.42 um or more. Its vias are off, and the script puts one via at the end of each contact away from the gate.
 - **M1.b on devices narrower than 0.5 um.** The kit's gate contact lies 0.16 um from the drain metal there, so those devices get gate_to_polycont = 0.26 um.
 - **M1.b and M2.b notches.** Via pads of 0.3 um on 0.26 um contact metal and on 0.2 um drops left narrow steps, so the pads now match the wires.
-- **M2.b and V2.b between two drops of one net.** Drops from opposite rows landed 0.26 to 0.37 um apart. The second via is left out and the drops are joined in metal 2.
+- **M2.b and V2.b between two drops of one net.** Drops from opposite rows landed 0.26 to 0.37 um apart. The second via is left out and the drops are joined in metal 2, and the pair rows moved half a pitch off the tails.
 - **M1.d to M4.d minimum areas.** Narrow contacts, internal nodes of stacked pairs, and tracks and trunks of one point were too small. Metal is extended over the contact, and tracks and trunks have a minimum length.
 - **NW.e at the cell edge.** The well tap at x = 0.38 um had 0.23 um of well around it and moved to 0.45 um.
 - **LU.a in the tail row.** Its right end was more than 20 um from a well tap, so the row has a tap at each end.
 - **LVS short between the bleed sources bps and bns.** A reordered row made two nets that shared a track overlap, so the script now stops when nets on one track overlap.
-- **Gat, Cnt and LVS errors in the pair 2 dummies.** Magic names a generator cell by a 30-bit hash of its parameters and draws into an existing cell of that name, so the dummies and another device shared one merged cell. A width whose cell name is taken is now written with more trailing zeros.
-- **Drop clashes between facing bleed rows.** The 2.38 um finger pitch and the 0.9 um steps between cells leave no row offset that keeps every pair of facing contacts 0.46 um apart, so each row has its own half of the channel.
-- **Drop clashes in channels C3, C4 and C9.** Nets of the row below now take the lower tracks and nets of the row above the upper ones, and the load row starts at x = 1.6 um.
-- **Replica pair's well 1.78 um from pair 1's well, against 1.8 um (NW.b1).** The replica pair moved right, and the script checks the gap.
-- **LU.b in rows R4 and R5.** Their NMOS were more than 20 um from a substrate tie, so substrate taps now run above channels C3 and C5.
-- **pop and pon at 59 and 60 fF, with 19 fF between them and 14 fF from pop to ISLICE.** Their trunks stood side by side next to ISLICE. They moved either side of the bleed array's middle, and the bleed channels separate their tracks.
 
 ### Open items of the layout
 
-- The pop and pon wiring (51.2 and 53.5 fF) is twice the first layout's,
-  because both nets run the full height of the cell through the bleed
-  channels. It lowers the preamplifier's bandwidth on the extracted slice
-  (the overdrive row misses 17 samples at ff_hot against 8 on the
-  schematic). A floorplan with the bleed array beside the load row is the
-  next step.
-- pon has 2.3 fF more wiring than pop, and cs2 3.7 fF more than cs1.
-- The bleeds and xdr are an eleven-row array with a common centroid, not one
-  row, because 64 fingers of 1 um would make a row about 150 um long.
+- `signoff/regflash.toml` still simulates the slice's schematic, because the
+  revised comparator (below, under the comparator revision) was not kept and
+  the first comparator's extracted slice has not been run through every
+  bench. `make nyquist` runs it.
+- The slice's own row (preamp_gain) is missed by the first comparator at
+  ff_hot (1.89).
+- pop has 1.2 fF more wiring than pon.
+- The right third of rows R1 to R3 (x above 16 um) is empty.
