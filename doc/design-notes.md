@@ -735,6 +735,18 @@ of a CI run, about 60 are left for the extracted slice, the model, the
 logic benches and the fault reruns, which should aim at the shortest bench
 that catches them.
 
+### One whole run
+
+`signoff run signoff/regflash.toml -j 7` at 06:11 on the present decks and
+the first comparator's schematic, with the three rows of the design's own
+(overdrive, preamp and sine codes) and one planted fault that has since been
+dropped, took 6,676 CPU s of user time (111 minutes) in 24 minutes of wall
+time; the fault's rerun of the ramp at tt took 452 s of it. Without it, and
+with `signoff run signoff/slice.toml` (DRC, LVS, extraction and the preamp
+bench, about 2 minutes), one CI run costs about 106 CPU minutes against the
+150 that a 2-core machine allows. The revised comparator's run on its
+extracted slice took 7,760 CPU s (129 minutes).
+
 ### Figures of the first and present decks
 
 Every figure of the present decks is within the resolution of its bench of
