@@ -18,23 +18,11 @@ puts $out ""
 puts $out "* SUPPLY, REFERENCES AND CLOCK"
 puts $out "* The clock pin is held low, so the latches sit in reset and the"
 puts $out "* equalisers are open, as while the preamplifiers track."
-puts $out "vdd vdd 0 {vdd}"
-puts $out "vpd pd 0 0"
-puts $out "vrefh refh_source 0 [expr {$vcm + 0.1}]"
-puts $out "rrefh refh_source refh 2"
-puts $out "vrefl refl_source 0 [expr {$vcm - 0.1}]"
-puts $out "rrefl refl_source refl 2"
+bench_references $out $vcm
 puts $out "vclk clk_source 0 0"
 puts $out "rclk clk_source clkin 50"
 puts $out ""
-puts $out "* BIAS AND CLOCK BUFFER"
-puts $out "* The sinks of the slices left out draw from the supply."
-set islices {}
-for {set k 1} {$k <= $slices} {incr k} {
-    lappend islices [expr {$k in $drawn ? "islice$k" : "vdd"}]
-}
-puts $out "xbias pd $islices vdd 0 bias"
-puts $out "xclock clkin pd clkbank clkbbank pdbuf pdb vdd 0 clock_buffer"
+bench_bias_clock $out $drawn
 puts $out ""
 puts $out "* LADDERS"
 ladder_rest $out $drawn refh

@@ -20,3 +20,26 @@ proc ladder_rest {out drawn top} {
     puts $out "xswp p0 pdb refl 0 sg13_lv_nmos w=120u l=0.13u ng=24"
     puts $out "xswn n0 pdb refl 0 sg13_lv_nmos w=120u l=0.13u ng=24"
 }
+
+# Supply, power-down pin and the two references through their 2 ohm sources.
+proc bench_references {out vcm} {
+    puts $out "vdd vdd 0 {vdd}"
+    puts $out "vpd pd 0 0"
+    puts $out "vrefh refh_source 0 [expr {$vcm + 0.1}]"
+    puts $out "rrefh refh_source refh 2"
+    puts $out "vrefl refl_source 0 [expr {$vcm - 0.1}]"
+    puts $out "rrefl refl_source refl 2"
+}
+
+# Bias generator and clock buffer for a bench with only some slices; the
+# sinks of the slices left out draw from the supply.
+proc bench_bias_clock {out drawn} {
+    puts $out "* BIAS AND CLOCK BUFFER"
+    puts $out "* The sinks of the slices left out draw from the supply."
+    set islices {}
+    for {set k 1} {$k <= 31} {incr k} {
+        lappend islices [expr {$k in $drawn ? "islice$k" : "vdd"}]
+    }
+    puts $out "xbias pd $islices vdd 0 bias"
+    puts $out "xclock clkin pd clkbank clkbbank pdbuf pdb vdd 0 clock_buffer"
+}
