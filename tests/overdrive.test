@@ -84,7 +84,7 @@ test overdrive-2.1 {a missing column fails} -body {
 } -match glob -result {failed: *no column ref30*}
 
 test overdrive-2.2 {a record with too few clock edges fails} -body {
-    failure overdrive [write_table brief.txt $::header [overdrive_rows 0.3e-9 {} {} 0.188813 40e-9]]
+    failure overdrive [write_table short_record.txt $::header [overdrive_rows 0.3e-9 {} {} 0.188813 40e-9]]
 } -match glob -result {failed: *clock edges*}
 
 test overdrive-2.3 {an input that never passes a threshold fails} -body {
