@@ -1,11 +1,13 @@
 # regflash design notes
 
 These notes record the design choices of the first cut, the operating points
-behind them, every design failure with its cause and fix, and the CPU cost of
-each testbench, and the slice layout. Figures name the run that made them.
-All of them come from schematic simulation (sg13_lv MOS and rppd from the
-kit, estimated wire loads), except those of the slice layout section, which
-come from the extracted layout. Nothing here is from the model yet.
+behind them, every design failure with its cause and fix, the offset shares,
+a revision of the comparator that was run and not kept, the CPU cost of each
+testbench, and the slice layout. Figures name the run that made them. They
+come from schematic simulation (sg13_lv MOS and rppd from the kit,
+estimated wire loads) unless they say that they come from an extracted
+slice, as those of the slice layout section and of the revised comparator's
+whole run do. Nothing here is from the model yet.
 
 ## Input common mode and pair polarity
 
