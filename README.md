@@ -70,9 +70,11 @@ well and was not kept; its figures are in the design notes.
 | encoder bench, reset test, flow rows | | | | | not built |
 
 That run ended SIGNOFF FAIL, because the three new rows of the design's own
-were not yet listed in `signoff/pending`; they stand there now with every
-other failing item, so the same figures give SIGNOFF OPEN. `signoff run
-signoff/slice.toml` ends SIGNOFF OPEN with the slice's gain row open. The design notes give the operating points,
+were not yet listed in `signoff/pending`. With them listed, `.ci/run` on a
+clean clone with an empty HOME (06:41, 15.8 minutes and 105 CPU minutes on
+8 cores) gave the same figures and ended SIGNOFF OPEN for
+`signoff/regflash.toml` and for `signoff/slice.toml`, whose gain row is the
+only open item there. The design notes give the operating points,
 the comparator revision and why it was not kept, the failures met on the
 way and the CPU cost of each testbench; the design review holds the
 findings and what covers each.

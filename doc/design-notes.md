@@ -746,8 +746,10 @@ dropped, took 6,676 CPU s of user time (111 minutes) in 24 minutes of wall
 time; the fault's rerun of the ramp at tt took 452 s of it. Without it, and
 with `signoff run signoff/slice.toml` (DRC, LVS, extraction and the preamp
 bench, about 2 minutes), one CI run costs about 106 CPU minutes against the
-150 that a 2-core machine allows. The revised comparator's run on its
-extracted slice took 7,760 CPU s (129 minutes).
+150 that a 2-core machine allows. A whole `.ci/run` on a clean clone then
+took 105 CPU minutes of user time (15.8 minutes on 8 cores, with the
+encoder build, the tests, the layout and both sign-off runs). The revised
+comparator's run on its extracted slice took 7,760 CPU s (129 minutes).
 
 ### Figures of the first and present decks
 
