@@ -53,7 +53,7 @@ xinj vbn kickb ninj VDD sg13_lv_pmos w=1u l=0.13u  ; charges the sink gate line 
 * 40 uA each at tt. The short PDB switch sits at the drain because the long sink
 * leaks about 100 times more a square at ff, 85 C.
 xswitch1 ISLICE1 pdb nsink1 VSS sg13_lv_nmos w=1u l=0.13u
-xsink1 nsink1 vbn VSS VSS sg13_lv_nmos w=1u l=0.5u  ; W/L 2 at L 0.5 um, 4.4 mV sigma Vt, gate line under 0.2 pF
+xsink1 nsink1 vbn VSS VSS sg13_lv_nmos w=1u l=0.5u  ; W/L 2 at L 0.5 um, 5.5 mV sigma Vt, gate line under 0.2 pF
 xswitch2 ISLICE2 pdb nsink2 VSS sg13_lv_nmos w=1u l=0.13u
 xsink2 nsink2 vbn VSS VSS sg13_lv_nmos w=1u l=0.5u
 xswitch3 ISLICE3 pdb nsink3 VSS sg13_lv_nmos w=1u l=0.13u

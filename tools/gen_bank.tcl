@@ -31,10 +31,7 @@ puts $out "* The top segment of each ladder goes to REFH. Each bottom tap reache
 puts $out "* REFL through an equal NMOS switch, so both ladders shift alike and the"
 puts $out "* thresholds stay centred. A 120u switch is 6.6 ohm at tt and 9.4 ohm at"
 puts $out "* ss_cold, 1.3 to 1.8% of its 528 ohm ladder."
-puts $out "xtopp p31 REFH VSS rppd w=20u l=1u b=0"
-puts $out "xtopn n0 n1 VSS rppd w=20u l=1u b=0"
-puts $out "xswp p0 PDB REFL VSS sg13_lv_nmos w=120u l=0.13u ng=24"
-puts $out "xswn n0 PDB REFL VSS sg13_lv_nmos w=120u l=0.13u ng=24"
+ladder_ends $out REFH REFL PDB VSS
 puts $out ""
 puts $out "* BUSES"
 puts $out "* Input and clock buses run across the bank at a 25 um slice pitch: about"

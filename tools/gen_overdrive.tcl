@@ -4,7 +4,6 @@
 
 source [file join [file dirname [info script]] ladder.tcl]
 
-set slices 31
 set drawn {2 30}
 set vcm 0.25
 set out [open [file join [file dirname [info script]] .. bench overdrive.sp] w]

@@ -4,7 +4,6 @@
 
 source [file join [file dirname [info script]] ladder.tcl]
 
-set slices 31
 set drawn {1 16 31}
 set vcm 0.25
 set step 0.001
@@ -16,8 +15,8 @@ puts $out ".include circuits/bias.spice"
 puts $out ".include circuits/clock_buffer.spice"
 puts $out ""
 puts $out "* SUPPLY, REFERENCES AND CLOCK"
-puts $out "* The clock pin is held low, so the latches sit in reset and the"
-puts $out "* equalisers are open, as while the preamplifiers track."
+puts $out "* The clock pin is held low, so the latches sit in reset, as while the"
+puts $out "* preamplifiers track."
 bench_references $out $vcm
 puts $out "vclk clk_source 0 0"
 puts $out "rclk clk_source clkin 50"

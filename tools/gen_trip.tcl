@@ -44,10 +44,7 @@ for {set k 1} {$k <= $slices} {incr k} {
 }
 puts $out ""
 puts $out "* LADDER ENDS"
-puts $out "xtopp p31 refh 0 rppd w=20u l=1u b=0"
-puts $out "xtopn n0 n1 0 rppd w=20u l=1u b=0"
-puts $out "xswp p0 pdb refl 0 sg13_lv_nmos w=120u l=0.13u ng=24"
-puts $out "xswn n0 pdb refl 0 sg13_lv_nmos w=120u l=0.13u ng=24"
+ladder_ends $out refh refl pdb 0
 puts $out ""
 puts $out "* Default reltol: 1e-4 took twice the iterations and moved no trip point"
 puts $out "* by more than one bisection step (47 uV)."

@@ -15,10 +15,16 @@ proc ladder_rest {out drawn top} {
         puts $out "xrp$k $plo $phi 0 rppd w=20u l=1u b=0"
         puts $out "xrn$k $nlo $nhi 0 rppd w=20u l=1u b=0"
     }
-    puts $out "xrptop p31 $top 0 rppd w=20u l=1u b=0"
-    puts $out "xrntop n0 n1 0 rppd w=20u l=1u b=0"
-    puts $out "xswp p0 pdb refl 0 sg13_lv_nmos w=120u l=0.13u ng=24"
-    puts $out "xswn n0 pdb refl 0 sg13_lv_nmos w=120u l=0.13u ng=24"
+    ladder_ends $out $top refl pdb 0
+}
+
+# Top segment of each ladder, drawn as rppd devices because only the slice
+# carries the segment subcircuit, and the equal bottom switches to REFL.
+proc ladder_ends {out top refl pdb sub} {
+    puts $out "xtopp p31 $top $sub rppd w=20u l=1u b=0"
+    puts $out "xtopn n0 n1 $sub rppd w=20u l=1u b=0"
+    puts $out "xswp p0 $pdb $refl $sub sg13_lv_nmos w=120u l=0.13u ng=24"
+    puts $out "xswn n0 $pdb $refl $sub sg13_lv_nmos w=120u l=0.13u ng=24"
 }
 
 # Supply, power-down pin and the two references through their 2 ohm sources.
