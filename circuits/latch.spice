@@ -1,29 +1,36 @@
-.subckt latch INP INN CLK CLKB OUTP OUTN VDD VSS
+.subckt latch INP INN CLK CLKB PDB OUTP OUTN VDD VSS
 
 * INPUT MIRRORS
-* 1:1 copies of the 3u/1u preamp loads, about 13 uA each. The cascodes keep
-* the latch swing off the preamp outputs, which otherwise carry the last
-* decision into the next one.
-xmp mn INP VSS VSS sg13_lv_nmos w=3u l=1u
-xmn mp INN VSS VSS sg13_lv_nmos w=3u l=1u
-xcp OUTN VDD mn VSS sg13_lv_nmos w=1u l=0.13u
-xcn OUTP VDD mp VSS sg13_lv_nmos w=1u l=0.13u
+* 2:1 copies of the 1.8u/0.5u preamplifier loads, so the latch sees twice
+* the load current and its own mismatch is referred through twice the drive.
+* The cascodes keep the latch swing off the preamplifier outputs. Their
+* gates take PDB, so in power-down each cascode stacks on its idle mirror:
+* with the gates on VDD the mirrors leaked 52 nA each at ff_hot.
+xmp mn INP VSS VSS sg13_lv_nmos w=3.6u l=0.5u
+xmn mp INN VSS VSS sg13_lv_nmos w=3.6u l=0.5u
+xcp OUTN PDB mn VSS sg13_lv_nmos w=1u l=0.13u
+xcn OUTP PDB mp VSS sg13_lv_nmos w=1u l=0.13u
 
 * REGENERATION
-* Minimum-length pairs for fast regeneration; they are also the latch's
-* largest offset term (see the design notes). In reset the PMOS pair, shorted
-* by the gate below, carries the mirror currents and sets the mid-rail level,
-* about 0.6 V at tt.
-xpp OUTP OUTN VDD VDD sg13_lv_pmos w=1u l=0.13u
-xpn OUTN OUTP VDD VDD sg13_lv_pmos w=1u l=0.13u
-xnp OUTP OUTN tail VSS sg13_lv_nmos w=1u l=0.13u
-xnn OUTN OUTP tail VSS sg13_lv_nmos w=1u l=0.13u
-* Twice the pair width, so the tail does not limit regeneration.
-xtail tail CLK VSS VSS sg13_lv_nmos w=2u l=0.13u
+* L = 0.3 um: at 0.13 um the NMOS threshold at ss_cold (0.57 V) sits above
+* the mid-rail reset level and a decision took a nanosecond. The pair was
+* also 80 % of the first cut's offset variance; 1.2 um2 cuts its threshold
+* sigma to 3.6 mV (NMOS) and 2.0 mV (PMOS).
+xpp OUTP OUTN VDD VDD sg13_lv_pmos w=4u l=0.3u
+xpn OUTN OUTP VDD VDD sg13_lv_pmos w=4u l=0.3u
+xnp OUTP OUTN tail VSS sg13_lv_nmos w=4u l=0.3u
+xnn OUTN OUTP tail VSS sg13_lv_nmos w=4u l=0.3u
+xtail tail CLK VSS VSS sg13_lv_nmos w=4u l=0.13u
+
+* POWER-DOWN
+* Hold both outputs at VDD in power-down. With the cascodes off they would
+* float and creep up through the PMOS pair for a hundred nanoseconds.
+xpdp OUTP PDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xpdn OUTN PDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 
 * RESET
-* 4u gate: at mid-rail both halves are weakly on, and a 1u gate left 8 mV of
-* the last decision on the outputs after the 1.25 ns reset phase.
-xrn OUTP CLKB OUTN VSS sg13_lv_nmos w=4u l=0.13u
-xrp OUTP CLK OUTN VDD sg13_lv_pmos w=4u l=0.13u
+* L = 0.2 um for a lower threshold at the mid-rail level, where both halves
+* are only weakly on at ss_cold; the PMOS half is the stronger one there.
+xrn OUTP CLKB OUTN VSS sg13_lv_nmos w=4u l=0.2u
+xrp OUTP CLK OUTN VDD sg13_lv_pmos w=6u l=0.2u
 .ends latch

@@ -3,15 +3,17 @@
 * SELF-BIASED AMPLIFIER
 * L = 0.5 um lowers the thresholds to 0.39 V and 0.45 V at ss_cold, which
 * leaves a bias window of 0.25 V at 1.08 V. PMOS twice the NMOS width for
-* equal pull-up and pull-down; tails twice the input devices. The short
-* series switches open both tails in power-down.
+* equal pull-up and pull-down; tails twice the input devices. Small input
+* devices, because the output side's swing couples back through Cgd into one
+* latch node only: at twice this width it tipped 2 mV decisions at tt. The
+* short series switches open both tails in power-down.
 xps vps PD VDD VDD sg13_lv_pmos w=4u l=0.13u
-xpt vp nb vps VDD sg13_lv_pmos w=4u l=0.5u
-xp1 nb INP vp VDD sg13_lv_pmos w=2u l=0.5u
-xp2 amp INN vp VDD sg13_lv_pmos w=2u l=0.5u
-xn1 nb INP vn VSS sg13_lv_nmos w=1u l=0.5u
-xn2 amp INN vn VSS sg13_lv_nmos w=1u l=0.5u
-xnt vn nb vns VSS sg13_lv_nmos w=2u l=0.5u
+xpt vp nb vps VDD sg13_lv_pmos w=2u l=0.5u
+xp1 nb INP vp VDD sg13_lv_pmos w=1u l=0.5u
+xp2 amp INN vp VDD sg13_lv_pmos w=1u l=0.5u
+xn1 nb INP vn VSS sg13_lv_nmos w=0.5u l=0.5u
+xn2 amp INN vn VSS sg13_lv_nmos w=0.5u l=0.5u
+xnt vn nb vns VSS sg13_lv_nmos w=1u l=0.5u
 xns vns PDB VSS VSS sg13_lv_nmos w=2u l=0.13u
 
 * Parks the amplifier output low in power-down, where both tails are open and

@@ -4,34 +4,40 @@
 
 # DEVICE SIZES
 # Total width, length and fingers of each device of circuits/*.spice, under
-# a key that names its devices.
+# a key that names its devices. Where the schematic has one finger and the
+# table more, the device is drawn folded.
 
 # preamplifier: xs1 xs2, xt1 xt2, the four pair devices, xdp xdn, xparkp
-# xparkn, bleed devices
+# xparkn, equaliser, bleed reference and replica pair xrpa xrpb, bleed diode,
+# bleeds and their switches
 array set size {
-    xs {20 0.13 4}  xt {40 0.5 8}  xp {30 0.5 6}  xd {3 1 1}  xpark {0.3 0.13 1}
-    xsr {2 0.13 1}  xmr {5 0.5 1}  xdr {2 2 1}  xsd {2 0.13 1}  xb {12 2 2}  xsb {4 0.13 1}
+    xs {40 0.13 8}  xt {80 0.5 16}  xp {20 0.5 4}  xd {1.8 0.5 1}  xpark {0.3 0.13 1}
+    xeq {4 0.13 1}  xsr {5 0.13 1}  xmr {10 0.5 2}  xrpa {2.67 0.5 1}  xdr {4 2 4}
+    xsd {2 0.13 1}  xb {30 2 30}  xsb {15 0.13 3}
 }
 
 # latch: input mirrors xmp xmn, cascodes xcp xcn, pairs, tail, reset gates
 array set size {
-    xm {3 1 1}  xc {1 0.13 1}  xlp {1 0.13 1}  xln {1 0.13 1}
-    xtail {2 0.13 1}  xrn {4 0.13 1}  xrp {4 0.13 1}
+    xm {3.6 0.5 2}  xc {1 0.13 1}  xlp {4 0.3 1}  xln {4 0.3 1}
+    xtail {4 0.13 1}  xrn {4 0.2 1}  xrp {6 0.2 1}
 }
 
 # post-amplifier: switches, tails, input pairs, park, inverter, clocked
 # inverter, hold latch and its keeper, output NOR (both devices of a pair or
 # stack under one key)
 array set size {
-    xps {4 0.13 1}  xpt {4 0.5 1}  xpin {2 0.5 1}  xnin {1 0.5 1}  xnt {2 0.5 1}
+    xps {4 0.13 1}  xpt {2 0.5 1}  xpin {1 0.5 1}  xnin {0.5 0.5 1}  xnt {1 0.5 1}
     xns {2 0.13 1}  xppark {0.3 0.13 1}  xi1p {1 0.13 1}  xi1n {0.5 0.13 1}
     xcp {1 0.13 1}  xcn {0.5 0.13 1}  xfip {0.3 0.13 1}  xfin {0.15 0.13 1}
     xkp {0.3 0.13 1}  xkn {0.15 0.13 1}  xop {2 0.13 1}  xon {0.5 0.13 1}
 }
 
-# slice bias diode and its park switch, ladder segment (w, l)
+# slice bias diode, its series switch and park switch, equaliser timing
+# inverters and NOR, ladder segment (w, l)
 array set size {
-    xbias {20 0.5 4}  xbpark {1 0.13 1}
+    xbias {20 0.5 4}  xbsw {10 0.13 2}  xbpark {1 0.13 1}
+    xeq0p {0.5 0.13 1}  xeq0n {0.3 0.13 1}  xeq1p {1 0.5 1}  xeq1n {0.5 0.5 1}
+    xnorp {1.5 0.13 1}  xnorn {0.75 0.13 1}
     rseg {20 1}
 }
 
@@ -82,6 +88,24 @@ proc labelpoint {inst label} {
     return [list [lindex $b 0] [lindex $b 1]]
 }
 
+# Magic names a generator cell by a 30-bit hash of its parameters and draws
+# into the cell of that name if it exists, so two parameter sets that hash
+# alike would share one merged cell. Such a width is written with more
+# trailing zeros until its name is free.
+proc unique {type params} {
+    global made
+    set w [lindex $params 1]
+    while {true} {
+        set full [magic::gencell_defaults $type sg13g2 [dict replace $params w $w]]
+        set name ${type}_[magic::get_gencell_hash $full]
+        if {![info exists made($name)] || $made($name) eq $full} break
+        append w [expr {[string first . $w] < 0 ? ".0" : "0"}]
+        puts "generator cell $name taken, width written as $w"
+    }
+    set made($name) $full
+    return $w
+}
+
 # Place a generator transistor with its lower left corner at (x, y) and
 # record where its contacts and gates are. Contact k is numbered from the
 # left, gate k lies between contacts k and k+1.
@@ -90,8 +114,10 @@ proc mos {inst type w l nf x y args} {
     box [um $x] [um $y] [um $x] [um $y]
     # Below 0.5 um the kit's gate contact sits 0.16 um from the drain metal
     if {$w < 0.5} {lappend args gate_to_polycont 0.26}
-    magic::gencell sg13g2::$type $inst w $w l $l nf $nf guard 0 \
-        conn_gates [expr {$nf > 1}] topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 {*}$args
+    set params [list w $w l $l nf $nf guard 0 \
+        conn_gates [expr {$nf > 1}] topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 {*}$args]
+    set params [lreplace $params 1 1 [unique $type $params]]
+    magic::gencell sg13g2::$type $inst {*}$params
     select cell $inst
     set bb [box values]
     if {$nf > 1} {
@@ -199,6 +225,7 @@ proc row {name orient gap} {
     set dy [expr {$floor + 0.25 - $low}]
     foreach inst $members {shift $inst $dy}
     set rows($name) [list $members [expr {$low + $dy}] [expr {$high + $dy}]]
+    puts [format "row %s %.2f to %.2f um" $name [expr {$low + $dy}] [expr {$high + $dy}]]
     set floor [expr {$high + $dy}]
     return $members
 }
@@ -401,18 +428,28 @@ proc welltap {kind x y1 y2 ye net chan} {
     drop $net $chan $x $ye
 }
 
-# Bounding box of rows, for their well
-proc span {args} {
-    global rows
-    set boxes {}
-    foreach name $args {
-        foreach inst [lindex $rows($name) 0] {lappend boxes [g $inst bbox]}
-    }
+# Bounding box of devices, for their well
+proc bounds {insts} {
+    set boxes [lmap inst $insts {g $inst bbox}]
     set x1 [tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 0}]]
     set y1 [tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 1}]]
     set x2 [tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 2}]]
     set y2 [tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 3}]]
     return [list $x1 $y1 $x2 $y2]
+}
+
+proc span {args} {
+    global rows
+    set insts {}
+    foreach name $args {lappend insts {*}[lindex $rows($name) 0]}
+    return [bounds $insts]
+}
+
+# Contacts of a multi-finger device, a b a b ... from the left
+proc alternate {a b nf} {
+    set contacts {}
+    for {set k 0} {$k <= $nf} {incr k} {lappend contacts [expr {$k % 2 ? $b : $a}]}
+    return $contacts
 }
 
 # Horizontal substrate tap across the cell, tied to the VSS track below it
@@ -425,6 +462,7 @@ proc subtap {chan xs} {
         drop VSS $chan $x $y
     }
     set floor [expr {$y + 0.3}]
+    puts [format "substrate tap %.2f um" $y]
 }
 
 # LADDER SEGMENT
@@ -497,7 +535,6 @@ proc postamp {} {
 }
 
 # LATCH
-# The input mirrors xmp and xmn stand in the preamplifier's load row.
 proc latch {} {
     device R3 {xlpd1 p xlp 1 {viagate 0}} {xlp p xlp 2 {conn_gates 0}} {xlpd2 p xlp 1 {viagate 0}} {xrp p xrp 1}
     device R4 {xlnd1 n xln 1 {viagate 0}} {xln n xln 2 {conn_gates 0}} {xlnd2 n xln 1 {viagate 0}} {xtail n xtail 1} \
@@ -514,6 +551,20 @@ proc latch {} {
         hook xrn    {lop lon} CLKB
         hook xcasp  {lon mn} VDD
         hook xcasn  {lop mp} VDD
+    }
+}
+
+# EQUALISER TIMING
+proc eqtiming {} {
+    device R3 {xeq0p p xeq0p 1} {xeq1p p xeq1p 1} {xnorp p xnorp 2 {conn_gates 0}}
+    device R4 {xeq0n n xeq0n 1} {xeq1n n xeq1n 1} {xnorn n xnorn 2 {conn_gates 0}}
+    later {
+        hook xeq0p {eqc0 VDD} CLKB
+        hook xeq1p {clkbd VDD} eqc0
+        hook xnorp {VDD - eq} {CLKB clkbd}
+        hook xeq0n {eqc0 VSS} CLKB
+        hook xeq1n {clkbd VSS} eqc0
+        hook xnorn {VSS eq VSS} {CLKB clkbd}
     }
 }
 
@@ -545,60 +596,101 @@ proc pairrow {inst row a b} {
 proc preamp {} {
     global size
     lassign $size(xp) w l ng
-    if {$size(xm) ne $size(xd)} {error "the load row draws xm at the size of xd"}
-    # The load row, the bleeds and the park switches mirror about x = 17.875 um
+    lassign $size(xs) w l sng
+    lassign $size(xt) w l tng
+    lassign $size(xmr) w l rng
+    if {[finger xm] ne [finger xd]} {error "the load row draws xm in fingers of xd"}
     device R1 {xparkp n xpark 1} {xparkn n xpark 1}
-    device R3 {xsr p xsr 1} {xmr p xmr 1}
-    device R4 [list at 12.235] {xldd1 n xd 1 {viagate 0}} {xmdp n xd 2} {xmdn n xd 2} {xldd2 n xd 1 {viagate 0}}
-    device R5 {xsd n xsd 1} {xdr n xdr 1} {xsp n xsb 1} {xsn n xsb 1} [list at 12.515] {xbp n xb 2} {xbn n xb 2}
-    # Pair fingers sit half a pitch off the tail fingers
+    device R5 [list at 1.6] {xldd1 n xd 1 {viagate 0}} {xmp n xm 2} {xdp n xd 1} {xdn n xd 1} {xmn n xm 2} {xldd2 n xd 1 {viagate 0}} \
+        {xeq n xeq 1} {xsd n xsd 1} {xsp n xsb 3} {xsn n xsb 3}
+    # Pair 1 leaves room on its right for the replica pair's own well
     device R6 [list at 4.36] {xp2dl p xp 1 {viagate 0}} [list xp2 p xp [expr {2 * $ng}] {conn_gates 0}] {xp2dr p xp 1 {viagate 0}}
-    device R7 {xs2 p xs 4} {xt2 p xt 8} {xt1 p xt 8} {xs1 p xs 4}
-    device R8 [list at 4.36] {xp1dl p xp 1 {viagate 0}} [list xp1 p xp [expr {2 * $ng}] {conn_gates 0}] {xp1dr p xp 1 {viagate 0}}
+    device R7 [list xs2 p xs $sng] [list xt2 p xt $tng] {xsr p xsr 1}
+    device R8 [list xt1 p xt $tng] [list xs1 p xs $sng] [list xmr p xmr $rng]
+    device R9 [list at 4.36] {xp1dl p xp 1 {viagate 0}} [list xp1 p xp [expr {2 * $ng}] {conn_gates 0}] {xp1dr p xp 1 {viagate 0}} \
+        [list at 20.3] {xrpab p xrpa 2 {conn_gates 0}}
     later {
         hook xparkp {pop VSS} PD
         hook xparkn {pon VSS} PD
-        hook xsr    {vr VDD} PD
-        hook xmr    {vr nb} ISLICE
+
         dummy xldd1 VSS
-        hook xmdp   {mn VSS pop} pop
-        hook xmdn   {pon VSS mp} pon
+        hook xmp    {mn VSS mn} pop
+        hook xdp    {pop VSS} pop
+        hook xdn    {VSS pon} pon
+        hook xmn    {mp VSS mp} pon
         dummy xldd2 VSS
+        hook xeq    {pop pon} eq
         hook xsd    {nbs VSS} PDB
-        hook xdr    {nb nbs} nb
-        hook xbp    {pop bps pop} nb
-        hook xsp    {bps VSS} PDB
-        hook xsn    {VSS bns} PDB
-        hook xbn    {pon bns pon} nb
+        hook xsp    {bps VSS bps VSS} PDB
+        hook xsn    {VSS bns VSS bns} PDB
 
         lassign [pairrow xp2 R6 {pop INN} {pon NLO}] contacts gates
         hook xp2 [string map {cs cs2} $contacts] $gates
         dummy xp2dl cs2
         dummy xp2dr cs2
-        lassign [pairrow xp1 R8 {pon INP} {pop PHI}] contacts gates
+        lassign [pairrow xp1 R9 {pon INP} {pop PHI}] contacts gates
         hook xp1 [string map {cs cs1} $contacts] $gates
         dummy xp1dl cs1
         dummy xp1dr cs1
 
-        hook xs2 {vt2 VDD vt2 VDD vt2} PD
-        hook xt2 {cs2 vt2 cs2 vt2 cs2 vt2 cs2 vt2 cs2} ISLICE
-        hook xt1 {cs1 vt1 cs1 vt1 cs1 vt1 cs1 vt1 cs1} ISLICE
-        hook xs1 {vt1 VDD vt1 VDD vt1} PD
+        hook xs2 [alternate vt2 VDD [g xs2 nf]] PD
+        hook xt2 [alternate cs2 vt2 [g xt2 nf]] ISLICE
+        hook xsr {VDD vr} PD
+        hook xt1 [alternate cs1 vt1 [g xt1 nf]] ISLICE
+        hook xs1 [alternate vt1 VDD [g xs1 nf]] PD
+        hook xmr [alternate rm vr [g xmr nf]] ISLICE
+        hook xrpab {nb rm nb} {PHI NLO}
+    }
+}
+
+# BLEEDS
+# The two bleeds stand in ten rows of three fingers each, which side each
+# takes alternating so that both share the array's centroid. The diode xdr
+# has the middle row. Every row has a dummy at each end.
+proc bleeds {} {
+    global size
+    lassign $size(xdr) w l dng
+    set chunk 3
+    for {set r 1} {$r <= 11} {incr r} {
+        if {$r == 6} {
+            device B$r [list at 5.5] {xdd6l n xdr 1 {viagate 0}} [list xdr n xdr $dng] {xdd6r n xdr 1 {viagate 0}}
+            later {
+                dummy xdd6l VSS
+                hook xdr [alternate nb nbs [g xdr nf]] nb
+                dummy xdd6r VSS
+            }
+            continue
+        }
+        set left [expr {($r < 6) == ($r % 2 == 1) ? "p" : "n"}]
+        set right [expr {$left eq "p" ? "n" : "p"}]
+        device B$r [list xbd${r}l n xb 1 {viagate 0}] [list xb$left$r n xb $chunk] \
+            [list xb$right$r n xb $chunk] [list xbd${r}r n xb 1 {viagate 0}]
+        set drain [dict create p pop n pon]
+        set source [dict create p bps n bns]
+        set pl [alternate [dict get $drain $left] [dict get $source $left] $chunk]
+        set pr [alternate [dict get $source $right] [dict get $drain $right] $chunk]
+        later [list dummy xbd${r}l VSS]
+        later [list hook xb$left$r $pl nb]
+        later [list hook xb$right$r $pr nb]
+        later [list dummy xbd${r}r VSS]
     }
 }
 
 # SLICE BIAS
 proc bias {} {
-    device R3 {xbias p xbias 4} {xbpark p xbpark 1}
+    lassign $::size(xbias) w l ng
+    device R3 {xbsw p xbsw 2} [list xbias p xbias $ng] {xbpark p xbpark 1}
     later {
-        hook xbias  {ISLICE VDD ISLICE VDD ISLICE} ISLICE
+        hook xbsw   {VDD vsd VDD} PD
+        hook xbias  [alternate ISLICE vsd [g xbias nf]] ISLICE
         hook xbpark {ISLICE VDD} PDB
     }
 }
 
 # FLOORPLAN
-# From the bottom: post-amplifier, latch and preamplifier loads, bleeds, the
-# N ladder, pair 2, the tails, pair 1 and the P ladder.
+# From the bottom: post-amplifier, latch and equaliser timing, loads and
+# bleed switches, the bleed array, the N ladder, pair 2, the tails, pair 1
+# with the replica pair, and the P ladder.
 cellname create slice
 load slice
 select top cell
@@ -606,61 +698,93 @@ snap internal
 
 postamp
 latch
-preamp
+eqtiming
 bias
+preamp
+bleeds
 
 tap p 0.5 0.3 [expr {$width - 0.5}] 0.46
 set floor 0.6
-channel C0 {VSS {vns pnb amp hold pop} {vn inv fb OUT pon}}
+channel C0 {VSS {vns pnb amp hold} {vn inv fb OUT} pop pon}
 row R1 up 0.6
 channel C1 {{PDB CLKB} {lon CLK} PD {pnb amp hold} {lop inv fb}}
 row R2 down 0.6
-channel C2 {{vps vp amp inv hold OUT} {pnb fb} VDD {lop vr ISLICE} lon nb}
+channel C2 {{vps vp amp inv OUT} {pnb fb} hold VDD lop lon ISLICE vsd eqc0 clkbd eq}
 row R3 up 0.6
-channel C3 {PDB {PD ISLICE} {lon CLK} lop {CLKB pop pon} VDD}
+channel C3 {VSS PDB PD ISLICE {lon CLK} lop CLKB eqc0 clkbd VDD}
+subtap C3 {0.5}
 row R4 down 0.6
-channel C4 {lop {lon mp} {tail mn} VSS pop pon {nbs bns} {bps nb}}
+channel C4 {lop lon tail eqc0 clkbd eq VSS mn mp pop pon nbs bps bns}
 row R5 up 0.6
-channel C5 {nb PDB VSS}
-subtap C5 {2.0 12.5 23.0}
-ladder rn NLO NHI top C6
-channel C6 {INN}
-row R6 down 0.58
-channel C7 {pop pon cs2 cs1 {vt1 vt2} VDD}
-row R7 up 0.58
-channel C8 {ISLICE PD cs1 pon pop}
-row R8 up 0.58
-channel C9 {INP}
-ladder rp PHI PLO bottom C9
-set height [expr {$floor + 0.3}]
-
+channel C5 {pop pon eq PDB nb VSS}
+subtap C5 {0.5}
 set sdchan(R1) C0; set gchan(R1) C1
 set sdchan(R2) C2; set gchan(R2) C1
 set sdchan(R3) C2; set gchan(R3) C3
 set sdchan(R4) C4; set gchan(R4) C3
 set sdchan(R5) C4; set gchan(R5) C5
+
+# Bleed rows alternate, so each pair of rows shares a gate channel. The two
+# rows that face each other across a source and drain channel have a half of
+# it each, because their contacts line up and their drops would meet.
+set gchan(B1) C5
+for {set r 1} {$r <= 11} {incr r} {
+    row B$r [expr {$r % 2 ? "down" : "up"}] 0.6
+    if {$r % 2} {
+        set sdchan(B$r) D$r
+        channel D$r {pop bps VSS bns pon}
+        if {$r in {3 7 11}} {subtap D$r {0.5}}
+        if {$r < 11} {
+            set sdchan(B[expr {$r + 1}]) D${r}u
+            channel D${r}u [expr {$r == 5 ? {VSS nb nbs} : {pon bns VSS bps pop}}]
+        }
+    } else {
+        set gchan(B$r) D$r
+        set gchan(B[expr {$r + 1}]) D$r
+        channel D$r {nb}
+    }
+}
+
+ladder rn NLO NHI top C6
+channel C6 {INN}
+row R6 down 0.58
+channel C7 {pop pon cs2 vt2 vr VDD}
+row R7 up 0.58
+channel C8 {ISLICE PD}
+row R8 down 0.58
+channel C9 {vt1 VDD vr cs1 rm pop pon nb}
+row R9 up 0.58
+channel C10 {INP NLO}
+ladder rp PHI PLO bottom C10
+set height [expr {$floor + 0.3}]
+
 set sdchan(R6) C7; set gchan(R6) C6
 set sdchan(R7) C7; set gchan(R7) C8
-set sdchan(R8) C8; set gchan(R8) C9
+set sdchan(R8) C9; set gchan(R8) C8
+set sdchan(R9) C9; set gchan(R9) C10
 
 # WELLS AND TAPS
 proc wells {} {
     global track
     lassign [span R2 R3] x1 y1 x2 y2
-    rect nwell 0 $y1 $x2 $y2
+    set xr [expr {$x2 + 0.29}]
+    rect nwell 0 $y1 [expr {$xr + 0.55}] $y2
     set ys [lmap net {vps lon} {set track(C2,$net)}]
-    welltap n 0.45 [expr {[lindex $ys 0] - 0.3}] [expr {[lindex $ys 1] + 0.3}] \
-        [expr {$track(C2,VDD) - 0.5}] VDD C2
+    foreach x [list 0.45 $xr] {
+        welltap n $x [expr {[lindex $ys 0] - 0.3}] [expr {[lindex $ys 1] + 0.3}] \
+            [expr {$track(C2,VDD) - 0.5}] VDD C2
+    }
 
-    lassign [span R7] x1 y1 x2 y2
+    lassign [span R7 R8] x1 y1 x2 y2
     set xr [expr {$x2 + 0.29}]
     rect nwell 0 $y1 [expr {$xr + 0.55}] $y2
     foreach x [list 0.45 $xr] {
         welltap n $x [expr {$y1 + 0.6}] [expr {$y2 - 0.6}] [expr {$y1 + 0.6}] VDD C7
     }
 
-    foreach {row chan net side} {R6 C7 cs2 top R8 C8 cs1 bottom} {
-        lassign [span $row] x1 y1 x2 y2
+    set edges {}
+    foreach {insts chan net side} {{xp2dl xp2 xp2dr} C7 cs2 top {xp1dl xp1 xp1dr} C9 cs1 bottom {xrpab} C9 rm bottom} {
+        lassign [bounds $insts] x1 y1 x2 y2
         set d1 [expr {$x1 + 0.31}]
         set d2 [expr {$x2 - 0.31}]
         set ya [expr {$y1 + 0.6}]
@@ -669,7 +793,10 @@ proc wells {} {
         welltap n [expr {$d1 - 0.9}] $ya $yb $ye $net $chan
         welltap n [expr {$d2 + 0.9}] $ya $yb $ye $net $chan
         rect nwell [expr {$d1 - 1.3}] $y1 [expr {$d2 + 1.3}] $y2
+        lappend edges [expr {$d1 - 1.3}] [expr {$d2 + 1.3}]
     }
+    # Pair 1 and the replica pair stand in wells of different nets
+    if {[lindex $edges 4] - [lindex $edges 3] < 1.8} {error "replica well too close to pair 1: $edges"}
 }
 
 # BUSES, TRUNKS AND PINS
@@ -682,32 +809,42 @@ proc buses {} {
     bus PDB 11.8
     bus VDD $track(C2,VDD) 1.2
     bus INN $track(C6,INN)
-    bus INP $track(C9,INP)
+    bus INP $track(C10,INP)
 }
 
 proc trunks {} {
     global height
-    trunk VSS 0.4 {C0 C4 C5}
+    set sd {D1 D1u D3 D3u D5 D7 D7u D9 D9u D11}
+    trunk VSS 0.4 [list C0 C3 C4 C5 {*}$sd D5u]
     trunk lop 1.0 {C1 C2 C3 C4}
     trunk lon 1.6 {C1 C2 C3 C4}
     trunk PDB 2.2 {C1 C3 C5}
-    trunk nb 3.0 {C2 C4 C5}
     trunk pnb 4.34 {C0 C1 C2}
     trunk PD 5.0 {C1 C3 C8}
     trunk amp 6.1 {C0 C1 C2}
     trunk CLK 6.8 {C1 C3}
     trunk CLKB 7.6 {C1 C3}
     trunk inv 8.41 {C0 C1 C2}
-    trunk hold 11.0 {C0 C1 C2}
+    trunk eqc0 9.0 {C2 C3 C4}
+    trunk clkbd 9.6 {C2 C3 C4}
+    trunk eq 10.2 {C2 C4 C5}
+    # pop and pon lie 1.2 um either side of the bleed array's middle, so
+    # their tracks there come out equally long, and away from ISLICE
+    trunk pop 10.8 [list C0 C4 C5 {*}$sd C7 C9]
     trunk fb 11.74 {C0 C1 C2}
-    trunk cs1 13.0 {C7 C8}
+    trunk pon 13.2 [list C0 C4 C5 {*}$sd C7 C9]
+    trunk hold 14.4 {C0 C1 C2}
     trunk OUT 15.76 {C0 C2} 0
     trunk ISLICE 16.4 {C2 C3 C8} $height
-    trunk pop 17.17 {C0 C3 C4 C7 C8}
-    trunk pon 18.58 {C0 C3 C4 C7 C8}
-    trunk VDD 24.6 {C2 C3 C7}
+    trunk bps 19.8 [list C4 {*}$sd]
+    trunk bns 20.4 [list C4 {*}$sd]
+    trunk nbs 21.0 {C4 D5u}
     trunk INN 22.0 {C6}
-    trunk INP 22.0 {C9}
+    trunk INP 22.0 {C10}
+    trunk vr 22.6 {C7 C9}
+    trunk nb 23.4 {C5 D2 D4 D5u D6 D8 D10 C9}
+    trunk NLO 24.0 {C6 C10}
+    trunk VDD 24.6 {C2 C3 C7 C9}
     pin OUT m4 15.61 0 15.91 0.6
     pin ISLICE m4 16.25 [expr {$height - 0.6}] 16.55 $height
 }
