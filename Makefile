@@ -29,7 +29,7 @@ test-tcl:
 # Every configuration in signoff/ is run whole; its last line is the verdict.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: all layout
+signoff: all extracted
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \

@@ -3,7 +3,7 @@ bias generator: start-up on a slow supply ramp and loop settling after a charge 
 
 * SLICE LOAD
 * The comparator's bias input as the bias generator sees it: its diode, its
-* power-down pull-up (off), the gates of the two tails and the bleed mirror,
+* power-down pull-up (off), the gates of the two tails and the bleed reference,
 * and the bank's 100 fF of ISLICE wire. The tails' drains are tied to VDD, so
 * they carry no current and show their full gate capacitance, which is the
 * slower case for the bias line. Whole comparators would cost 93 slices of
@@ -11,9 +11,9 @@ bias generator: start-up on a slow supply ramp and loop settling after a charge 
 .subckt slice_bias_load ISLICE VDD VSS
 xdiode ISLICE ISLICE VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4
 xpark ISLICE VDD VDD VDD sg13_lv_pmos w=1u l=0.13u
-xtail1 VDD ISLICE VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8
-xtail2 VDD ISLICE VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8
-xbleed VDD ISLICE VDD VDD sg13_lv_pmos w=5u l=0.5u
+xtail1 VDD ISLICE VDD VDD sg13_lv_pmos w=80u l=0.5u ng=16
+xtail2 VDD ISLICE VDD VDD sg13_lv_pmos w=80u l=0.5u ng=16
+xbleed VDD ISLICE VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2
 cwire ISLICE VSS 100f
 .ends slice_bias_load
 

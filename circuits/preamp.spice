@@ -51,9 +51,6 @@ xrpa nb REFP rm rm sg13_lv_pmos w=2.67u l=0.5u
 xrpb nb REFN rm rm sg13_lv_pmos w=2.67u l=0.5u
 xdr nb nb nbs VSS sg13_lv_nmos w=4u l=2u ng=4
 xsd nbs PDB VSS VSS sg13_lv_nmos w=2u l=0.13u
-* Holds the bleed gates at ground in power-down instead of leaving them
-* floating on the open reference.
-xnbd nb PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * BLEEDS
 * 30 fingers against the reference's 4, the same 1u/2u finger and switch

@@ -34,8 +34,10 @@ puts $out "* ss_cold, 1.3 to 1.8% of its 528 ohm ladder."
 ladder_ends $out REFH REFL PDB VSS
 puts $out ""
 puts $out "* BUSES"
-puts $out "* Input and clock buses run across the bank at a 25 um slice pitch: about"
-puts $out "* 5 fF and 1 ohm of wire a slice for each line, 3 ohm for the clocks."
+puts $out "* Input and clock buses run across the bank at the 25 um slice pitch. Their"
+puts $out "* capacitance is in each slice's extracted netlist, and the resistance,"
+puts $out "* which a capacitance-only extraction leaves out, is estimated here at 1 ohm"
+puts $out "* a slice for each input line and 3 ohm for the clocks."
 set previous(in) INP
 set previous(inn) INN
 set previous(clk) CLK
@@ -43,7 +45,6 @@ set previous(clkb) CLKB
 for {set k 1} {$k <= $slices} {incr k} {
     foreach {net ohms} {in 1 inn 1 clk 3 clkb 3} {
         puts $out "rw${net}$k $previous($net) ${net}$k $ohms"
-        puts $out "cw${net}$k ${net}$k VSS 5f"
         set previous($net) ${net}$k
     }
 }

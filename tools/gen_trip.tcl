@@ -25,9 +25,6 @@ set islices {}
 for {set k 1} {$k <= $slices} {incr k} {lappend islices islice$k}
 puts $out "xbias pd $islices vdd 0 bias"
 puts $out "xclock clkin pd clk clkb pdbuf pdb vdd 0 clock_buffer"
-puts $out "* The clock bus wire of the bank, 5 fF a slice on each line."
-puts $out "cwclk clk 0 155f"
-puts $out "cwclkb clkb 0 155f"
 puts $out ""
 puts $out "* SLICES"
 puts $out "* Each input comes through 50 ohm a side, and each output drives an"
