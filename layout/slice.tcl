@@ -7,19 +7,21 @@
 # a key that names its devices. Where the schematic has one finger and the
 # table more, the device is drawn folded.
 
-# preamplifier: xs1 xs2, xt1 xt2, the four pair devices, xdp xdn, xparkp
-# xparkn, equaliser, bleed reference and replica pair xrpa xrpb, bleed diode,
-# bleeds and their switches
+# preamplifier: xt1 xt2, the four pair devices, common source pull-downs
+# xcsd1 xcsd2, xdp xdn, xparkp xparkn, equaliser, bleed reference and replica
+# pair xrpa xrpb, bleed diode, its switch and pull-down xnbd, bleeds and their
+# switches
 array set size {
-    xs {40 0.13 8}  xt {80 0.5 16}  xp {20 0.5 4}  xd {1.8 0.5 1}  xpark {0.3 0.13 1}
-    xeq {4 0.13 1}  xsr {5 0.13 1}  xmr {10 0.5 2}  xrpa {2.67 0.5 1}  xdr {4 2 4}
-    xsd {2 0.13 1}  xb {30 2 30}  xsb {15 0.13 3}
+    xt {80 0.5 16}  xp {20 0.5 4}  xcsd {0.5 0.13 1}  xd {1.8 0.5 1}  xpark {0.3 0.13 1}
+    xeq {4 0.13 1}  xmr {10 0.5 2}  xrpa {2.67 0.5 1}  xdr {4 2 4}  xsd {2 0.13 1}
+    xnbd {0.3 0.13 1}  xb {30 2 30}  xsb {15 0.13 3}
 }
 
-# latch: input mirrors xmp xmn, cascodes xcp xcn, pairs, tail, reset gates
+# latch: input mirrors xmp xmn, cascodes xcp xcn, pairs, tail, power-down
+# pull-ups xpdp xpdn, reset gates
 array set size {
     xm {3.6 0.5 2}  xc {1 0.13 1}  xlp {4 0.3 1}  xln {4 0.3 1}
-    xtail {4 0.13 1}  xrn {4 0.2 1}  xrp {6 0.2 1}
+    xtail {4 0.13 1}  xpd {0.3 0.13 1}  xrn {4 0.2 1}  xrp {6 0.2 1}
 }
 
 # post-amplifier: switches, tails, input pairs, park, inverter, clocked
@@ -32,10 +34,10 @@ array set size {
     xkp {0.3 0.13 1}  xkn {0.15 0.13 1}  xop {2 0.13 1}  xon {0.5 0.13 1}
 }
 
-# slice bias diode, its series switch and park switch, equaliser timing
-# inverters and NOR, ladder segment (w, l)
+# slice bias diode and its park switch, equaliser timing inverters and NOR,
+# ladder segment (w, l)
 array set size {
-    xbias {20 0.5 4}  xbsw {10 0.13 2}  xbpark {1 0.13 1}
+    xbias {20 0.5 4}  xbpark {1 0.13 1}
     xeq0p {0.5 0.13 1}  xeq0n {0.3 0.13 1}  xeq1p {1 0.5 1}  xeq1n {0.5 0.5 1}
     xnorp {1.5 0.13 1}  xnorn {0.75 0.13 1}
     rseg {20 1}
@@ -536,7 +538,9 @@ proc postamp {} {
 
 # LATCH
 proc latch {} {
-    device R3 {xlpd1 p xlp 1 {viagate 0}} {xlp p xlp 2 {conn_gates 0}} {xlpd2 p xlp 1 {viagate 0}} {xrp p xrp 1}
+    # The pull-ups stand over the cascodes, so that their PDB gate drops line up
+    device R3 {xlpd1 p xlp 1 {viagate 0}} {xlp p xlp 2 {conn_gates 0}} {xlpd2 p xlp 1 {viagate 0}} {xrp p xrp 1} \
+        [list at 9.31] {xpdp p xpd 1} {xpdn p xpd 1}
     device R4 {xlnd1 n xln 1 {viagate 0}} {xln n xln 2 {conn_gates 0}} {xlnd2 n xln 1 {viagate 0}} {xtail n xtail 1} \
         {xrn n xrn 1} {xcasp n xc 1} {xcasn n xc 1}
     later {
@@ -544,13 +548,15 @@ proc latch {} {
         hook xlp    {lop VDD lon} {lon lop}
         dummy xlpd2 VDD
         hook xrp    {lop lon} CLK
+        hook xpdp   {lop VDD} PDB
+        hook xpdn   {VDD lon} PDB
         dummy xlnd1 VSS
         hook xln    {lop tail lon} {lon lop}
         dummy xlnd2 VSS
         hook xtail  {tail VSS} CLK
         hook xrn    {lop lon} CLKB
-        hook xcasp  {lon mn} VDD
-        hook xcasn  {lop mp} VDD
+        hook xcasp  {lon mn} PDB
+        hook xcasn  {lop mp} PDB
     }
 }
 
@@ -596,7 +602,6 @@ proc pairrow {inst row a b} {
 proc preamp {} {
     global size
     lassign $size(xp) w l ng
-    lassign $size(xs) w l sng
     lassign $size(xt) w l tng
     lassign $size(xmr) w l rng
     if {[finger xm] ne [finger xd]} {error "the load row draws xm in fingers of xd"}
@@ -605,8 +610,9 @@ proc preamp {} {
         {xeq n xeq 1} {xsd n xsd 1} {xsp n xsb 3} {xsn n xsb 3}
     # Pair 1 leaves room on its right for the replica pair's own well
     device R6 [list at 4.36] {xp2dl p xp 1 {viagate 0}} [list xp2 p xp [expr {2 * $ng}] {conn_gates 0}] {xp2dr p xp 1 {viagate 0}}
-    device R7 [list xs2 p xs $sng] [list xt2 p xt $tng] {xsr p xsr 1}
-    device R8 [list xt1 p xt $tng] [list xs1 p xs $sng] [list xmr p xmr $rng]
+    # The pull-downs stand outside the tails' well, at its right
+    device R7 [list xt2 p xt $tng] [list at 19.5] {xcsd2 n xcsd 1}
+    device R8 [list xt1 p xt $tng] [list xmr p xmr $rng] [list at 19.5] {xnbd n xnbd 1} {xcsd1 n xcsd 1}
     device R9 [list at 4.36] {xp1dl p xp 1 {viagate 0}} [list xp1 p xp [expr {2 * $ng}] {conn_gates 0}] {xp1dr p xp 1 {viagate 0}} \
         [list at 20.3] {xrpab p xrpa 2 {conn_gates 0}}
     later {
@@ -633,13 +639,13 @@ proc preamp {} {
         dummy xp1dl cs1
         dummy xp1dr cs1
 
-        hook xs2 [alternate vt2 VDD [g xs2 nf]] PD
-        hook xt2 [alternate cs2 vt2 [g xt2 nf]] ISLICE
-        hook xsr {VDD vr} PD
-        hook xt1 [alternate cs1 vt1 [g xt1 nf]] ISLICE
-        hook xs1 [alternate vt1 VDD [g xs1 nf]] PD
-        hook xmr [alternate rm vr [g xmr nf]] ISLICE
+        hook xt2 [alternate cs2 VDD [g xt2 nf]] ISLICE
+        hook xt1 [alternate cs1 VDD [g xt1 nf]] ISLICE
+        hook xmr [alternate VDD rm [g xmr nf]] ISLICE
         hook xrpab {nb rm nb} {PHI NLO}
+        hook xcsd2 {cs2 VSS} PD
+        hook xnbd {VSS nb} PD
+        hook xcsd1 {cs1 VSS} PD
     }
 }
 
@@ -679,10 +685,9 @@ proc bleeds {} {
 # SLICE BIAS
 proc bias {} {
     lassign $::size(xbias) w l ng
-    device R3 {xbsw p xbsw 2} [list xbias p xbias $ng] {xbpark p xbpark 1}
+    device R3 [list xbias p xbias $ng] {xbpark p xbpark 1}
     later {
-        hook xbsw   {VDD vsd VDD} PD
-        hook xbias  [alternate ISLICE vsd [g xbias nf]] ISLICE
+        hook xbias  [alternate ISLICE VDD [g xbias nf]] ISLICE
         hook xbpark {ISLICE VDD} PDB
     }
 }
@@ -709,9 +714,9 @@ channel C0 {VSS {vns pnb amp hold} {vn inv fb OUT} pop pon}
 row R1 up 0.6
 channel C1 {{PDB CLKB} {lon CLK} PD {pnb amp hold} {lop inv fb}}
 row R2 down 0.6
-channel C2 {{vps vp amp inv OUT} {pnb fb} hold VDD lop lon ISLICE vsd eqc0 clkbd eq}
+channel C2 {{vps vp amp inv OUT} {pnb fb} hold VDD lop lon ISLICE eqc0 clkbd eq}
 row R3 up 0.6
-channel C3 {VSS PDB PD ISLICE {lon CLK} lop CLKB eqc0 clkbd VDD}
+channel C3 {VSS PDB ISLICE {lon CLK} lop CLKB eqc0 clkbd}
 subtap C3 {0.5}
 row R4 down 0.6
 channel C4 {lop lon tail eqc0 clkbd eq VSS mn mp pop pon nbs bps bns}
@@ -748,11 +753,11 @@ for {set r 1} {$r <= 11} {incr r} {
 ladder rn NLO NHI top C6
 channel C6 {INN}
 row R6 down 0.58
-channel C7 {pop pon cs2 vt2 vr VDD}
+channel C7 {pop pon cs2 VSS VDD}
 row R7 up 0.58
 channel C8 {ISLICE PD}
 row R8 down 0.58
-channel C9 {vt1 VDD vr cs1 rm pop pon nb}
+channel C9 {VDD cs1 VSS rm pop pon nb}
 row R9 up 0.58
 channel C10 {INP NLO}
 ladder rp PHI PLO bottom C10
@@ -775,12 +780,16 @@ proc wells {} {
             [expr {$track(C2,VDD) - 0.5}] VDD C2
     }
 
-    lassign [span R7 R8] x1 y1 x2 y2
+    lassign [bounds {xt2 xt1 xmr}] x1 y1 x2 y2
     set xr [expr {$x2 + 0.29}]
     rect nwell 0 $y1 [expr {$xr + 0.55}] $y2
     foreach x [list 0.45 $xr] {
         welltap n $x [expr {$y1 + 0.6}] [expr {$y2 - 0.6}] [expr {$y1 + 0.6}] VDD C7
     }
+    if {[lindex [bounds {xcsd2 xnbd}] 0] - ($xr + 0.55) < 0.31} {error "pull-downs too close to the tails' well"}
+    # Substrate tap for the pull-downs, which stand too far from the one
+    # under the N ladder
+    welltap p 24.3 $y1 [expr {$y2 - 0.3}] [expr {$y2 - 0.3}] VSS C9
 
     set edges {}
     foreach {insts chan net side} {{xp2dl xp2 xp2dr} C7 cs2 top {xp1dl xp1 xp1dr} C9 cs1 bottom {xrpab} C9 rm bottom} {
@@ -820,7 +829,7 @@ proc trunks {} {
     trunk lon 1.6 {C1 C2 C3 C4}
     trunk PDB 2.2 {C1 C3 C5}
     trunk pnb 4.34 {C0 C1 C2}
-    trunk PD 5.0 {C1 C3 C8}
+    trunk PD 5.0 {C1 C8}
     trunk amp 6.1 {C0 C1 C2}
     trunk CLK 6.8 {C1 C3}
     trunk CLKB 7.6 {C1 C3}
@@ -841,10 +850,10 @@ proc trunks {} {
     trunk nbs 21.0 {C4 D5u}
     trunk INN 22.0 {C6}
     trunk INP 22.0 {C10}
-    trunk vr 22.6 {C7 C9}
+    trunk VSS 22.6 {D11 C7 C9}
     trunk nb 23.4 {C5 D2 D4 D5u D6 D8 D10 C9}
     trunk NLO 24.0 {C6 C10}
-    trunk VDD 24.6 {C2 C3 C7 C9}
+    trunk VDD 24.6 {C2 C7 C9}
     pin OUT m4 15.61 0 15.91 0.6
     pin ISLICE m4 16.25 [expr {$height - 0.6}] 16.55 $height
 }
