@@ -605,20 +605,18 @@ proc preamp {} {
     lassign $size(xt) w l tng
     lassign $size(xmr) w l rng
     if {[finger xm] ne [finger xd]} {error "the load row draws xm in fingers of xd"}
-    device R1 {xparkp n xpark 1} {xparkn n xpark 1}
     device R5 [list at 1.6] {xldd1 n xd 1 {viagate 0}} {xmp n xm 2} {xdp n xd 1} {xdn n xd 1} {xmn n xm 2} {xldd2 n xd 1 {viagate 0}} \
         {xeq n xeq 1} {xsd n xsd 1} {xsp n xsb 3} {xsn n xsb 3}
     # Pair 1 leaves room on its right for the replica pair's own well
     device R6 [list at 4.36] {xp2dl p xp 1 {viagate 0}} [list xp2 p xp [expr {2 * $ng}] {conn_gates 0}] {xp2dr p xp 1 {viagate 0}}
     # The pull-downs stand outside the tails' well, at its right
-    device R7 [list xt2 p xt $tng] [list at 19.5] {xcsd2 n xcsd 1}
-    device R8 [list xt1 p xt $tng] [list xmr p xmr $rng] [list at 19.5] {xnbd n xnbd 1} {xcsd1 n xcsd 1}
+    device R7 [list xt2 p xt $tng] [list at 19.5] {xparkp n xpark 1} {xcsd2 n xcsd 1}
+    # xparkn stands where its drop to pon clears those of the replica pair
+    device R8 [list xt1 p xt $tng] [list xmr p xmr $rng] [list at 19.5] {xnbd n xnbd 1} {xcsd1 n xcsd 1} \
+        [list at 22.55] {xparkn n xpark 1}
     device R9 [list at 4.36] {xp1dl p xp 1 {viagate 0}} [list xp1 p xp [expr {2 * $ng}] {conn_gates 0}] {xp1dr p xp 1 {viagate 0}} \
         [list at 20.3] {xrpab p xrpa 2 {conn_gates 0}}
     later {
-        hook xparkp {pop VSS} PD
-        hook xparkn {pon VSS} PD
-
         dummy xldd1 VSS
         hook xmp    {mn VSS mn} pop
         hook xdp    {pop VSS} pop
@@ -643,6 +641,8 @@ proc preamp {} {
         hook xt1 [alternate cs1 VDD [g xt1 nf]] ISLICE
         hook xmr [alternate VDD rm [g xmr nf]] ISLICE
         hook xrpab {nb rm nb} {PHI NLO}
+        hook xparkp {pop VSS} PD
+        hook xparkn {pon VSS} PD
         hook xcsd2 {cs2 VSS} PD
         hook xnbd {VSS nb} PD
         hook xcsd1 {cs1 VSS} PD
@@ -653,6 +653,10 @@ proc preamp {} {
 # The two bleeds stand in ten rows of three fingers each, which side each
 # takes alternating so that both share the array's centroid. The diode xdr
 # has the middle row. Every row has a dummy at each end.
+proc leftbleed {r} {
+    return [expr {($r < 6) == ($r % 2 == 1) ? "p" : "n"}]
+}
+
 proc bleeds {} {
     global size
     lassign $size(xdr) w l dng
@@ -667,7 +671,7 @@ proc bleeds {} {
             }
             continue
         }
-        set left [expr {($r < 6) == ($r % 2 == 1) ? "p" : "n"}]
+        set left [leftbleed $r]
         set right [expr {$left eq "p" ? "n" : "p"}]
         device B$r [list xbd${r}l n xb 1 {viagate 0}] [list xb$left$r n xb $chunk] \
             [list xb$right$r n xb $chunk] [list xbd${r}r n xb 1 {viagate 0}]
@@ -680,6 +684,17 @@ proc bleeds {} {
         later [list hook xb$right$r $pr nb]
         later [list dummy xbd${r}r VSS]
     }
+}
+
+# Tracks of a bleed row's source and drain channel, from the row outwards.
+# Each drain track lies next to the other drain or the far bleed's source,
+# which it barely overlaps, because a source track alongside was the largest
+# load on pop and pon.
+proc bleedtracks {r} {
+    if {[leftbleed $r] eq "p"} {
+        return {pon pop bns VSS bps}
+    }
+    return {pop pon bps VSS bns}
 }
 
 # SLICE BIAS
@@ -710,7 +725,7 @@ bleeds
 
 tap p 0.5 0.3 [expr {$width - 0.5}] 0.46
 set floor 0.6
-channel C0 {VSS {vns pnb amp hold} {vn inv fb OUT} pop pon}
+channel C0 {VSS {vns pnb amp hold} {vn inv fb OUT}}
 row R1 up 0.6
 channel C1 {{PDB CLKB} {lon CLK} PD {pnb amp hold} {lop inv fb}}
 row R2 down 0.6
@@ -719,7 +734,8 @@ row R3 up 0.6
 channel C3 {VSS PDB ISLICE {lon CLK} lop CLKB eqc0 clkbd}
 subtap C3 {0.5}
 row R4 down 0.6
-channel C4 {lop lon tail eqc0 clkbd eq VSS mn mp pop pon nbs bps bns}
+# In C4 and C9 pop and pon are kept apart by a track that overlaps neither
+channel C4 {lop lon tail eqc0 clkbd eq VSS mn mp pop nbs pon bps bns}
 row R5 up 0.6
 channel C5 {pop pon eq PDB nb VSS}
 subtap C5 {0.5}
@@ -737,11 +753,11 @@ for {set r 1} {$r <= 11} {incr r} {
     row B$r [expr {$r % 2 ? "down" : "up"}] 0.6
     if {$r % 2} {
         set sdchan(B$r) D$r
-        channel D$r {pop bps VSS bns pon}
+        channel D$r [bleedtracks $r]
         if {$r in {3 7 11}} {subtap D$r {0.5}}
         if {$r < 11} {
             set sdchan(B[expr {$r + 1}]) D${r}u
-            channel D${r}u [expr {$r == 5 ? {VSS nb nbs} : {pon bns VSS bps pop}}]
+            channel D${r}u [expr {$r == 5 ? {VSS nb nbs} : [lreverse [bleedtracks [expr {$r + 1}]]]}]
         }
     } else {
         set gchan(B$r) D$r
@@ -757,7 +773,7 @@ channel C7 {pop pon cs2 VSS VDD}
 row R7 up 0.58
 channel C8 {ISLICE PD}
 row R8 down 0.58
-channel C9 {VDD cs1 VSS rm pop pon nb}
+channel C9 {VDD cs1 VSS rm pop nb pon}
 row R9 up 0.58
 channel C10 {INP NLO}
 ladder rp PHI PLO bottom C10
@@ -836,12 +852,13 @@ proc trunks {} {
     trunk inv 8.41 {C0 C1 C2}
     trunk eqc0 9.0 {C2 C3 C4}
     trunk clkbd 9.6 {C2 C3 C4}
-    trunk eq 10.2 {C2 C4 C5}
+    # Between pop and pon, which it couples to alike
+    trunk eq 12.0 {C2 C4 C5}
     # pop and pon lie 1.2 um either side of the bleed array's middle, so
     # their tracks there come out equally long, and away from ISLICE
-    trunk pop 10.8 [list C0 C4 C5 {*}$sd C7 C9]
+    trunk pop 10.8 [list C4 C5 {*}$sd C7 C9]
     trunk fb 11.74 {C0 C1 C2}
-    trunk pon 13.2 [list C0 C4 C5 {*}$sd C7 C9]
+    trunk pon 13.2 [list C4 C5 {*}$sd C7 C9]
     trunk hold 14.4 {C0 C1 C2}
     trunk OUT 15.76 {C0 C2} 0
     trunk ISLICE 16.4 {C2 C3 C8} $height
