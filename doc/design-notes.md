@@ -782,7 +782,7 @@ draws `doc/slice_layout.png` from it. The device sizes stand in one table at
 the top of the script, and each block (preamplifier, latch, post-amplifier,
 slice bias, ladder segment) is one procedure that names its devices, the row
 that each stands in and the net of every terminal. The cell is 25.00 um wide
-and 76.58 um high (1914.5 um2).
+and 153.57 um high (3839.2 um2).
 
 ![The slice, from make layout-png: P ladder at the top, pair 1, tails, pair 2, N ladder, bleeds, latch and loads, post-amplifier at the bottom](slice_layout.png)
 
@@ -791,8 +791,9 @@ and 76.58 um high (1914.5 um2).
 Magic extracts each finger as a device of its own and keeps the shorted
 dummies, so the netlist of the revised comparator's layout had 230 devices against
 its schematic's 70 (and two resistors), and a 31-slice trip run on it had
-done 8 of its 10 searches after 15 minutes. The first comparator's layout
-gives 113 fingers, of which 10 are dummies, for the schematic's 58 devices. `make extracted` therefore passes Magic's netlist
+done 8 of its 10 searches after 15 minutes. The present layout gives 216
+fingers, of which 32 are dummies, for the schematic's 71 devices (run at
+08:42). `make extracted` therefore passes Magic's netlist
 (from `signoff extract`) through `tools/merge_fingers.tcl`, which merges
 fingers that share model, gate, bulk, length, finger width and the
 drain-source pair into one device with the summed width and junction areas
@@ -869,15 +870,15 @@ channels was chosen for nearly equal wiring on pop and pon.
 
 ### Sign-off of the drawn slice
 
-From `signoff run signoff/slice.toml -v` on the layout as committed,
-extracted with capacitance only:
+From `signoff run signoff/slice.toml -v` at 08:42 on the layout as
+committed, extracted with capacitance only:
 
 | check | slice | three slices in a row |
 |---|---|---|
 | DRC, the kit's KLayout decks (ihp-sg13g2.drc and sg13g2_maximal.drc, one thread) | no violation | no violation |
-| LVS, Magic's extraction against the schematic | 60 devices and 14 ports match | 180 devices and 18 ports match |
-| extraction | 269.8 fF of wiring capacitance | 811.8 fF |
-| area | 1914.5 um2 | 5743.5 um2 |
+| LVS, Magic's extraction against the schematic | 73 devices and 14 ports match | 219 devices and 18 ports match |
+| extraction | 475.2 fF of wiring capacitance | 1437.5 fF |
+| area | 3839.2 um2 | 11517.8 um2 |
 
 The planted fault `layout_pair_drains_swapped` is caught by LVS (pop and pon
 wired differently). The row of three is the abutment check. `make layout`
@@ -887,10 +888,9 @@ every shared edge and LVS every ladder and bus joint.
 
 A configuration of kind analog must hold a spec row; without one, signoff
 reports the spec check as an error. The slice holds the preamp bench's gain
-row (three drawn slices on the bench's ladders), which the first comparator
-misses at ff_hot (1.89 against 2.5, `signoff run signoff/slice.toml` at
-06:12), so the verdict is SIGNOFF OPEN with that row open. DRC, LVS,
-extraction and the planted fault pass in that run.
+row (three drawn slices on the bench's ladders). The same run gives 3.208,
+3.541 and 2.758 at tt, ss_cold and ff_hot against 2.5, so the verdict is
+SIGNOFF PASS.
 
 A scratch transient of the extracted netlist at tt (taps 20 mV apart,
 40 uA into ISLICE, a 400 MHz clock, not kept) decided correctly at 3 mV of
@@ -901,16 +901,15 @@ the same run:
 
 | net | fF | net | fF |
 |---|---|---|---|
-| pop | 26.9 | pon | 25.7 |
-| lop | 21.5 | lon | 22.4 |
-| cs1 | 23.5 | cs2 | 19.9 |
-| ISLICE | 29.2 | PD | 27.3 |
-| PHI | 13.0 | NLO | 12.8 |
-| INP | 9.1 | INN | 9.1 |
-| VSS | 83.5 | VDD | 45.6 |
+| pop | 36.2 | pon | 38.4 |
+| lop | 26.2 | lon | 26.2 |
+| cs1 | 21.6 | cs2 | 20.2 |
+| ISLICE | 40.5 | PD | 27.6 |
+| PHI | 11.4 | NLO | 22.3 |
+| INP | 6.3 | INN | 7.9 |
+| VSS | 211.7 | VDD | 76.4 |
 
-cs1 carries the trunk from the tail row to pair 1 and so has 3.6 fF more
-than cs2. Magic gives each rppd body a node of its own (3.8 fF and 3.6 fF),
+Magic gives each rppd body a node of its own (3.8 fF and 3.6 fF),
 which signoff ties to ground through 1e15 ohm in the simulated netlist.
 
 ### Layout failures
@@ -933,7 +932,5 @@ Each entry gives what was seen, its cause and the fix.
   revised comparator (below, under the comparator revision) was not kept and
   the first comparator's extracted slice has not been run through every
   bench. `make nyquist` runs it.
-- The slice's own row (preamp_gain) is missed by the first comparator at
-  ff_hot (1.89).
-- pop has 1.2 fF more wiring than pon.
+- pon has 2.2 fF more wiring than pop.
 - The right third of rows R1 to R3 (x above 16 um) is empty.
