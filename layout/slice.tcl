@@ -9,12 +9,11 @@
 
 # preamplifier: xt1 xt2, the four pair devices, common source pull-downs
 # xcsd1 xcsd2, xdp xdn, xparkp xparkn, equaliser, bleed reference and replica
-# pair xrpa xrpb, bleed diode, its switch and pull-down xnbd, bleeds and their
-# switches
+# pair xrpa xrpb, bleed diode and its switch, bleeds and their switches
 array set size {
     xt {80 0.5 16}  xp {20 0.5 4}  xcsd {0.5 0.13 1}  xd {1.8 0.5 1}  xpark {0.3 0.13 1}
     xeq {4 0.13 1}  xmr {10 0.5 2}  xrpa {2.67 0.5 1}  xdr {4 2 4}  xsd {2 0.13 1}
-    xnbd {0.3 0.13 1}  xb {30 2 30}  xsb {15 0.13 3}
+    xb {30 2 30}  xsb {15 0.13 3}
 }
 
 # latch: input mirrors xmp xmn, cascodes xcp xcn, pairs, tail, power-down
@@ -612,7 +611,7 @@ proc preamp {} {
     # The pull-downs stand outside the tails' well, at its right
     device R7 [list xt2 p xt $tng] [list at 19.5] {xparkp n xpark 1} {xcsd2 n xcsd 1}
     # xparkn stands where its drop to pon clears those of the replica pair
-    device R8 [list xt1 p xt $tng] [list xmr p xmr $rng] [list at 19.5] {xnbd n xnbd 1} {xcsd1 n xcsd 1} \
+    device R8 [list xt1 p xt $tng] [list xmr p xmr $rng] [list at 19.5] {xcsd1 n xcsd 1} \
         [list at 22.55] {xparkn n xpark 1}
     device R9 [list at 4.36] {xp1dl p xp 1 {viagate 0}} [list xp1 p xp [expr {2 * $ng}] {conn_gates 0}] {xp1dr p xp 1 {viagate 0}} \
         [list at 20.3] {xrpab p xrpa 2 {conn_gates 0}}
@@ -644,7 +643,6 @@ proc preamp {} {
         hook xparkp {pop VSS} PD
         hook xparkn {pon VSS} PD
         hook xcsd2 {cs2 VSS} PD
-        hook xnbd {VSS nb} PD
         hook xcsd1 {cs1 VSS} PD
     }
 }
@@ -802,7 +800,7 @@ proc wells {} {
     foreach x [list 0.45 $xr] {
         welltap n $x [expr {$y1 + 0.6}] [expr {$y2 - 0.6}] [expr {$y1 + 0.6}] VDD C7
     }
-    if {[lindex [bounds {xcsd2 xnbd}] 0] - ($xr + 0.55) < 0.31} {error "pull-downs too close to the tails' well"}
+    if {[lindex [bounds {xcsd2 xcsd1}] 0] - ($xr + 0.55) < 0.31} {error "pull-downs too close to the tails' well"}
     # Substrate tap for the pull-downs, which stand too far from the one
     # under the N ladder
     welltap p 24.3 $y1 [expr {$y2 - 0.3}] [expr {$y2 - 0.3}] VSS C9
