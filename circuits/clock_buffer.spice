@@ -49,7 +49,7 @@ xalign4n CLKB CLK VSS VSS sg13_lv_nmos w=8u l=0.13u
 * POWER-DOWN OUTPUTS
 xpdmidp pdmid pdi VDD VDD sg13_lv_pmos w=2u l=0.13u
 xpdmidn pdmid pdi VSS VSS sg13_lv_nmos w=1u l=0.13u
-xpdbufp PDBUF pdi VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2  ; 0.3 pF of slice gates
+xpdbufp PDBUF pdi VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2  ; about 0.7 pF of slice gates and wire
 xpdbufn PDBUF pdi VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 xpdbp PDB pdmid VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2
 xpdbn PDB pdmid VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2

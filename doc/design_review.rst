@@ -76,7 +76,10 @@ S1 to S4. Results of the runs are in the design notes.
        an off slice sink is mirrored into the tails.
      - blocks power-down current
      - PD pulls each slice bias node to VDD, and every long device with the
-       supply across it in power-down has a short series switch.
+       supply across it in power-down has a short series switch. The revised
+       comparator drops the tail switches again (P1 to P10 below): a tail
+       with its gate on VDD leaks 20 nA at ff_hot, less than the slow
+       discharge of the node that its switch left floating.
      - Powerdown bench at ff_hot.
    * - R9
      - The runs of all rows did not fit the CI time, and a 1 us supply ramp
@@ -215,10 +218,11 @@ Review of the comparator change
 The change to the comparator (equaliser, tracked bleed reference, short
 loads, latch at L = 0.3 um, smaller post-amplifier input devices) was read
 before it was made, against the specification and the plan, with scratch
-decks of one comparator. C1 to C7 are its findings. The change was drawn and
-run through every bench, and then not kept, because the ramp at ss_cold on
-its extracted slice and the power-down current missed rows that the first
-cut meets; the findings stand for its next version.
+decks of one comparator. C1 to C7 are its findings. Its first version was
+drawn and run through every bench and missed the ramp at ss_cold on its
+extracted slice and the power-down current. Both were mended (P1 to P10
+below and the design notes), and the revised comparator is the one in the
+project.
 
 .. list-table::
    :header-rows: 1
@@ -285,3 +289,104 @@ cut meets; the findings stand for its next version.
      - minor, estimated
      - None unless a bank run shows more.
      - Trip bench; sine benches.
+
+Review of the power-down change
+-------------------------------
+
+The revised comparator's power-down scheme was changed after its first
+version drew 21.2 uA at ff_hot: the tails, the bleed reference's copy and
+the slice diode lost their series switches, the common sources (with their
+wells) are pulled to ground in power-down, the latch cascodes take PDB on
+their gates and two small PMOS hold the latch outputs at VDD. The change was
+read against the specification and the plan with one scratch wake deck of
+comparator 24 at ss_cold on the schematic (three-quarter scale sine, the
+30 other slices' clock and PD loads estimated). P1 to P10 are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A pull-down on the bleed gate node nb (part of the change as read)
+       starts it from ground. The 20 uA reference then charges all bleed
+       gates, and the preamplifier gain stays below 1 until 26 ns and below
+       2.5 until 43 ns after PD falls at ss_cold, with the load common mode
+       at 0.70 V (0.44 V final).
+     - breaks the gain just after wake
+     - The pull-down was dropped, since the bleeds have series switches. nb
+       then rests at 0.24 V in power-down. The same deck gives the preamp
+       output difference at 80 % of its final value 40 ns after release
+       and 95 % at 55 ns. A reference of 8 fingers against the 30 of each
+       bleed would halve the time constant and is open.
+     - Wake bench at every corner; scratch wake deck in the notes.
+   * - P2
+     - The wake bench reads codes within 1 LSB and has no mismatch, so it
+       can pass while the preamplifier gain is still low.
+     - should check
+     - Open. A settling measure of the preamplifier belongs in the wake
+       bench once the reference of P1 is mended.
+     - Open item in the pending list.
+   * - P3
+     - The 4:1 tails put 80 um2 of gate on ISLICE. The bias bench's slice
+       load still had the first cut's 40u tails and 5u bleed mirror.
+     - bias rows unchecked for the revision
+     - The load has the 80u tails and the 10u two-finger reference mirror.
+       The bias bench at ss_cold gives a start ratio of 1 and 2.62 ns of
+       settling on it.
+     - Bias bench at every corner.
+   * - P4
+     - At release, BIASP falls and kicks the grounded common sources to
+       -0.10 V through the tails' Cgd. At power-down entry PD rises before
+       PDB falls, so the pull-downs ground the common sources while the
+       tails still conduct, about 10 mA for the bank for 1 to 2 ns
+       (estimate).
+     - note
+     - None. The forward bias is too small to matter and the entry current
+       is a transient.
+     - Powerdown bench at ff_hot (entry during an evaluation).
+   * - P5
+     - The tails hold the whole supply in power-down (20 nA each at
+       ff_hot), and rm, the replica's well and the latch mirror drains
+       still float.
+     - note
+     - None. They leak toward their rest level, not from the supply.
+     - Powerdown bench at ff_hot.
+   * - P6
+     - The new devices leak in operation: the common-source pull-downs sit
+       on 0.79 to 0.88 V and the latch pull-ups on the latch outputs.
+     - note
+     - nA against the 160 uA tails, common mode to each pair. The layout
+       places the two latch pull-ups over the two cascodes, one a side.
+     - Trip and mismatch benches on the extracted slice.
+   * - P7
+     - PDB also drives the 240u REFL switches, and regeneration now kicks
+       it through the cascodes' Cgd.
+     - should check
+     - Open.
+     - Probe of PDB in a sine run, not yet run.
+   * - P8
+     - Without the switches the tails' Vds grows, but the copy ratio to the
+       slice diode and the reference must hold at every corner. Tail Vds at
+       ss_cold is 0.20 and 0.29 V against 0.54 V on the diode.
+     - should check
+     - The preamp bench gives 3.21 to 3.54 on the extracted slice at the
+       three corners, above the first version's figures.
+     - Preamp bench at every corner and the crossings.
+   * - P9
+     - The notes, R8 above and the clock buffer's comments still described
+       the switches and the first comparator.
+     - documents
+     - Notes and review rewritten, and the clock buffer's PD driver
+       comment gives the bank's load as about 0.7 pF.
+     - This section.
+   * - P10
+     - The first version's extracted power-down current differed from its
+       schematic one, so a schematic run alone does not close the row.
+     - should check
+     - The sign-off configuration simulates the extracted slice.
+     - Powerdown bench at ff_hot, extracted.

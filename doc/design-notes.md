@@ -2,12 +2,12 @@
 
 These notes record the design choices of the first cut, the operating points
 behind them, every design failure with its cause and fix, the offset shares,
-a revision of the comparator that was run and not kept, the CPU cost of each
-testbench, and the slice layout. Figures name the run that made them. They
-come from schematic simulation (sg13_lv MOS and rppd from the kit,
+the revision of the comparator that the project now keeps, the CPU cost of
+each testbench, and the slice layout. Figures name the run that made them.
+They come from schematic simulation (sg13_lv MOS and rppd from the kit,
 estimated wire loads) unless they say that they come from an extracted
 slice, as those of the slice layout section and of the revised comparator's
-whole run do. Nothing here is from the model yet.
+sign-off runs do. Nothing here is from the model yet.
 
 ## Input common mode and pair polarity
 
@@ -190,17 +190,23 @@ CLK and CLKB, with CLKIN through 50 ohm and 50 ps edges.
   (0.52 mW of CV^2 f) already exceed.
 
 - **Revised comparator: ramp at ss_cold on the extracted slice.** 10 code
-  errors and 10 missing codes, with the codes up to 2 LSB low at the bottom
-  of the ramp; none on the revised schematic. Not mended; the revision was
-  not kept (comparator revision).
-- **Revised comparator: power-down current.** 20.26 uA at ff_hot on its
-  extracted slice (21.2 uA on its schematic), against 15.7 uA. Gate current
-  of the larger PMOS tails, whose gates PD pulls to VDD, is the likely cause.
-  Not mended; the revision was not kept.
+  errors and 10 missing codes on the first version's layout, with the codes
+  up to 2 LSB low at the bottom of the ramp; none on its schematic. The EQ
+  line ran beside pop (6.03 fF against 0.75 fF to pon), and the equaliser's
+  turn-off kicked pop alone at the start of every tracking phase, an offset
+  of about 5 mV that the lag of the ramp and the ladder motion at the bottom
+  of the ramp took past 1 LSB. The EQ trunk now runs between pop and pon
+  (equaliser wiring, under the comparator revision).
+- **Revised comparator: power-down current.** 20.26 uA at ff_hot on the
+  first version's extracted slice (21.2 uA on its schematic), against
+  15.7 uA. Nodes that power-down left floating (between each tail and its
+  switch, the common sources and their wells, the latch outputs) discharged
+  for longer than the bench's windows. The switches were removed and the
+  nodes are held, and the bench reads 4.59 uA.
 - **Revised comparator: overdrive at 196.875 MHz.** The equaliser removed
   the memory, but the end comparators still miss the sine's peaks because
-  the preamplifier's bandwidth (0.35 to 0.56 GHz on the schematic, less on
-  the drawn slice with 51 fF on each output) costs the peak amplitude.
+  the preamplifier's bandwidth (0.35 to 0.56 GHz on the schematic, 0.21 to
+  0.35 GHz on the drawn slice) costs the peak amplitude.
 
 ## Testbench traps
 
@@ -242,7 +248,8 @@ CLK and CLKB, with CLKIN through 50 ohm and 50 ps edges.
 ## First sign-off run
 
 The figures below come from `signoff run signoff/regflash.toml` on the
-schematic, the run recorded in the README's table.
+first cut's schematic. The kept comparator's run is under the comparator
+revision.
 
 - **Function.** The ramp gives no code error and no missing code at any
   corner, and start-up is valid within 10 ns of the supply reaching its
@@ -458,11 +465,12 @@ The first cut's comparator kept the memory of a full overdrive, its gain
 spread 1.8 to 4.1 over the corners, its preamplifier had 0.27 to 0.33 GHz of
 bandwidth, and its latch was too slow at ss_cold. We revised the
 preamplifier, the latch and the post-amplifier's input devices together,
-drew the revised slice and ran every bench on its extracted netlist. The
-revision improved most figures but broke two rows that the first cut meets
-(below, why it was not kept), so the circuits in the project are still the
-first cut's and the revision is the next step once those two are mended.
-The figures in this section come from single-comparator scratch decks
+drew the revised slice and ran every bench on its extracted netlist. Its
+first version improved most figures but broke two rows that the first cut
+meets, the ramp at ss_cold on the extracted slice and the power-down
+current. Both were mended (power-down and equaliser wiring, below), and the
+revised comparator is the one in the project. The figures in this section
+come from single-comparator scratch decks
 (comparator 16 or 30 with ideal tap sources, the bias generator, the clock
 buffer, 50 ohm sources and a 5 fF load), run on the schematic and not kept
 in the project, unless a bench of the project is named.
@@ -497,13 +505,16 @@ in the project, unless a bench of the project is named.
 - Tails copy the slice diode 4:1 (160 uA a pair at tt). The bleed reference
   takes two tail fingers through a replica of the input pairs (gates on REFP
   and REFN), so it sees the tails' drain voltage; its NMOS diode and the
-  bleeds share 1u/2u fingers, 4 against 30 each. The slice diode has a series
-  PD switch like the tails.
+  bleeds share 1u/2u fingers, 4 against 30 each. Neither the tails, the
+  reference's copy nor the slice diode has a series switch (power-down,
+  below).
 - Loads 1.8u/0.5u, latch mirrors 3.6u/0.5u (twice the load), input pairs
   20u/0.5u.
 - Latch pairs 4u/0.3u, tail 4u, reset gates 4u (NMOS) and 6u (PMOS) at
   0.2 um.
 - Self-biased amplifier devices at half width.
+- In power-down the common sources and their wells are pulled to ground,
+  the latch cascodes are off and the latch outputs are held at VDD.
 
 | figure | first cut | revised |
 |---|---|---|
@@ -517,10 +528,11 @@ in the project, unless a bench of the project is named.
 
 The crossing runs below use the preamp and bias benches of the project.
 
-### Why the revision was not kept
+### First version on its extracted slice
 
-`signoff run signoff/regflash.toml` at 05:36 on the revised comparator's
-extracted slice (merged fingers) and the present decks, 7,760 CPU s:
+`signoff run signoff/regflash.toml` at 05:36 on the first version's
+extracted slice (merged fingers, tail switches, the first layout) and the
+present decks, 7,760 CPU s:
 
 | row | first cut (schematic) | revised (extracted) |
 |---|---|---|
@@ -534,32 +546,96 @@ extracted slice (merged fingers) and the present decks, 7,760 CPU s:
 | powerdown_current, ff_hot | 15.7 uA | **20.26 uA** (21.2 uA on the schematic) |
 | overdrive_recovery, tt / ss_cold / ff_hot | | 20 / 30 / 15 of 28 to 30 |
 
-- **Ramp at ss_cold.** On the extracted slice the codes trail the input by up
-  to 2 codes at the bottom of the ramp and by none at the top; the same
-  deck on the revised schematic has no code error. The doubled pop and pon
-  wiring of that layout (51 and 54 fF, both nets running the full 158 um of
-  the cell) is the suspect; it has not been isolated.
-- **Power-down current.** A single-slice deck at ff_hot, 15 to 30 ns after PD
-  rises during an evaluation, draws 419 nA a slice against 271 nA for the
-  first cut. The latch takes 191 nA (153 nA before) and the slice's bias
-  diode branch about 195 nA (109 nA). That branch carries no current to the
-  bias sink (1.8 nA), so we take it to be gate current of the PMOS tails,
-  whose gates PD pulls to VDD while their channels sit near ground: the
-  tails' gate area grew from 40 to 80 um2 and the current from 109 to
-  195 nA. Moving the tail switches below the tails, so that a tail's
-  channel follows its gate in power-down, and a PD switch on the latch
-  mirrors are the mends to try.
-- **Overdrive.** The equaliser removes the memory (a 2 mV decision after an
-  opposite 50 mV one is right at every corner), but at 196.875 MHz the
-  preamplifier's bandwidth still costs the end comparators their peaks:
-  its output at the peak of a sine lies below the static threshold, which is
-  an amplitude loss rather than a recovery fault.
+Its ramp and power-down figures were traced and mended as below. The
+figures of the kept comparator are in its sign-off run further down.
+
+### Power-down
+
+The first version drew 20.26 uA at ff_hot in the powerdown bench on its
+extracted slice. A single-slice deck at ff_hot (the slice with its bias
+generator and clock buffer, PD asserted in the middle of an evaluation,
+current averaged 14 to 29 ns later as in the bench's windows) with a 0 V
+source on every terminal of every device showed where it went: 418 nA a
+slice, nearly all of it the slow discharge of nodes that power-down left
+floating, not steady leakage. 160 ns after PD rose the same slice drew
+99 nA.
+
+- The node between each tail and its series switch was pumped to 1.39 V as
+  PD rose and fell back over more than 100 ns, and its Cgd current showed
+  as 96 nA of tail gate current. Moving the switches below the tails only
+  moved the floating node.
+- The pairs' common sources, whose wells are tied to them, sat at 0.39 V
+  and discharged through the pairs in subthreshold into the parked loads
+  (345 and 161 nA through the two parks).
+- The latch mirrors leaked 52 nA each through the cascodes, and with the
+  cascodes off the latch outputs crept from 1.08 to 1.23 V through the
+  PMOS pair.
+
+A PMOS tail 80u/0.5u with its gate on VDD leaks 20 nA at ff_hot with the
+whole supply across it, and a tail with a 40u/0.13u switch in series
+17 nA, while the switch alone leaks 135 nA (operating point). The switches
+were therefore removed from the tails, the reference's copy and the slice
+diode, whose copy ratio stays matched. Two 0.5u NMOS pull the common
+sources and their wells to ground in power-down, the cascodes take PDB on
+their gates, and two 0.3u PMOS hold the latch outputs at VDD. The deck then
+gave 96 nA a slice, and the powerdown bench on the schematic 4.50 uA. A
+pull-down on the bleed gate node was tried and dropped because it slowed
+the wake (review of the power-down change, P1).
+
+### Equaliser wiring and the ramp at ss_cold
+
+The first version's ramp at ss_cold on its extracted slice (10 code errors)
+was a systematic offset of the drawn slice. In that ramp comparators 1 to 6
+switched 10 ns after their ideal instants and comparators 28 to 31 after 5
+to 7.5 ns, against a pipeline lag of about 5 ns. The trip bench showed no
+shift (offset mean +1.5 mV extracted, -0.7 mV schematic, ss_cold). A
+single-comparator deck with the bank clock running and a 2.5 mV/ns ramp
+through the threshold (the converter ramp's slope) put the zero crossing of
+the preamplifier output difference, read just before each clock edge, at
++7 to +8 mV at tt and ss_cold on that extracted slice against +2.5 to
++3.5 mV on the schematic, where the rest is the ramp's lag through the
+preamplifier. The extracted netlist showed why: the EQ line coupled 6.03 fF
+to pop and 0.75 fF to pon, so the equaliser's turn-off kicked pop alone at
+the start of every tracking phase. The present layout runs the EQ trunk
+between the pop and pon trunks (0.66 and 0.94 fF), and the same deck puts
+the zero crossing at +2.5 mV at ss_cold, as on the schematic.
+
+### Sign-off run of the kept comparator
+
+`signoff run signoff/regflash.toml -j 7` at 08:46 on the present layout's
+extracted slice (merged fingers) in every bench, 6,953 CPU s of user time
+(116 minutes) in 20 minutes of wall time. The first cut's column is its
+schematic run at 06:11.
+
+| row | first cut (schematic) | kept comparator (extracted) |
+|---|---|---|
+| sndr, tt | 29.68 dB | 31.28 dB (SFDR 40.7 dB, fitted amplitude 14.60 of 15.10 LSB, codes 1 to 30) |
+| analog_power, tt | 10.61 mW | 20.52 mW |
+| offset_sigma, 4 samples | 3.74 to 4.54 mV | 2.27, 2.82, 2.88 and 3.25 mV |
+| dnl_mismatch | 0.77 to 1.56 LSB | 0.54 to 0.78 LSB |
+| missing_codes | 0 to 1 | 0 |
+| dnl (trip), every corner | 0.030 LSB | 0.030 LSB |
+| wake, tt / ss_cold / ff_hot | 15 / 17.5 / 12.5 ns | 15 / 22.5 / 12.5 ns |
+| startup, tt / ss_cold / ff_hot | 0 / 10 / 0 ns | 0 / 12.5 / 0 ns |
+| function_corners (ramp), every corner | 0 | 0 |
+| powerdown_current, ff_hot | 15.70 uA | 4.59 uA |
+| bias_loop, tt / ss_cold / ff_hot | 2.28 / 2.62 / 2.01 ns | 2.28 / 2.62 / 2.01 ns |
+| preamp_gain, tt / ss_cold / ff_hot | 2.63 / 4.06 / 1.89 | 3.21 / 3.54 / 2.76 |
+| overdrive_recovery, tt / ss_cold / ff_hot | 30 / 30 / 15 | 23 of 28 / 30 of 30 / 13 of 30 |
+| sine_codes, tt | 4 | 2 (codes 0 and 31) |
+
+Every row that the first cut met is met, and DNL under mismatch, missing
+codes under mismatch and the preamplifier gain are met now as well. The
+offset row misses in one sample of four, and the two rows of the design's
+own on the sine's extremes still miss. The analog power doubled with the
+4:1 tails and is 1.5 mW under its limit.
 
 ### The whole converter at 196.875 MHz
 
 `make nyquist` (the whole converter on the 196.875 MHz, -0.5 dBFS coherent
 sine, 128 samples, on the extracted slice with merged fingers) was run once,
-on the revised comparator's layout, with the first decks' solver settings.
+on the first version's layout, with the first decks' solver settings. It
+has not been run on the present layout.
 It took 6,150 CPU s for the two runs. Its deck ended with an error in the
 clock-skew measure (a parameter in a control-block `meas`, since mended), so
 signoff printed no figure; the figures below come from the same runs'
@@ -580,9 +656,9 @@ not been run on this sine on its extracted slice.
 
 ### Crossings
 
-Each block's shortest bench was run once on the revised comparator at the
-crossings that the specification's ranges allow, outside CI, on the
-schematic. The fast and hot crossing at low supply is `signoff sim ... --at
+Each block's shortest bench was run once on the first version of the
+revised comparator at the crossings that the specification's ranges allow,
+outside CI, on the schematic. The fast and hot crossing at low supply is `signoff sim ... --at
 vdd=1.08 --corner ff_hot`; the passive crossings rerun the sign-off decks of
 ss_cold and ff_hot with the resistor, capacitor and HBT libraries swapped.
 
@@ -601,6 +677,13 @@ crossing, 3.58 at ss with bcs and 2.13 at ff with wcs (2.63, 4.06 and 1.89 at
 tt, ss_cold and ff_hot), from the same runs; its bias generator is the same
 block, so the bias columns hold for it.
 
+Without the tail switches the tails see more drain-source voltage, so the
+preamp bench was run again at the crossings on the present extracted slice
+(09:15): 3.08 at ff, 1.08 V, 85 C, 3.47 at ss with bcs and 2.89 at ff with
+wcs, against 3.21, 3.54 and 2.76 at the three corners. The bias bench's
+slice load now carries the 4:1 tails, and its figures at the corners are
+those of the sign-off run above.
+
 ### Attempts on the offset
 
 Offset sigma of comparator 16 from a scratch deck of eight comparators with
@@ -614,11 +697,35 @@ mismatch runs (3.76 to 4.56 mV).
 | 2 | bleeds 15u/2u, latch mirrors at twice the loads | 16 | about 2.6 mV |
 | 3 | bleeds 30u/2u against a 4-finger reference (gain at ff_hot held above 2.5) | 24 | about 3.1 mV |
 
-Attempt 3 is the revised netlist that was drawn and run. A group run of attempt 1 gave the
-latch pair 2.8 mV and the bleeds 2.4 mV; the pairs, mirrors and loads were
-each near 1 mV. Attempts 2 and 3 differ by less than their sampling scatter
-(about 15 %). The sign-off figures of the mismatch bench are in the results
-of the whole run below.
+Attempt 3 is the revised netlist that was drawn and run. A group run of
+attempt 1 gave the latch pair 2.8 mV and the bleeds 2.4 mV; the pairs,
+mirrors and loads were each near 1 mV. Attempts 2 and 3 differ by less than
+their sampling scatter (about 15 %).
+
+The kept comparator has attempt 3's sizes. Its sign-off mismatch run on the
+extracted slice gives 2.27 to 3.25 mV over the four samples (above), so the
+row misses in one sample. The sensitivity run of `make offset-shares`
+(`tools/offset_shares.tcl run sensitivity`, schematic, tt, 09:13) gives the
+trip sigma of one device of each kind, and summed over both sides of each
+group:
+
+| group | devices (W/L um) | sigma of one device (mV) | group sigma (mV) |
+|---|---|---|---|
+| latch input mirrors | xmp, xmn (3.6/0.5) | 0.95 | 1.34 |
+| input pairs | xp1a to xp2b (20/0.5), threshold and length | 0.66 and 0.34 | 1.49 |
+| bleeds | xbp, xbn (30/2), threshold and length | 0.82 and 0.14 | 1.18 |
+| latch NMOS pair | xnp, xnn (4/0.3) | 0.75 | 1.05 |
+| preamplifier loads | xdp, xdn (1.8/0.5) | 0.72 | 1.02 |
+| latch PMOS pair | xpp, xpn (4/0.3), threshold, length and mobility | 0.57, 0.29 and 0.10 | 0.91 |
+
+Their root sum is 2.9 mV, as the runs give. No group holds more than a
+quarter of the variance, so a 2.5 mV design needs several of them larger,
+and each of the first four puts more capacitance on pop and pon, whose
+bandwidth at ss_cold (212 MHz on the extracted slice, AC at comparator 16's
+trip point) already sets the ramp and overdrive margins there. Larger
+mirrors and loads at the same W/L would hold the gain but double their gate
+capacitance on those nodes. We have not found a sizing that gains the
+offset without costing that bandwidth, and none has been run.
 
 ## Simulation cost
 
@@ -748,8 +855,11 @@ with `signoff run signoff/slice.toml` (DRC, LVS, extraction and the preamp
 bench, about 2 minutes), one CI run costs about 106 CPU minutes against the
 150 that a 2-core machine allows. A whole `.ci/run` on a clean clone then
 took 105 CPU minutes of user time (15.8 minutes on 8 cores, with the
-encoder build, the tests, the layout and both sign-off runs). The revised
-comparator's run on its extracted slice took 7,760 CPU s (129 minutes).
+encoder build, the tests, the layout and both sign-off runs). The first
+version of the revised comparator took 7,760 CPU s (129 minutes) on its
+extracted slice, and the kept comparator 6,953 CPU s (116 minutes) on the
+present layout's, with the planted clock-buffer fault, whose reruns of the
+preamp bench take seconds.
 
 ### Figures of the first and present decks
 
@@ -791,9 +901,8 @@ and 153.57 um high (3839.2 um2).
 Magic extracts each finger as a device of its own and keeps the shorted
 dummies, so the netlist of the revised comparator's layout had 230 devices against
 its schematic's 70 (and two resistors), and a 31-slice trip run on it had
-done 8 of its 10 searches after 15 minutes. The present layout gives 216
-fingers, of which 32 are dummies, for the schematic's 71 devices (run at
-08:42). `make extracted` therefore passes Magic's netlist
+done 8 of its 10 searches after 15 minutes. The present layout gives 215
+fingers, of which 32 are dummies, for the schematic's 70 devices. `make extracted` therefore passes Magic's netlist
 (from `signoff extract`) through `tools/merge_fingers.tcl`, which merges
 fingers that share model, gate, bulk, length, finger width and the
 drain-source pair into one device with the summed width and junction areas
@@ -801,9 +910,10 @@ and the finger count as ng, and drops the dummies whose drain, gate and
 source share a net. Every wiring capacitor is kept. On the revised
 comparator the preamp bench gave the same gains on both netlists to four
 digits (3.2057, 3.5361 and 2.7579 at tt, ss_cold and ff_hot), and the trip
-deck at tt took 327 CPU s on the merged one. `make nyquist` simulates this
-netlist (key `extracted` in its configuration); the sign-off configuration
-still simulates the schematic (see the open items).
+deck at tt took 327 CPU s on the merged one. Every bench of
+`signoff/regflash.toml` and `make nyquist` simulate this netlist (key
+`extracted` of the slice). The bank's bus resistors stay in
+`circuits/bank.spice`, because the extraction carries capacitance only.
 
 ### Floorplan
 
@@ -813,71 +923,72 @@ channel on the other, each terminal on its own metal 2 drop to its net's
 metal 3 track. Metal 4 trunks join a net's tracks in different channels and
 meet the metal 5 buses. From the bottom of the cell:
 
-| y (um) | row | contents |
+| row | type | contents |
 |---|---|---|
-| 0.3 | | substrate tap across the cell |
-| 2.6 to 5.4 | R1, NMOS | post-amplifier NMOS, preamplifier park switches xparkp and xparkn |
-| 8.6 to 13.4 | R2, PMOS | post-amplifier PMOS |
-| 17.2 to 23.1 | R3, PMOS | latch PMOS pair between dummies, xrp, bleed reference xsr and xmr, slice bias diode xbias and xbpark |
-| 26.9 to 31.7 | R4, NMOS | latch NMOS pair between dummies, xtail, xrn, cascodes xcp and xcn, load row |
-| 36.7 to 43.5 | R5, NMOS | bleed switches and reference xsd, xdr, xsp, xsn, bleeds xbp and xbn |
-| 45.7 | | substrate tap across the cell |
-| 46.3 to 48.1 | | N ladder segment, NLO tap on its upper strip |
-| 49.0 to 54.8 | R6, PMOS | pair 2 in its own n-well (cs2) |
-| 58.6 to 64.5 | R7, PMOS | tails and their switches xs2, xt2, xt1, xs1 in a VDD well |
-| 67.7 to 73.5 | R8, PMOS | pair 1 in its own n-well (cs1) |
-| 74.3 to 76.2 | | P ladder segment, PHI tap on its lower strip |
+| | | substrate tap across the cell |
+| R1 | NMOS | post-amplifier NMOS |
+| R2 | PMOS | post-amplifier PMOS |
+| R3 | PMOS | latch PMOS pair between dummies, xrp, latch pull-ups xpdp and xpdn, equaliser timing PMOS, slice bias diode xbias and xbpark |
+| R4 | NMOS | latch NMOS pair between dummies, xtail, xrn, cascodes, equaliser timing NMOS |
+| R5 | NMOS | load row (latch mirrors beside the diodes they copy), equaliser, bleed switches and the reference's switch |
+| B1 to B11 | NMOS | bleed array, the reference diode xdr in B6 |
+| | | substrate tap across the cell, N ladder segment (NLO tap on its upper strip) |
+| R6 | PMOS | pair 2 in its own n-well (cs2) |
+| R7 | PMOS, NMOS | tail xt2 in a VDD well; xparkp and the common-source pull-down xcsd2 at its right |
+| R8 | PMOS, NMOS | tail xt1 and the reference's copy xmr in the same well; xcsd1 and xparkn at its right |
+| R9 | PMOS | pair 1 in its own n-well (cs1), replica pair at its right |
+| | | P ladder segment (PHI tap on its lower strip) |
 
-Rows R2 and R3 share one VDD well with a tap at its left end, and R7 has a
-tap at each end. The channels between the rows hold 2 to 8 tracks at a
-0.6 um pitch.
+Rows R2 and R3 share one VDD well with a tap at its left end, and the tail
+well has a tap at each end. The pull-downs beside the tails have a
+substrate tap strip of their own, because the nearest one under the N
+ladder is more than 20 um away.
 
-Each input pair is one 12-finger generator cell of 5 um by 0.5 um fingers,
-whose gates are wired finger by finger in the order A B B A A B B A A B B A.
-The two devices of a pair therefore share one centroid in the middle of the
+Each input pair is one 8-finger generator cell of 5 um by 0.5 um fingers,
+whose gates are wired finger by finger in the order A B B A A B B A. The
+two devices of a pair therefore share one centroid in the middle of the
 row, and every boundary between A and B falls on a shared source. In pair 1,
 A is xp1a (INP, drain pon) and B is xp1b (PHI, drain pop). In pair 2, A is
 xp2a (INN, drain pop) and B is xp2b (NLO, drain pon). The A device holds
-both end drains, so each preamplifier output collects seven drain contacts,
-four from one pair and three from the other. A one-finger dummy stands at
+both end drains, so each preamplifier output collects five drain contacts,
+three from one pair and two from the other. A one-finger dummy stands at
 each end of both rows with its gate, source and drain on the pair's common
 source, and each pair's n-well is tied to that source by taps at both ends.
-The pair rows stand half a finger pitch off the tail fingers, so that no
-drop of a pair lands next to one of a tail.
 
-The P ladder segment lies directly above pair 1, and the six xp1b gates land
-on its PHI strip. The N segment lies directly below pair 2 and feeds the
-xp2b gates from its NLO strip. The far strips (PLO and NHI) are brought to
-the left edge at the height of PHI and NLO, which leave at the right edge,
-so abutting slices continue both ladders.
+The P ladder segment lies directly above pair 1, and the four xp1b gates
+land on its PHI strip. The N segment lies directly below pair 2 and feeds
+the xp2b gates from its NLO strip. The far strips (PLO and NHI) are brought
+to the left edge at the height of PHI and NLO, which leave at the right
+edge, so abutting slices continue both ladders.
 
 The latch's PMOS and NMOS regeneration pairs are each one two-finger cell on
 a shared source, with a dummy on each side. The load row holds a dummy, xmp
 and xdp as one two-finger cell on a shared VSS source, xdn and xmn likewise,
 and another dummy, so each latch mirror stands next to the preamplifier
-diode that it copies. The bleeds xbp and xbn and the park switches are
-mirrored about the axis of the load row, and the track order in the pair
-channels was chosen for nearly equal wiring on pop and pon.
+diode that it copies. The bleeds xbp and xbn share the array's centroid,
+each row of three fingers taking the other side from the row below it. The
+pop and pon trunks run on either side of the EQ trunk, and in the channels
+of the load row and of pair 1 a track of another net keeps them apart.
 
 | port | layer | place |
 |---|---|---|
-| VSS, CLK, CLKB, PD, PDB, VDD | Metal5, full width | y = 1.6, 8.2, 9.4, 10.6, 11.8, 15.04 um (supplies 1.2 um wide, the others 0.6 um) |
-| INN, INP | Metal5, full width | y = 48.61 and 73.87 um |
-| NHI, NLO | Metal3 | left and right edge at y = 47.92 um |
-| PLO, PHI | Metal3 | left and right edge at y = 74.51 um |
+| VSS, CLK, CLKB, PD, PDB, VDD | Metal5, full width | y = 1.6, 8.2, 9.4, 10.6, 11.8, 15.64 um (supplies 1.2 um wide, the others 0.6 um) |
+| INN, INP | Metal5, full width | y = 117.18 and 150.26 um |
+| NHI, NLO | Metal3 | left and right edge at y = 116.49 um |
+| PLO, PHI | Metal3 | left and right edge at y = 151.5 um |
 | OUT | Metal4 | bottom edge at x = 15.76 um |
 | ISLICE | Metal4 | top edge at x = 16.40 um |
 
 ### Sign-off of the drawn slice
 
-From `signoff run signoff/slice.toml -v` at 08:42 on the layout as
-committed, extracted with capacitance only:
+From `signoff run signoff/slice.toml` at 08:44 on the layout as committed,
+extracted with capacitance only:
 
 | check | slice | three slices in a row |
 |---|---|---|
 | DRC, the kit's KLayout decks (ihp-sg13g2.drc and sg13g2_maximal.drc, one thread) | no violation | no violation |
-| LVS, Magic's extraction against the schematic | 73 devices and 14 ports match | 219 devices and 18 ports match |
-| extraction | 475.2 fF of wiring capacitance | 1437.5 fF |
+| LVS, Magic's extraction against the schematic | 72 devices and 14 ports match | 216 devices and 18 ports match |
+| extraction | 473.7 fF of wiring capacitance | 1432.8 fF |
 | area | 3839.2 um2 | 11517.8 um2 |
 
 The planted fault `layout_pair_drains_swapped` is caught by LVS (pop and pon
@@ -889,12 +1000,12 @@ every shared edge and LVS every ladder and bus joint.
 A configuration of kind analog must hold a spec row; without one, signoff
 reports the spec check as an error. The slice holds the preamp bench's gain
 row (three drawn slices on the bench's ladders). The same run gives 3.208,
-3.541 and 2.758 at tt, ss_cold and ff_hot against 2.5, so the verdict is
+3.541 and 2.759 at tt, ss_cold and ff_hot against 2.5, so the verdict is
 SIGNOFF PASS.
 
-A scratch transient of the extracted netlist at tt (taps 20 mV apart,
-40 uA into ISLICE, a 400 MHz clock, not kept) decided correctly at 3 mV of
-overdrive either way, as the schematic does.
+With the bank clock running, a single-comparator deck (comparator
+revision, equaliser wiring) puts the zero crossing of the extracted slice's
+preamplifier output within 1 mV of the schematic's at tt and ss_cold.
 
 Wiring capacitance of the main nets, summed from the extracted netlist of
 the same run:
@@ -903,11 +1014,11 @@ the same run:
 |---|---|---|---|
 | pop | 36.2 | pon | 38.4 |
 | lop | 26.2 | lon | 26.2 |
-| cs1 | 21.6 | cs2 | 20.2 |
-| ISLICE | 40.5 | PD | 27.6 |
+| cs1 | 21.1 | cs2 | 20.2 |
+| ISLICE | 40.5 | PD | 27.4 |
 | PHI | 11.4 | NLO | 22.3 |
 | INP | 6.3 | INN | 7.9 |
-| VSS | 211.7 | VDD | 76.4 |
+| VSS | 210.7 | VDD | 76.2 |
 
 Magic gives each rppd body a node of its own (3.8 fF and 3.6 fF),
 which signoff ties to ground through 1e15 ohm in the simulated netlist.
@@ -925,12 +1036,13 @@ Each entry gives what was seen, its cause and the fix.
 - **NW.e at the cell edge.** The well tap at x = 0.38 um had 0.23 um of well around it and moved to 0.45 um.
 - **LU.a in the tail row.** Its right end was more than 20 um from a well tap, so the row has a tap at each end.
 - **LVS short between the bleed sources bps and bns.** A reordered row made two nets that shared a track overlap, so the script now stops when nets on one track overlap.
+- **Offset from the EQ trunk.** It ran beside the pop trunk, with 6.03 fF to pop and 0.75 fF to pon, and gave the drawn slice about 5 mV of offset with the clock running. It now runs between the pop and pon trunks (0.66 and 0.94 fF).
+- **LU.a at the common-source pull-downs.** Beside the tails they stood more than 20 um from the substrate tap under the N ladder, so they have a tap strip of their own.
 
 ### Open items of the layout
 
-- `signoff/regflash.toml` still simulates the slice's schematic, because the
-  revised comparator (below, under the comparator revision) was not kept and
-  the first comparator's extracted slice has not been run through every
-  bench. `make nyquist` runs it.
-- pon has 2.2 fF more wiring than pop.
-- The right third of rows R1 to R3 (x above 16 um) is empty.
+- pon has 2.2 fF more wiring than pop, and each carries about 37 fF, which
+  holds the preamplifier to 212 MHz at ss_cold against 343 MHz on the
+  schematic (AC at comparator 16's trip point, three extracted slices).
+  Going lower needs a change to the bleed array or to the trunk layer.
+- The right third of rows R1 and R2 (x above 16 um) is empty.
