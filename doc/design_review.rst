@@ -159,8 +159,9 @@ decks were run on it. The findings D1 to D6 below come from that reading.
        reset preamplifier and the memory of a full overdrive lasts at most
        one evaluation. The load nodes are still cut off by a full overdrive
        during tracking (finding C6), so the criterion kept is recovery.
-       Drawn and run, but not kept (it broke the ss_cold ramp and the
-       power-down current, see the design notes); open.
+       Kept with the revised comparator. The end comparators still miss
+       the peaks at 196.875 MHz (23, 30 and 13 at tt, ss_cold and ff_hot on
+       the extracted slice), from bandwidth rather than memory; open.
      - Overdrive bench at every corner (row overdrive_recovery, on the
        schematic and on the drawn slice); codes missing against an ideal
        quantiser in the sine bench (row sine_codes, tt).
@@ -170,9 +171,10 @@ decks were run on it. The findings D1 to D6 below come from that reading.
      - blocks offset_sigma, dnl_mismatch, missing_codes
      - Shares measured by group (design notes, offset shares): the latch
        regeneration pair held about 80 % of the variance. It moved from
-       1u/0.13u to 4u/0.3u and the latch mirrors to twice the load size,
-       3.06 to 3.72 mV on that extracted slice; not kept with the rest of
-       the revision, open.
+       1u/0.13u to 4u/0.3u and the latch mirrors to twice the load size.
+       On the kept comparator's extracted slice: 2.27 to 3.25 mV, DNL 0.54
+       to 0.78 LSB, no missing code. The offset row misses in one sample
+       and stays open with the new share table.
      - Mismatch bench at tt; the share table and the attempts in the notes.
    * - D3
      - Preamplifier gain 1.9 at ff_hot to 4.1 at ss_cold, end pairs 30 mV
@@ -183,8 +185,8 @@ decks were run on it. The findings D1 to D6 below come from that reading.
      - The bleed reference copies tail fingers through a replica of the
        input pairs, so it sits at the tails' drain voltage, and the bleeds
        and their reference use identical fingers and switch current
-       density. The slice diode got a series switch like the tails'. The
-       revision gave 2.76 to 3.54 and was not kept; open.
+       density. The kept comparator gives 3.21, 3.54 and 2.76 on its
+       extracted slice at the corners, and 2.89 to 3.47 at the crossings.
      - Preamp bench at every corner (row preamp_gain, at least 2.5); the
        crossings in the notes.
    * - D4
@@ -202,7 +204,8 @@ decks were run on it. The findings D1 to D6 below come from that reading.
      - Preamplifier bandwidth from 0.27 to 0.33 GHz to 0.35 to 0.56 GHz
        (twice the pair current, short loads); latch pairs at L = 0.3 um for
        ss_cold. Still short: the bandwidth needed for 1 dB of amplitude loss
-       at ss_cold is about 0.5 GHz, with margin. Not kept; open.
+       at ss_cold is about 0.5 GHz, with margin, and the drawn slice gives
+       0.21 GHz there. Open.
      - make nyquist at tt and ss_cold, recorded in the notes; open in the
        open items under its own key.
    * - D6

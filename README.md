@@ -40,44 +40,42 @@ section II.
 
 ## Results
 
-All converter figures come from one `signoff run signoff/regflash.toml` on
-the schematic (kit transistors and rppd resistors with estimated wire loads)
-at 06:11 on the present decks. The slice is drawn and passes DRC, LVS and
-extraction in `signoff/slice.toml`, whose gain row is judged on the
-extracted slice, but the converter's rows are still judged on the schematic,
-and the model does not exist yet. A revised comparator was drawn and run as
-well and was not kept; its figures are in the design notes.
+All converter figures come from one `signoff run signoff/regflash.toml` at
+08:46, in which every bench simulates the drawn slice's extracted netlist
+(capacitance only, parallel fingers merged) in all 31 positions, with the
+bias generator, clock buffer and ladder ends from their schematics. The
+slice passes DRC, LVS and extraction in `signoff/slice.toml`, which ends
+SIGNOFF PASS. The model does not exist yet.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| DNL from trip points (trip) | 0.5 LSB | 0.030 | 0.030 | 0.030 | met on the schematic |
-| offset sigma, 4 mismatch samples (mismatch) | 3 mV | 3.74 to 4.54 | | | missed, open |
-| DNL under mismatch (mismatch) | 1 LSB | 0.77 to 1.56 | | | missed, open |
-| missing codes under mismatch (mismatch) | 0 | 0 to 1 | | | missed, open |
-| SNDR, 96.875 MHz, -0.5 dBFS, 128 samples (sine) | 28 dB min | 29.68 | | | met on the schematic |
-| analog power at 400 MS/s (sine) | 22 mW | 10.61 | | | met |
-| wake from PD release (wake) | 50 ns, stretch 25 ns | 15.0 | 17.5 | 12.5 | met, stretch met |
-| power-down current, worst of four held states (powerdown) | 20 uA | | | 15.70 | met |
+| DNL from trip points (trip) | 0.5 LSB | 0.030 | 0.030 | 0.030 | met |
+| offset sigma, 4 mismatch samples (mismatch) | 3 mV | 2.27 to 3.25 | | | missed in one sample, open |
+| DNL under mismatch (mismatch) | 1 LSB | 0.54 to 0.78 | | | met |
+| missing codes under mismatch (mismatch) | 0 | 0 | | | met |
+| SNDR, 96.875 MHz, -0.5 dBFS, 128 samples (sine) | 28 dB min | 31.28 | | | met |
+| analog power at 400 MS/s (sine) | 22 mW | 20.52 | | | met |
+| wake from PD release (wake) | 50 ns, stretch 25 ns | 15.0 | 22.5 | 12.5 | met, stretch met |
+| power-down current, worst of four held states (powerdown) | 20 uA | | | 4.59 | met |
 | ramp code errors over 1 LSB (ramp) | 0 | 0 | 0 | 0 | met |
 | missing codes on the ramp (ramp) | 0 | 0 | 0 | 0 | met |
-| start-up after a 200 ns supply ramp (startup) | 100 ns | 0 | 10 | 0 | met |
+| start-up after a 200 ns supply ramp (startup) | 100 ns | 0 | 12.5 | 0 | met |
 | bias start on a 10 us ramp (bias) | 0.99 min | 1 | 1 | 1 | met |
 | bias loop settling after a kick (bias) | 10 ns | 2.28 | 2.62 | 2.01 | met |
-| overdrive recovery, comparators 2 and 30, 196.875 MHz (overdrive, own row) | 0 missed | 30 | 30 | 15 | missed, open |
-| preamplifier gain, comparators 1, 16, 31 (preamp, own row) | 2.5 min | 2.63 | 4.06 | 1.89 | missed at ff_hot, open |
-| codes an ideal quantiser reaches and the sine does not (sine, own row) | 0 | 4 | | | missed, open |
+| overdrive recovery, comparators 2 and 30, 196.875 MHz (overdrive, own row) | 0 missed | 23 | 30 | 13 | missed, open |
+| preamplifier gain, comparators 1, 16, 31 (preamp, own row) | 2.5 min | 3.21 | 3.54 | 2.76 | met |
+| codes an ideal quantiser reaches and the sine does not (sine, own row) | 0 | 2 | | | missed, open |
 | model SNDR at 196.875 MHz | 28 dB min | | | | model not built |
 | encoder bench, reset test, flow rows | | | | | not built |
 
-That run ended SIGNOFF FAIL, because the three new rows of the design's own
-were not yet listed in `signoff/pending`. With them listed, `.ci/run` on a
-clean clone with an empty HOME (06:41, 15.8 minutes and 105 CPU minutes on
-8 cores) gave the same figures and ended SIGNOFF OPEN for
-`signoff/regflash.toml` and for `signoff/slice.toml`, whose gain row is the
-only open item there. The design notes give the operating points,
-the comparator revision and why it was not kept, the failures met on the
-way and the CPU cost of each testbench; the design review holds the
-findings and what covers each.
+The planted circuit fault (the clock buffer's CLK and CLKB drivers swapped)
+fails the preamplifier gain row at every corner. That run listed three rows
+in `signoff/pending` that it had since met, so it ended SIGNOFF FAIL until
+they were removed; every other failed item is on that list. The design notes
+give the operating points, the comparator revision and its power-down and
+layout mends, the offset shares, the failures met on the way and the CPU
+cost of each testbench; the design review holds the findings and what
+covers each.
 
 ## Building and testing
 

@@ -671,8 +671,8 @@ ss_cold and ff_hot with the resistor, capacitor and HBT libraries swapped.
 
 No block stops working at a crossing. The overdrive row misses there as it
 does at the three corners, for the same reason, so the crossings add no
-corner of their own; the row is open. The first comparator, which the
-project keeps, gives a preamplifier gain of 2.27 at the fast, hot, low-supply
+corner of their own; the row is open. The first cut's comparator gives a
+preamplifier gain of 2.27 at the fast, hot, low-supply
 crossing, 3.58 at ss with bcs and 2.13 at ff with wcs (2.63, 4.06 and 1.89 at
 tt, ss_cold and ff_hot), from the same runs; its bias generator is the same
 block, so the bias columns hold for it.
