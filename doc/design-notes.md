@@ -679,7 +679,7 @@ block, so the bias columns hold for it.
 
 Without the tail switches the tails see more drain-source voltage, so the
 preamp bench was run again at the crossings on the present extracted slice
-(09:15): 3.08 at ff, 1.08 V, 85 C, 3.47 at ss with bcs and 2.89 at ff with
+(09:12): 3.08 at ff, 1.08 V, 85 C, 3.47 at ss with bcs and 2.89 at ff with
 wcs, against 3.21, 3.54 and 2.76 at the three corners. The bias bench's
 slice load now carries the 4:1 tails, and its figures at the corners are
 those of the sign-off run above.
@@ -705,7 +705,7 @@ their sampling scatter (about 15 %).
 The kept comparator has attempt 3's sizes. Its sign-off mismatch run on the
 extracted slice gives 2.27 to 3.25 mV over the four samples (above), so the
 row misses in one sample. The sensitivity run of `make offset-shares`
-(`tools/offset_shares.tcl run sensitivity`, schematic, tt, 09:13) gives the
+(`tools/offset_shares.tcl run sensitivity`, schematic, tt, 09:08) gives the
 trip sigma of one device of each kind, and summed over both sides of each
 group:
 
