@@ -724,8 +724,24 @@ and each of the first four puts more capacitance on pop and pon, whose
 bandwidth at ss_cold (212 MHz on the extracted slice, AC at comparator 16's
 trip point) already sets the ramp and overdrive margins there. Larger
 mirrors and loads at the same W/L would hold the gain but double their gate
-capacitance on those nodes. We have not found a sizing that gains the
-offset without costing that bandwidth, and none has been run.
+capacitance on those nodes.
+
+The input pairs are the exception. At twice the width and the same length
+their threshold term falls by the square root of two, and the gain rises
+with their gm, which divides every group behind them, while the bandwidth
+falls by about as much as the gain rises. On the schematic (scratch AC deck
+at comparator 16's trip point, and the sign-off mismatch bench at tt with
+four samples, both started at 09:15):
+
+| attempt | pairs (W/L um) | gain, tt / ss_cold | -3 dB, tt / ss_cold | offset sigma, 4 samples | DNL under mismatch |
+|---|---|---|---|---|---|
+| 3 | 20/0.5 | 3.26 / 3.64 | 456 / 343 MHz | 2.29 to 3.19 mV | 0.46 to 1.02 LSB |
+| 4 | 40/0.5, replica 5.33/0.5 | 4.16 / 4.63 | 357 / 267 MHz | 1.73 to 2.38 mV | 0.37 to 0.76 LSB |
+
+Attempt 4 is the present netlist (preamp bench on the schematic: 4.14,
+4.61 and 3.39 at tt, ss_cold and ff_hot). Doubling the length as well
+(40u/1u) kept the gain at 3.47 and lost the same bandwidth, so it was not
+taken.
 
 ## Simulation cost
 
