@@ -12,16 +12,14 @@ xt1 cs1 BIASP VDD VDD sg13_lv_pmos w=80u l=0.5u ng=16
 xt2 cs2 BIASP VDD VDD sg13_lv_pmos w=80u l=0.5u ng=16
 
 * PAIRS
-* WL = 20 um2 each, about 0.5 mV of threshold sigma a device. At 20u the
-* pairs held the largest share of the offset; at 40u the gain rises from 3.3
-* to 4.2 at tt while the bandwidth falls from 0.46 to 0.36 GHz, so the
-* gain-bandwidth holds. L = 0.5 um because the kit's 2 nm length mismatch
-* does not scale with area. Each pair sits in its own well, tied to its
-* common source.
-xp1a OUTN INP cs1 cs1 sg13_lv_pmos w=40u l=0.5u ng=4
-xp1b OUTP REFP cs1 cs1 sg13_lv_pmos w=40u l=0.5u ng=4
-xp2a OUTP INN cs2 cs2 sg13_lv_pmos w=40u l=0.5u ng=4
-xp2b OUTN REFN cs2 cs2 sg13_lv_pmos w=40u l=0.5u ng=4
+* WL = 10 um2 each, about 0.7 mV of threshold sigma a device. L = 0.5 um
+* because the kit's 2 nm length mismatch does not scale with area; 20u keeps
+* the drain capacitance on the load nodes down. Each pair sits in its own
+* well, tied to its common source.
+xp1a OUTN INP cs1 cs1 sg13_lv_pmos w=20u l=0.5u ng=4
+xp1b OUTP REFP cs1 cs1 sg13_lv_pmos w=20u l=0.5u ng=4
+xp2a OUTP INN cs2 cs2 sg13_lv_pmos w=20u l=0.5u ng=4
+xp2b OUTN REFN cs2 cs2 sg13_lv_pmos w=20u l=0.5u ng=4
 
 * Pull the common sources and their wells to ground in power-down. Left
 * floating, each well discharged only through its pair in subthreshold, and
@@ -49,8 +47,8 @@ xparkn OUTN PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * corners. The replica's gates take the taps, whose mean is the input
 * common mode.
 xmr rm BIASP VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2
-xrpa nb REFP rm rm sg13_lv_pmos w=5.33u l=0.5u
-xrpb nb REFN rm rm sg13_lv_pmos w=5.33u l=0.5u
+xrpa nb REFP rm rm sg13_lv_pmos w=2.67u l=0.5u
+xrpb nb REFN rm rm sg13_lv_pmos w=2.67u l=0.5u
 xdr nb nb nbs VSS sg13_lv_nmos w=4u l=2u ng=4
 xsd nbs PDB VSS VSS sg13_lv_nmos w=2u l=0.13u
 

@@ -11,8 +11,8 @@
 # xcsd1 xcsd2, xdp xdn, xparkp xparkn, equaliser, bleed reference and replica
 # pair xrpa xrpb, bleed diode and its switch, bleeds and their switches
 array set size {
-    xt {80 0.5 16}  xp {40 0.5 4}  xcsd {0.5 0.13 1}  xd {1.8 0.5 1}  xpark {0.3 0.13 1}
-    xeq {4 0.13 1}  xmr {10 0.5 2}  xrpa {5.33 0.5 1}  xdr {4 2 4}  xsd {2 0.13 1}
+    xt {80 0.5 16}  xp {20 0.5 4}  xcsd {0.5 0.13 1}  xd {1.8 0.5 1}  xpark {0.3 0.13 1}
+    xeq {4 0.13 1}  xmr {10 0.5 2}  xrpa {2.67 0.5 1}  xdr {4 2 4}  xsd {2 0.13 1}
     xb {30 2 30}  xsb {15 0.13 3}
 }
 
@@ -131,9 +131,8 @@ proc mos {inst type w l nf x y args} {
         set gl G
     }
     lassign [labelpoint $inst $gl] gx gy
-    set cover [expr {[dict exists $args diffcov] ? [dict get $args diffcov] : 100}]
     set dev($inst) [dict create x0 $x0 pitch [expr {$x1 - $x0}] yc $yc w $w l $l nf $nf \
-        gy $gy cover $cover bbox $bb]
+        gy $gy bbox $bb]
     select clear
     return $bb
 }
@@ -302,7 +301,7 @@ proc away {inst} {
 proc sd {inst k net} {
     global sdchan
     lassign [contact $inst $k] x y
-    set half [expr {[g $inst w] * [g $inst cover] / 200.0}]
+    set half [expr {[g $inst w] / 2.0}]
     if {$half >= 0.3} {
         set yv [expr {$y + [away $inst] * ($half - 0.2)}]
     } else {
@@ -607,19 +606,14 @@ proc preamp {} {
     if {[finger xm] ne [finger xd]} {error "the load row draws xm in fingers of xd"}
     device R5 [list at 1.6] {xldd1 n xd 1 {viagate 0}} {xmp n xm 2} {xdp n xd 1} {xdn n xd 1} {xmn n xm 2} {xldd2 n xd 1 {viagate 0}} \
         {xeq n xeq 1} {xsd n xsd 1} {xsp n xsb 3} {xsn n xsb 3}
-    # Pair contacts cover half of each finger, which keeps the drain metal on
-    # pop and pon short. The uncontacted diffusion is silicided.
-    set cover {diffcov 50}
     # Pair 1 leaves room on its right for the replica pair's own well
-    device R6 [list at 4.36] [list xp2dl p xp 1 [list viagate 0 {*}$cover]] \
-        [list xp2 p xp [expr {2 * $ng}] [list conn_gates 0 {*}$cover]] [list xp2dr p xp 1 [list viagate 0 {*}$cover]]
+    device R6 [list at 4.36] {xp2dl p xp 1 {viagate 0}} [list xp2 p xp [expr {2 * $ng}] {conn_gates 0}] {xp2dr p xp 1 {viagate 0}}
     # The pull-downs stand outside the tails' well, at its right
     device R7 [list xt2 p xt $tng] [list at 19.5] {xparkp n xpark 1} {xcsd2 n xcsd 1}
     # xparkn stands where its drop to pon clears those of the replica pair
     device R8 [list xt1 p xt $tng] [list xmr p xmr $rng] [list at 19.5] {xcsd1 n xcsd 1} \
         [list at 22.55] {xparkn n xpark 1}
-    device R9 [list at 4.36] [list xp1dl p xp 1 [list viagate 0 {*}$cover]] \
-        [list xp1 p xp [expr {2 * $ng}] [list conn_gates 0 {*}$cover]] [list xp1dr p xp 1 [list viagate 0 {*}$cover]] \
+    device R9 [list at 4.36] {xp1dl p xp 1 {viagate 0}} [list xp1 p xp [expr {2 * $ng}] {conn_gates 0}] {xp1dr p xp 1 {viagate 0}} \
         [list at 20.3] {xrpab p xrpa 2 {conn_gates 0}}
     later {
         dummy xldd1 VSS

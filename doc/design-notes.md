@@ -598,8 +598,7 @@ preamplifier. The extracted netlist showed why: the EQ line coupled 6.03 fF
 to pop and 0.75 fF to pon, so the equaliser's turn-off kicked pop alone at
 the start of every tracking phase. The present layout runs the EQ trunk
 between the pop and pon trunks (0.66 and 0.94 fF), and the same deck puts
-the zero crossing at +2.5 mV at ss_cold, as on the schematic (layout with
-the 20u pairs; the wider pairs left these couplings unchanged).
+the zero crossing at +2.5 mV at ss_cold, as on the schematic.
 
 ### Sign-off run of the kept comparator
 
@@ -739,10 +738,29 @@ four samples, both started at 09:15):
 | 3 | 20/0.5 | 3.26 / 3.64 | 456 / 343 MHz | 2.29 to 3.19 mV | 0.46 to 1.02 LSB |
 | 4 | 40/0.5, replica 5.33/0.5 | 4.16 / 4.63 | 357 / 267 MHz | 1.73 to 2.38 mV | 0.37 to 0.76 LSB |
 
-Attempt 4 is the present netlist (preamp bench on the schematic: 4.14,
-4.61 and 3.39 at tt, ss_cold and ff_hot). Doubling the length as well
-(40u/1u) kept the gain at 3.47 and lost the same bandwidth, so it was not
-taken.
+Doubling the length as well (40u/1u) kept the gain at 3.47 and lost the
+same bandwidth, so it was not taken. Attempt 4 was drawn (10 um pair
+fingers with contacts over half of each finger, the cell 163.57 um high,
+pop and pon 38.4 and 40.6 fF, DRC and LVS clean, gain 4.07, 4.49 and 3.35
+on the extracted slice) and run through `signoff run
+signoff/regflash.toml` at 09:36 on its extracted slice. It met the offset
+row (1.92, 2.52, 2.19 and 2.84 mV over the four samples, DNL under
+mismatch 0.47 to 0.88 LSB, no missing code), but its ramp at ss_cold gave
+2 code errors and 2 missing codes, so it was not kept: comparators 1 and 2
+switched about 1.5 LSB late, and the top comparators about 1 LSB early.
+The same ramp on its schematic had none, a single extracted comparator
+with the bank clock running decided within 1.4 mV of its threshold, and a
+40 ns longer settling before the ramp (scratch) left the same two errors,
+so it is neither a start-up effect nor a comparator offset. We take it to
+be kickback on the ladders that depends on the state of the comparators
+(at the bottom of the ramp every REFN device conducts and every REFP device
+is off), which the doubled pair gates doubled; it is not isolated yet.
+Tap decoupling or a lower ladder impedance (finding D4) is the mend to try
+before the wider pairs can come back. Its sine at tt also lost 2.2 dB
+(29.08 dB SNDR, 35.3 dB SFDR, fitted amplitude 13.97 of 15.10 LSB), which
+points the same way, and its wake and start-up at ss_cold took 25 and
+17.5 ns (22.5 and 12.5 ns for the kept comparator). The power-down current
+was 4.93 uA.
 
 ## Simulation cost
 
@@ -909,7 +927,7 @@ draws `doc/slice_layout.png` from it. The device sizes stand in one table at
 the top of the script, and each block (preamplifier, latch, post-amplifier,
 slice bias, ladder segment) is one procedure that names its devices, the row
 that each stands in and the net of every terminal. The cell is 25.00 um wide
-and 163.57 um high (4089.2 um2).
+and 153.57 um high (3839.2 um2).
 
 ![The slice, from make layout-png: P ladder at the top, pair 1, tails, pair 2, N ladder, bleeds, latch and loads, post-amplifier at the bottom](slice_layout.png)
 
@@ -961,11 +979,8 @@ well has a tap at each end. The pull-downs beside the tails have a
 substrate tap strip of their own, because the nearest one under the N
 ladder is more than 20 um away.
 
-Each input pair is one 8-finger generator cell of 10 um by 0.5 um fingers,
-whose gates are wired finger by finger in the order A B B A A B B A. Their
-source and drain contacts cover half of each finger's width, which keeps
-the drain metal on pop and pon about as short as on 5 um fingers (2.2 fF
-less on each than full contacts). The
+Each input pair is one 8-finger generator cell of 5 um by 0.5 um fingers,
+whose gates are wired finger by finger in the order A B B A A B B A. The
 two devices of a pair therefore share one centroid in the middle of the
 row, and every boundary between A and B falls on a shared source. In pair 1,
 A is xp1a (INP, drain pon) and B is xp1b (PHI, drain pop). In pair 2, A is
@@ -993,23 +1008,23 @@ of the load row and of pair 1 a track of another net keeps them apart.
 | port | layer | place |
 |---|---|---|
 | VSS, CLK, CLKB, PD, PDB, VDD | Metal5, full width | y = 1.6, 8.2, 9.4, 10.6, 11.8, 15.64 um (supplies 1.2 um wide, the others 0.6 um) |
-| INN, INP | Metal5, full width | y = 117.18 and 160.26 um |
+| INN, INP | Metal5, full width | y = 117.18 and 150.26 um |
 | NHI, NLO | Metal3 | left and right edge at y = 116.49 um |
-| PLO, PHI | Metal3 | left and right edge at y = 161.5 um |
+| PLO, PHI | Metal3 | left and right edge at y = 151.5 um |
 | OUT | Metal4 | bottom edge at x = 15.76 um |
-| ISLICE | Metal4 | top edge at x = 16.40 um (y = 163.27 um) |
+| ISLICE | Metal4 | top edge at x = 16.40 um |
 
 ### Sign-off of the drawn slice
 
-From `signoff run signoff/slice.toml` at 09:38 on the layout as committed,
+From `signoff run signoff/slice.toml` at 08:44 on the layout as committed,
 extracted with capacitance only:
 
 | check | slice | three slices in a row |
 |---|---|---|
 | DRC, the kit's KLayout decks (ihp-sg13g2.drc and sg13g2_maximal.drc, one thread) | no violation | no violation |
 | LVS, Magic's extraction against the schematic | 72 devices and 14 ports match | 216 devices and 18 ports match |
-| extraction | 486.8 fF of wiring capacitance | 1472.0 fF |
-| area | 4089.2 um2 | 12267.8 um2 |
+| extraction | 473.7 fF of wiring capacitance | 1432.8 fF |
+| area | 3839.2 um2 | 11517.8 um2 |
 
 The planted fault `layout_pair_drains_swapped` is caught by LVS (pop and pon
 wired differently). The row of three is the abutment check. `make layout`
@@ -1019,8 +1034,8 @@ every shared edge and LVS every ladder and bus joint.
 
 A configuration of kind analog must hold a spec row; without one, signoff
 reports the spec check as an error. The slice holds the preamp bench's gain
-row (three drawn slices on the bench's ladders). The same run gives 4.074,
-4.488 and 3.351 at tt, ss_cold and ff_hot against 2.5, so the verdict is
+row (three drawn slices on the bench's ladders). The same run gives 3.208,
+3.541 and 2.759 at tt, ss_cold and ff_hot against 2.5, so the verdict is
 SIGNOFF PASS.
 
 With the bank clock running, a single-comparator deck (comparator
@@ -1032,13 +1047,13 @@ the same run:
 
 | net | fF | net | fF |
 |---|---|---|---|
-| pop | 38.4 | pon | 40.6 |
+| pop | 36.2 | pon | 38.4 |
 | lop | 26.2 | lon | 26.2 |
-| cs1 | 24.8 | cs2 | 24.1 |
-| ISLICE | 41.1 | PD | 27.7 |
-| PHI | 12.9 | NLO | 25.8 |
-| INP | 7.4 | INN | 9.1 |
-| VSS | 212.7 | VDD | 77.2 |
+| cs1 | 21.1 | cs2 | 20.2 |
+| ISLICE | 40.5 | PD | 27.4 |
+| PHI | 11.4 | NLO | 22.3 |
+| INP | 6.3 | INN | 7.9 |
+| VSS | 210.7 | VDD | 76.2 |
 
 Magic gives each rppd body a node of its own (3.8 fF and 3.6 fF),
 which signoff ties to ground through 1e15 ohm in the simulated netlist.
@@ -1061,9 +1076,8 @@ Each entry gives what was seen, its cause and the fix.
 
 ### Open items of the layout
 
-- pon has 2.2 fF more wiring than pop, and each carries about 39 fF. With
-  the 20u pairs this held the preamplifier to 212 MHz at ss_cold against
-  343 MHz on the schematic (AC at comparator 16's trip point, three
-  extracted slices). Going lower needs a change to the bleed array or to
-  the trunk layer.
+- pon has 2.2 fF more wiring than pop, and each carries about 37 fF, which
+  holds the preamplifier to 212 MHz at ss_cold against 343 MHz on the
+  schematic (AC at comparator 16's trip point, three extracted slices).
+  Going lower needs a change to the bleed array or to the trunk layer.
 - The right third of rows R1 and R2 (x above 16 um) is empty.
