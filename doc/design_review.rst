@@ -174,7 +174,8 @@ decks were run on it. The findings D1 to D6 below come from that reading.
        1u/0.13u to 4u/0.3u and the latch mirrors to twice the load size.
        On the kept comparator's extracted slice: 2.27 to 3.25 mV, DNL 0.54
        to 0.78 LSB, no missing code. The offset row misses in one sample
-       and stays open with the new share table.
+       and stays open with the new share table. Input pairs at 40u met it
+       (1.92 to 2.84 mV) but broke the ss_cold ramp and were not kept.
      - Mismatch bench at tt; the share table and the attempts in the notes.
    * - D3
      - Preamplifier gain 1.9 at ff_hot to 4.1 at ss_cold, end pairs 30 mV

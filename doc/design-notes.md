@@ -203,6 +203,12 @@ CLK and CLKB, with CLKIN through 50 ohm and 50 ps edges.
   switch, the common sources and their wells, the latch outputs) discharged
   for longer than the bench's windows. The switches were removed and the
   nodes are held, and the bench reads 4.59 uA.
+- **Input pairs at 40u: ramp at ss_cold on the extracted slice.** 2 code
+  errors, with comparators 1 and 2 switching about 1.5 LSB late and the top
+  comparators about 1 LSB early; none on the schematic and no comparator
+  offset to explain it. Ladder kickback that depends on the comparators'
+  state is the suspect. Not mended; the pairs went back to 20u (attempts on
+  the offset).
 - **Revised comparator: overdrive at 196.875 MHz.** The equaliser removed
   the memory, but the end comparators still miss the sine's peaks because
   the preamplifier's bandwidth (0.35 to 0.56 GHz on the schematic, 0.21 to
