@@ -636,6 +636,33 @@ offset row misses in one sample of four, and the two rows of the design's
 own on the sine's extremes still miss. The analog power doubled with the
 4:1 tails and is 1.5 mW under its limit.
 
+### Rows that need preamplifier bandwidth
+
+Two rows of the design's own are held by the preamplifier's bandwidth, not
+by its recovery. In the overdrive bench the threshold of comparator 30 is
+175 mV and the -0.5 dBFS sine peaks at 188.8 mV, so a sample counts as a
+peak once it is beyond 181 mV. A single-pole preamplifier passes the
+196.875 MHz sine at 1/sqrt(1 + (f/f3db)^2) of its amplitude, so it decides
+such a sample only if f3db is at least about 0.68 GHz (0.96 of the
+amplitude), and more because it tracks from an equalised state for only
+1.25 ns. The drawn slice gives 0.21, 0.28 and 0.35 GHz at ss_cold, tt and
+ff_hot (AC at comparator 16's trip point, three extracted slices), that is
+0.73 to 0.87 of the amplitude, and the bench misses 30, 23 and 13 of its
+peaks. In the sine bench at 96.875 MHz comparator 31 sits 1.3 mV below the
+peak, so code 31 needs the preamplifier to lose less than 0.7 % of the
+amplitude, or about 0.8 GHz at tt.
+
+At the gain row's 2.5 that is a gain-bandwidth of at least 1.7 GHz at
+ss_cold against the 0.75 GHz of the drawn slice. The pairs' gm would have
+to rise 2.3 times at the same output capacitance, which takes 2.3 times
+(weak inversion) to 5 times (square law) the tail current. The tails already
+draw 11.9 mW of the 20.5 mW at tt, and the analog power limit is 22 mW, so
+neither row can be met with this preamplifier within the power limit. The
+attempts on them were the first cut's clamp, the revision's equaliser with
+4:1 tails and shorter loads, and the 40u pairs of the fourth offset attempt,
+which missed 26, 30 and 13 peaks and the same two sine codes. Both rows stay
+open with these figures.
+
 ### The whole converter at 196.875 MHz
 
 `make nyquist` (the whole converter on the 196.875 MHz, -0.5 dBFS coherent
