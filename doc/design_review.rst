@@ -326,7 +326,10 @@ comparator 24 at ss_cold on the schematic (three-quarter scale sine, the
        then rests at 0.24 V in power-down. The same deck gives the preamp
        output difference at 80 % of its final value 40 ns after release
        and 95 % at 55 ns. A reference of 8 fingers against the 30 of each
-       bleed would halve the time constant and is open.
+       bleed (40 uA, replica pair at twice the width) gives 80 % at 30 ns
+       and 93 % at 35 ns on the same deck, with the preamp bench's gains
+       unchanged on the schematic (3.20, 3.54 and 2.75), for about 0.7 mW
+       more at tt. It has not been drawn; open.
      - Wake bench at every corner; scratch wake deck in the notes.
    * - P2
      - The wake bench reads codes within 1 LSB and has no mismatch, so it
