@@ -195,7 +195,9 @@ decks were run on it. The findings D1 to D6 below come from that reading.
        under the 96.875 MHz sine, a code-dependent delay of about 80 ps that
        costs an ideal quantiser 2.3 dB at 196.875 MHz.
      - risks model_sndr_nyquist
-     - Measured again on the new comparator; no mend yet, open.
+     - Measured on the kept comparator's extracted slice at 196.875 MHz:
+       69 mV p-p at comparator 16 and 43 ps of clock skew from slice 1 to
+       31, about 12 ps rms from the skew alone. No mend yet, open.
      - Tap motion and clock bus skew in the 196.875 MHz run (make nyquist),
        recorded in the notes.
    * - D5
@@ -206,7 +208,8 @@ decks were run on it. The findings D1 to D6 below come from that reading.
        (twice the pair current, short loads); latch pairs at L = 0.3 um for
        ss_cold. Still short: the bandwidth needed for 1 dB of amplitude loss
        at ss_cold is about 0.5 GHz, with margin, and the drawn slice gives
-       0.21 GHz there. Open.
+       0.21 GHz there. make nyquist on it: 29.59 dB at tt, 4.03 dB at
+       ss_cold. Open.
      - make nyquist at tt and ss_cold, recorded in the notes; open in the
        open items under its own key.
    * - D6

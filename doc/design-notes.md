@@ -207,8 +207,8 @@ CLK and CLKB, with CLKIN through 50 ohm and 50 ps edges.
   errors, with comparators 1 and 2 switching about 1.5 LSB late and the top
   comparators about 1 LSB early; none on the schematic and no comparator
   offset to explain it. Ladder kickback that depends on the comparators'
-  state is the suspect. Not mended; the pairs went back to 20u (attempts on
-  the offset).
+  state is the suspect, but 2 pF on every tap (scratch) made it 6 errors.
+  Not mended; the pairs went back to 20u (attempts on the offset).
 - **Revised comparator: overdrive at 196.875 MHz.** The equaliser removed
   the memory, but the end comparators still miss the sine's peaks because
   the preamplifier's bandwidth (0.35 to 0.56 GHz on the schematic, 0.21 to
@@ -665,27 +665,30 @@ open with these figures.
 
 ### The whole converter at 196.875 MHz
 
-`make nyquist` (the whole converter on the 196.875 MHz, -0.5 dBFS coherent
-sine, 128 samples, on the extracted slice with merged fingers) was run once,
-on the first version's layout, with the first decks' solver settings. It
-has not been run on the present layout.
-It took 6,150 CPU s for the two runs. Its deck ended with an error in the
-clock-skew measure (a parameter in a control-block `meas`, since mended), so
-signoff printed no figure; the figures below come from the same runs'
-samples and logs through `scripts/sndr.tcl`.
+`make nyquist` runs the whole converter on the 196.875 MHz, -0.5 dBFS
+coherent sine (128 samples) on the extracted slice with merged fingers. On
+the present layout it was run at 10:02 with the present decks, 827 s of
+wall time and 1,598 CPU s for the two runs. The first version's layout was
+run once before, with the first decks' solver settings (6,150 CPU s); that
+deck's clock-skew measure failed, and its figures were read from the same
+runs' samples through `scripts/sndr.tcl`.
 
-| corner | SNDR | SFDR | fitted amplitude | codes | ideal codes missing | tap motion, comparator 16 / 28 |
-|---|---|---|---|---|---|---|
-| tt | 29.23 dB | 37.2 dB | 13.3 of 15.1 LSB | 2 to 29 | 4 | 69 / 34 mV p-p |
-| ss_cold | 6.5 dB | 8.0 dB | 6.9 LSB | 5 to 22 | 14 | 65 / 32 mV p-p |
+| layout, corner | SNDR | SFDR | fitted amplitude | codes | ideal codes missing | tap motion, comparator 16 / 28 | clock skew, slice 1 to 31 |
+|---|---|---|---|---|---|---|---|
+| present, tt | 29.59 dB | 38.2 dB | 13.39 of 15.10 LSB | 2 to 29 | 4 | 69 / 34 mV p-p | 43.5 ps |
+| present, ss_cold | 4.03 dB | 4.7 dB | 6.53 LSB | 3 to 22 | 12 | 70 / 33 mV p-p | 43.0 ps |
+| first version, tt | 29.23 dB | 37.2 dB | 13.3 LSB | 2 to 29 | 4 | 69 / 34 mV p-p | not measured |
+| first version, ss_cold | 6.5 dB | 8.0 dB | 6.9 LSB | 5 to 22 | 14 | 65 / 32 mV p-p | not measured |
 
 The first cut gave 25.7 dB at tt and 18.2 dB at ss_cold on the schematic
-(review of the first cut, D5). The revision reaches 28 dB at tt on its
-extracted slice but fails at ss_cold, as its ramp does there. The tap motion
-of 69 mV p-p at mid-scale is 2.8 LSB; at the 196.875 MHz zero-crossing slope
-(0.234 V/ns) it is a delay of about 0.15 ns, and the clock-bus skew was not
-measured, so the delay spread of finding D4 is not known. The first cut has
-not been run on this sine on its extracted slice.
+(review of the first cut, D5). The revised comparator reaches 28 dB at tt on
+its extracted slice and fails at ss_cold, where its preamplifier passes only
+0.73 of the sine's amplitude (rows that need preamplifier bandwidth, above)
+and the codes collapse to half the span. The tap motion of 69 mV p-p at
+mid-scale is 2.8 LSB; at the sine's zero-crossing slope (0.234 V/ns) it is a
+delay of about 0.15 ns. The clock reaches slice 31 43 ps after slice 1,
+which alone is about 12 ps rms across the bank if the skew grows evenly, so
+the 12 ps budget of finding D4 is spent before the tap motion is counted.
 
 ### Crossings
 
@@ -787,9 +790,9 @@ with the bank clock running decided within 1.4 mV of its threshold, and a
 so it is neither a start-up effect nor a comparator offset. We take it to
 be kickback on the ladders that depends on the state of the comparators
 (at the bottom of the ramp every REFN device conducts and every REFP device
-is off), which the doubled pair gates doubled; it is not isolated yet.
-Tap decoupling or a lower ladder impedance (finding D4) is the mend to try
-before the wider pairs can come back. Its sine at tt also lost 2.2 dB
+is off), which the doubled pair gates doubled. A scratch run with an ideal
+2 pF on every tap of both ladders gave 6 code errors instead of 2, so tap
+decoupling alone is not the mend, and the cause is not isolated yet. Its sine at tt also lost 2.2 dB
 (29.08 dB SNDR, 35.3 dB SFDR, fitted amplitude 13.97 of 15.10 LSB), which
 points the same way, and its wake and start-up at ss_cold took 25 and
 17.5 ns (22.5 and 12.5 ns for the kept comparator). The power-down current
