@@ -25,6 +25,8 @@ xtail tail CLK VSS VSS sg13_lv_nmos w=4u l=0.13u
 * POWER-DOWN
 * Hold both outputs at VDD in power-down. With the cascodes off they would
 * float and creep up through the PMOS pair for a hundred nanoseconds.
+* Minimum size, one a side, to add the least and equal drain capacitance to
+* the regeneration nodes.
 xpdp OUTP PDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xpdn OUTN PDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 

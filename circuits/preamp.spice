@@ -24,6 +24,8 @@ xp2b OUTN REFN cs2 cs2 sg13_lv_pmos w=20u l=0.5u ng=4
 * Pull the common sources and their wells to ground in power-down. Left
 * floating, each well discharged only through its pair in subthreshold, and
 * that slow tail of current was most of the slice's power-down figure.
+* 0.5u empties a common source within a few nanoseconds and leaks nA onto
+* it in operation.
 xcsd1 cs1 PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xcsd2 cs2 PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 

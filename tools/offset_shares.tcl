@@ -14,12 +14,12 @@ set jobs 3
 # four samples, to stay near two CPU hours.
 set groups {
     pairs        {2 {preamp:xp1a preamp:xp1b preamp:xp2a preamp:xp2b}}
-    tails        {2 {preamp:xs1 preamp:xt1 preamp:xs2 preamp:xt2}}
+    tails        {2 {preamp:xt1 preamp:xt2 preamp:xcsd1 preamp:xcsd2}}
     loads        {2 {preamp:xdp preamp:xdn preamp:xparkp preamp:xparkn}}
-    bleeds       {2 {preamp:xsr preamp:xmr preamp:xdr preamp:xsd preamp:xbp preamp:xsp preamp:xbn preamp:xsn}}
+    bleeds       {2 {preamp:xmr preamp:xrpa preamp:xrpb preamp:xdr preamp:xsd preamp:xbp preamp:xsp preamp:xbn preamp:xsn}}
     mirrors      {2 {latch:xmp latch:xmn latch:xcp latch:xcn}}
     regeneration {4 {latch:xpp latch:xpn latch:xnp latch:xnn}}
-    reset        {2 {latch:xrn latch:xrp latch:xtail}}
+    reset        {2 {latch:xrn latch:xrp latch:xtail latch:xpdp latch:xpdn}}
     postamp      {2 {postamp:*}}
     slice_bias   {2 {comparator:xbias comparator:xbpark}}
     sinks        {2 {bias:xsink* bias:xswitch*}}

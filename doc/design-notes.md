@@ -930,7 +930,14 @@ encoder build, the tests, the layout and both sign-off runs). The first
 version of the revised comparator took 7,760 CPU s (129 minutes) on its
 extracted slice, and the kept comparator 6,953 CPU s (116 minutes) on the
 present layout's, with the planted clock-buffer fault, whose reruns of the
-preamp bench take seconds.
+preamp bench take seconds. The last whole `.ci/run` on a clean clone (commit
+5c7f708, every bench on the extracted slice) took 5,633 CPU s of user time
+(94 minutes) in 16.8 minutes on 8 cores, with the encoder build, the tests,
+the layout, the extraction and both sign-off runs, against the 150 CPU
+minutes that a 2-core machine allows. The table above is of the first
+cut's schematic and has not been measured again bench by bench on the
+extracted slice; the whole runs show the extracted slice costing about as
+much.
 
 ### Figures of the first and present decks
 
