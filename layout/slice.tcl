@@ -27,9 +27,9 @@ array set size {
 # inverter, hold latch and its keeper, output NOR (both devices of a pair or
 # stack under one key)
 array set size {
-    xps {4 0.13 1}  xpt {2 0.5 1}  xpin {1 0.5 1}  xnin {0.5 0.5 1}  xnt {1 0.5 1}
-    xns {2 0.13 1}  xppark {0.3 0.13 1}  xi1p {1 0.13 1}  xi1n {0.5 0.13 1}
-    xcp {1 0.13 1}  xcn {0.5 0.13 1}  xfip {0.3 0.13 1}  xfin {0.15 0.13 1}
+    xps {4 0.13 1}  xpt {4 0.5 1}  xpin {1 0.5 1}  xnin {0.5 0.5 1}  xnt {2 0.5 1}
+    xns {2 0.13 1}  xppark {0.3 0.13 1}  xi1p {2 0.13 1}  xi1n {1 0.13 1}
+    xcp {2 0.13 1}  xcn {1 0.13 1}  xfip {1 0.13 1}  xfin {0.5 0.13 1}
     xkp {0.3 0.13 1}  xkn {0.15 0.13 1}  xop {2 0.13 1}  xon {0.5 0.13 1}
 }
 
@@ -727,13 +727,13 @@ channel C0 {VSS {vns pnb amp hold} {vn inv fb OUT}}
 row R1 up 0.6
 channel C1 {{PDB CLKB} {lon CLK} PD {pnb amp hold} {lop inv fb}}
 row R2 down 0.6
-channel C2 {{vps vp amp inv OUT} {pnb fb} hold VDD lop lon ISLICE eqc0 clkbd eq}
+channel C2 {{vps vp amp inv OUT} {pnb fb} hold lop VDD lon ISLICE eqc0 clkbd eq}
 row R3 up 0.6
-channel C3 {VSS PDB ISLICE {lon CLK} lop CLKB eqc0 clkbd}
+channel C3 {VSS ISLICE {lon CLK} PDB lop CLKB eqc0 clkbd}
 subtap C3 {0.5}
 row R4 down 0.6
 # In C4 and C9 pop and pon are kept apart by a track that overlaps neither
-channel C4 {lop lon tail eqc0 clkbd eq VSS mn mp pop nbs pon bps bns}
+channel C4 {lop tail lon eqc0 clkbd eq VSS mn mp pop nbs pon bps bns}
 row R5 up 0.6
 channel C5 {pop pon eq PDB nb VSS}
 subtap C5 {0.5}
@@ -839,9 +839,9 @@ proc trunks {} {
     global height
     set sd {D1 D1u D3 D3u D5 D7 D7u D9 D9u D11}
     trunk VSS 0.4 [list C0 C3 C4 C5 {*}$sd D5u]
-    trunk lop 1.0 {C1 C2 C3 C4}
-    trunk lon 1.6 {C1 C2 C3 C4}
+    trunk lop 1.6 {C1 C2 C3 C4}
     trunk PDB 2.2 {C1 C3 C5}
+    trunk lon 2.8 {C1 C2 C3 C4}
     trunk pnb 4.34 {C0 C1 C2}
     trunk PD 5.0 {C1 C8}
     trunk amp 6.1 {C0 C1 C2}
