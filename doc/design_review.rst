@@ -161,7 +161,9 @@ decks were run on it. The findings D1 to D6 below come from that reading.
        during tracking (finding C6), so the criterion kept is recovery.
        Kept with the revised comparator. The end comparators still miss
        the peaks at 196.875 MHz (23, 30 and 13 at tt, ss_cold and ff_hot on
-       the extracted slice), from bandwidth rather than memory; open.
+       the extracted slice; 17, 30 and 14 after the post-amplifier resize),
+       from bandwidth rather than memory at tt and ff_hot; at ss_cold a
+       further cause seen in the whole converter is not isolated; open.
      - Overdrive bench at every corner (row overdrive_recovery, on the
        schematic and on the drawn slice); codes missing against an ideal
        quantiser in the sine bench (row sine_codes, tt).
@@ -175,7 +177,10 @@ decks were run on it. The findings D1 to D6 below come from that reading.
        On the kept comparator's extracted slice: 2.27 to 3.25 mV, DNL 0.54
        to 0.78 LSB, no missing code. The offset row misses in one sample
        and stays open with the new share table. Input pairs at 40u met it
-       (1.92 to 2.84 mV) but broke the ss_cold ramp and were not kept.
+       (1.92 to 2.84 mV) but broke the ss_cold ramp and were not kept; with
+       the resized post-amplifier they met it again (at most 2.33 mV) with
+       the same ramp errors. After the resize the kept slice's four new
+       draws give 2.19 to 3.68 mV and DNL 0.53 to 0.90 LSB.
      - Mismatch bench at tt; the share table and the attempts in the notes.
    * - D3
      - Preamplifier gain 1.9 at ff_hot to 4.1 at ss_cold, end pairs 30 mV
@@ -197,7 +202,8 @@ decks were run on it. The findings D1 to D6 below come from that reading.
      - risks model_sndr_nyquist
      - Measured on the kept comparator's extracted slice at 196.875 MHz:
        69 mV p-p at comparator 16 and 43 ps of clock skew from slice 1 to
-       31, about 12 ps rms from the skew alone. No mend yet, open.
+       31, about 12 ps rms from the skew alone (44 ps after the
+       post-amplifier resize). No mend yet, open.
      - Tap motion and clock bus skew in the 196.875 MHz run (make nyquist),
        recorded in the notes.
    * - D5
@@ -209,7 +215,12 @@ decks were run on it. The findings D1 to D6 below come from that reading.
        ss_cold. Still short: the bandwidth needed for 1 dB of amplitude loss
        at ss_cold is about 0.5 GHz, with margin, and the drawn slice gives
        0.21 GHz there. make nyquist on it: 29.59 dB at tt, 4.03 dB at
-       ss_cold. Open.
+       ss_cold. The drawn slice alone also decided wrong at ss_cold: its
+       post-amplifier and hold stages were too small for their wires and
+       its latch outputs coupled 11.2 fF to each other. Both were mended
+       (design notes, post-amplifier timing at ss_cold), and make nyquist
+       gives 29.53 dB at tt and 8.51 dB at ss_cold. The remaining errors at
+       ss_cold appear only in the bank and are not isolated. Open.
      - make nyquist at tt and ss_cold, recorded in the notes; open in the
        open items under its own key.
    * - D6

@@ -41,7 +41,7 @@ section II.
 ## Results
 
 All converter figures come from one `signoff run signoff/regflash.toml` at
-08:46, in which every bench simulates the drawn slice's extracted netlist
+15:37, in which every bench simulates the drawn slice's extracted netlist
 (capacitance only, parallel fingers merged) in all 31 positions, with the
 bias generator, clock buffer and ladder ends from their schematics. The
 slice passes DRC, LVS and extraction in `signoff/slice.toml`, which ends
@@ -49,29 +49,30 @@ SIGNOFF PASS. The model does not exist yet.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| DNL from trip points (trip) | 0.5 LSB | 0.030 | 0.030 | 0.030 | met |
-| offset sigma, 4 mismatch samples (mismatch) | 3 mV | 2.27 to 3.25 | | | missed in one sample, open |
-| DNL under mismatch (mismatch) | 1 LSB | 0.54 to 0.78 | | | met |
+| DNL from trip points (trip) | 0.5 LSB | 0.030 | 0.034 | 0.030 | met |
+| offset sigma, 4 mismatch samples (mismatch) | 3 mV | 2.19 to 3.68 | | | missed in two samples, open |
+| DNL under mismatch (mismatch) | 1 LSB | 0.53 to 0.90 | | | met |
 | missing codes under mismatch (mismatch) | 0 | 0 | | | met |
-| SNDR, 96.875 MHz, -0.5 dBFS, 128 samples (sine) | 28 dB min | 31.28 | | | met |
-| analog power at 400 MS/s (sine) | 22 mW | 20.52 | | | met |
-| wake from PD release (wake) | 50 ns, stretch 25 ns | 15.0 | 22.5 | 12.5 | met, stretch met |
-| power-down current, worst of four held states (powerdown) | 20 uA | | | 4.59 | met |
+| SNDR, 96.875 MHz, -0.5 dBFS, 128 samples (sine) | 28 dB min | 31.45 | | | met |
+| analog power at 400 MS/s (sine) | 22 mW | 20.49 | | | met |
+| wake from PD release (wake) | 50 ns, stretch 25 ns | 15.0 | 20.0 | 12.5 | met, stretch met |
+| power-down current, worst of four held states (powerdown) | 20 uA | | | 4.76 | met |
 | ramp code errors over 1 LSB (ramp) | 0 | 0 | 0 | 0 | met |
 | missing codes on the ramp (ramp) | 0 | 0 | 0 | 0 | met |
 | start-up after a 200 ns supply ramp (startup) | 100 ns | 0 | 12.5 | 0 | met |
 | bias start on a 10 us ramp (bias) | 0.99 min | 1 | 1 | 1 | met |
 | bias loop settling after a kick (bias) | 10 ns | 2.28 | 2.62 | 2.01 | met |
-| overdrive recovery, comparators 2 and 30, 196.875 MHz (overdrive, own row) | 0 missed | 23 | 30 | 13 | missed, open |
+| overdrive recovery, comparators 2 and 30, 196.875 MHz (overdrive, own row) | 0 missed | 17 | 30 | 14 | missed, open |
 | preamplifier gain, comparators 1, 16, 31 (preamp, own row) | 2.5 min | 3.21 | 3.54 | 2.76 | met |
 | codes an ideal quantiser reaches and the sine does not (sine, own row) | 0 | 2 | | | missed, open |
 | model SNDR at 196.875 MHz | 28 dB min | | | | model not built |
 | encoder bench, reset test, flow rows | | | | | not built |
 
 The planted circuit fault (the clock buffer's CLK and CLKB drivers swapped)
-fails the preamplifier gain row at every corner. That run listed three rows
-in `signoff/pending` that it had since met, so it ended SIGNOFF FAIL until
-they were removed; every other failed item is on that list. The design notes
+fails the preamplifier gain row at every corner. That run ended SIGNOFF
+OPEN: every failed item is on `signoff/pending`. Outside CI, `make nyquist`
+on the same slice gave 29.53 dB SNDR at tt and 8.51 dB at ss_cold at
+196.875 MHz (extracted slice, 15:37). The design notes
 give the operating points, the comparator revision and its power-down and
 layout mends, the offset shares, the failures met on the way and the CPU
 cost of each testbench; the design review holds the findings and what

@@ -209,6 +209,14 @@ CLK and CLKB, with CLKIN through 50 ohm and 50 ps edges.
   offset to explain it. Ladder kickback that depends on the comparators'
   state is the suspect, but 2 pF on every tap (scratch) made it 6 errors.
   Not mended; the pairs went back to 20u (attempts on the offset).
+- **Revised comparator: wrong decisions at ss_cold at 196.875 MHz on the
+  extracted slice.** Comparator 16 alone decided 15 of 30 samples wrong at
+  ss_cold, none on its schematic. The latch outputs had 11.2 fF of wiring
+  between them, and the post-amplifier's output stage and hold stages were
+  too small for their drawn wires, so a decision of the other sign than the
+  reset state reached the hold node as the clock fell. The post-amplifier's
+  tails, inverters and hold stage were enlarged and the latch trunks moved
+  apart (post-amplifier timing at ss_cold).
 - **Revised comparator: overdrive at 196.875 MHz.** The equaliser removed
   the memory, but the end comparators still miss the sine's peaks because
   the preamplifier's bandwidth (0.35 to 0.56 GHz on the schematic, 0.21 to
@@ -518,7 +526,8 @@ in the project, unless a bench of the project is named.
   20u/0.5u.
 - Latch pairs 4u/0.3u, tail 4u, reset gates 4u (NMOS) and 6u (PMOS) at
   0.2 um.
-- Self-biased amplifier devices at half width.
+- Self-biased amplifier input devices at half width (its tails, inverters
+  and hold stages were enlarged later: post-amplifier timing at ss_cold).
 - In power-down the common sources and their wells are pulled to ground,
   the latch cascodes are off and the latch outputs are held at VDD.
 
@@ -663,12 +672,20 @@ attempts on them were the first cut's clamp, the revision's equaliser with
 which missed 26, 30 and 13 peaks and the same two sine codes. Both rows stay
 open with these figures.
 
+The resized post-amplifier (post-amplifier timing at ss_cold, below) leaves
+17 of 28, 30 of 30 and 14 of 30 peaks missed and the same two sine codes
+(run at 15:37). At tt the bandwidth argument above accounts for the misses.
+At ss_cold the whole converter also shows wrong decisions far from any
+threshold on fast swings, whose cause is not isolated, so the bandwidth is
+not shown to be the only limit of the overdrive row there.
+
 ### The whole converter at 196.875 MHz
 
 `make nyquist` runs the whole converter on the 196.875 MHz, -0.5 dBFS
 coherent sine (128 samples) on the extracted slice with merged fingers. On
 the present layout it was run at 10:02 with the present decks, 827 s of
-wall time and 1,598 CPU s for the two runs. The first version's layout was
+wall time and 1,598 CPU s for the two runs. The redrawn post-amplifier's layout was run at
+15:37 (post-amplifier timing at ss_cold, below). The first version's layout was
 run once before, with the first decks' solver settings (6,150 CPU s); that
 deck's clock-skew measure failed, and its figures were read from the same
 runs' samples through `scripts/sndr.tcl`.
@@ -677,6 +694,8 @@ runs' samples through `scripts/sndr.tcl`.
 |---|---|---|---|---|---|---|---|
 | present, tt | 29.59 dB | 38.2 dB | 13.39 of 15.10 LSB | 2 to 29 | 4 | 69 / 34 mV p-p | 43.5 ps |
 | present, ss_cold | 4.03 dB | 4.7 dB | 6.53 LSB | 3 to 22 | 12 | 70 / 33 mV p-p | 43.0 ps |
+| redrawn post-amplifier, tt | 29.53 dB | 37.3 dB | 13.45 LSB | 2 to 29 | 4 | 69 / 34 mV p-p | 44.1 ps |
+| redrawn post-amplifier, ss_cold | 8.51 dB | 15.5 dB | 11.63 LSB | 5 to 31 | 7 | 70 / 33 mV p-p | 42.9 ps |
 | first version, tt | 29.23 dB | 37.2 dB | 13.3 LSB | 2 to 29 | 4 | 69 / 34 mV p-p | not measured |
 | first version, ss_cold | 6.5 dB | 8.0 dB | 6.9 LSB | 5 to 22 | 14 | 65 / 32 mV p-p | not measured |
 
@@ -689,6 +708,100 @@ mid-scale is 2.8 LSB; at the sine's zero-crossing slope (0.234 V/ns) it is a
 delay of about 0.15 ns. The clock reaches slice 31 43 ps after slice 1,
 which alone is about 12 ps rms across the bank if the skew grows evenly, so
 the 12 ps budget of finding D4 is spent before the tap motion is counted.
+
+### Post-amplifier timing at ss_cold
+
+The whole converter's collapse at ss_cold at 196.875 MHz (4.03 dB above)
+was traced with a single-comparator scratch deck: the slice with ideal tap
+sources, the bias generator and the clock buffer, on the 196.875 MHz,
+-0.5 dBFS sine for 90 ns (30 decisions), each decision compared with the
+sign of the input at the bank clock edge less a delay fitted to the
+comparator. Comparator 16 at ss_cold gave 15 wrong decisions of 30 on the
+present extracted slice and none on its schematic; at tt both gave none.
+Waveforms of the same runs showed three slow stages on the drawn slice:
+
+- the latch outputs took up to 1.12 ns from the clock edge to split by half
+  the supply (0.56 ns on the schematic). lop and lon had 11.2 fF of wiring
+  between them, which regeneration sees twice: their trunks ran 0.6 um
+  apart, with their tracks side by side in two channels;
+- the self-biased amplifier follows the small difference that the latch
+  outputs keep through reset, so it sits at a rail when evaluation starts,
+  and after a decision of the other sign it must slew across the supply.
+  Its tails, at twice the input devices, slewed its output and the inverter
+  wire (about 5 fF) in up to 1 ns;
+- the hold node's clocked inverter (1u/0.13u over 0.5u/0.13u) and the
+  feedback inverter (0.3u/0.15u) drove 8 and 7.5 fF of drawn wire. A hold
+  node caught mid-swing as the clock fell hung near 0.4 V for over a
+  nanosecond, and the output read it as either value.
+
+Variants of the extracted netlist (device widths and one capacitor edited
+in a scratch copy, comparator 16 at ss_cold):
+
+| variant | wrong decisions of 30 |
+|---|---|
+| present slice | 15 |
+| lop-lon wiring capacitor removed | 14 |
+| that, and the feedback inverter 1u/0.5u | 13 |
+| that, and the amplifier's tails doubled | 1 |
+| that, and the inverter and clocked inverter doubled | 0 |
+| the last, with the lop-lon capacitor kept | 0 |
+
+The post-amplifier now has tails at four times its input devices (4u/0.5u
+and 2u/0.5u), the inverter and the clocked inverter at twice the minimum,
+and the feedback inverter at 1u/0.5u; its input devices and the keeper keep
+their sizes. In the layout the lop and lon trunks stand 1.2 um apart with
+the PDB trunk between them, and PDB or VDD lies between their tracks in two
+channels, which takes their mutual capacitance from 11.2 to 4.0 fF and
+their wiring from 26.2 to 21.8 and 21.1 fF. On the redrawn slice the same
+deck gives no wrong decision of 30 for comparators 8, 16 and 24 at ss_cold
+and for comparator 16 at tt and ff_hot.
+
+`signoff run signoff/regflash.toml -j 6` at 15:37 on the redrawn slice's
+extracted netlist, 1,663 s of wall time for the benches, against the run at
+08:46:
+
+| row | 08:46 | 15:37 |
+|---|---|---|
+| sndr, tt | 31.28 dB | 31.45 dB (SFDR 40.9 dB, fitted amplitude 14.61 LSB, codes 1 to 30) |
+| analog_power, tt | 20.52 mW | 20.49 mW |
+| offset_sigma, 4 samples | 2.27, 2.82, 2.88, 3.25 mV | 3.01, 3.68, 2.19, 2.55 mV |
+| dnl_mismatch | 0.54 to 0.78 LSB | 0.53 to 0.90 LSB |
+| missing_codes | 0 | 0 |
+| dnl (trip), tt / ss_cold / ff_hot | 0.030 LSB | 0.030 / 0.034 / 0.030 LSB |
+| wake, tt / ss_cold / ff_hot | 15 / 22.5 / 12.5 ns | 15 / 20 / 12.5 ns |
+| startup, tt / ss_cold / ff_hot | 0 / 12.5 / 0 ns | 0 / 12.5 / 0 ns |
+| function_corners (ramp), every corner | 0 | 0 |
+| powerdown_current, ff_hot | 4.59 uA | 4.76 uA |
+| bias_loop, tt / ss_cold / ff_hot | 2.28 / 2.62 / 2.01 ns | 2.28 / 2.62 / 2.01 ns |
+| preamp_gain, tt / ss_cold / ff_hot | 3.21 / 3.54 / 2.76 | 3.21 / 3.54 / 2.76 |
+| overdrive_recovery, tt / ss_cold / ff_hot | 23 of 28 / 30 / 13 | 17 of 28 / 30 / 14 |
+| sine_codes, tt | 2 | 2 |
+
+Every row met before is met. The extracted netlist lists its devices in
+another order since the redraw, so each mismatch seed now draws other
+values for each device: the four samples are new draws, not the old ones
+moved, and their spread (2.19 to 3.68 mV) is that of four draws around the
+2.9 mV that the sensitivity table predicts. The offset row still misses in
+two of them.
+
+`make nyquist` at 15:37 on the redrawn slice: 29.53 dB at tt (SFDR 37.3 dB,
+fitted amplitude 13.45 LSB, codes 2 to 29, tap motion 69.1 mV p-p at
+comparator 16, clock skew 44.1 ps) and 8.51 dB at ss_cold (SFDR 15.5 dB,
+fitted amplitude 11.63 LSB, codes 5 to 31, 69.6 mV p-p, 42.9 ps), against
+29.59 and 4.03 dB before. The fitted amplitude at ss_cold, 0.77 of the
+input, is now what the preamplifier's 0.21 GHz allows (0.73), but the
+errors are large. A scratch rerun of the ss_cold deck that saved every
+comparator output showed why: on the samples that follow a full negative
+swing, comparators 8 to 19 read 0 while the input stood 100 to 170 mV above
+their thresholds and their preamplifier outputs 400 to 570 mV apart at the
+clock edge, and the converter output codes such as 31 or 10 for a sample
+near 26. In that run the decisions of comparators 12 and 24 reached their
+outputs about 1 ns after the bank clock edge, and comparator 12's
+preamplifier outputs swung from 0.06 to 0.64 V, against 0.13 to 0.61 V for
+comparator 16 of the redrawn slice alone on ideal taps. Comparators 8 and 16
+alone on ideal taps decide every sample right at ss_cold, so the bank adds
+something that the single deck lacks (the loaded clock buffer's edges, the
+ladders, the shared bias or the input bus); no run has separated it yet.
 
 ### Crossings
 
@@ -797,6 +910,17 @@ decoupling alone is not the mend, and the cause is not isolated yet. Its sine at
 points the same way, and its wake and start-up at ss_cold took 25 and
 17.5 ns (22.5 and 12.5 ns for the kept comparator). The power-down current
 was 4.93 uA.
+
+Attempt 5 put the 40u pairs of attempt 4 together with the resized
+post-amplifier and the separated latch trunks (post-amplifier timing at
+ss_cold, above), to learn whether the ramp errors at ss_cold came from the
+post-amplifier's timing. `signoff run signoff/regflash.toml` at 16:04 on its
+extracted slice met the offset row again (2.33 mV in the worst of the four
+samples, DNL under mismatch at most 0.62 LSB, no missing code) but gave the
+same 2 code errors on the ss_cold ramp, 28.94 dB of SNDR with 3 sine codes
+missing at tt, wake and start-up at ss_cold of 22.5 and 15 ns, and
+5.11 uA of power-down current. So the post-amplifier was not the cause of
+those errors, and attempt 5 was not kept either.
 
 ## Simulation cost
 
@@ -1059,14 +1183,14 @@ of the load row and of pair 1 a track of another net keeps them apart.
 
 ### Sign-off of the drawn slice
 
-From `signoff run signoff/slice.toml` at 08:44 on the layout as committed,
+From `signoff run signoff/slice.toml` at 17:20 on the layout as committed,
 extracted with capacitance only:
 
 | check | slice | three slices in a row |
 |---|---|---|
 | DRC, the kit's KLayout decks (ihp-sg13g2.drc and sg13g2_maximal.drc, one thread) | no violation | no violation |
 | LVS, Magic's extraction against the schematic | 72 devices and 14 ports match | 216 devices and 18 ports match |
-| extraction | 473.7 fF of wiring capacitance | 1432.8 fF |
+| extraction | 470.1 fF of wiring capacitance | 1422.1 fF |
 | area | 3839.2 um2 | 11517.8 um2 |
 
 The planted fault `layout_pair_drains_swapped` is caught by LVS (pop and pon
@@ -1091,12 +1215,12 @@ the same run:
 | net | fF | net | fF |
 |---|---|---|---|
 | pop | 36.2 | pon | 38.4 |
-| lop | 26.2 | lon | 26.2 |
+| lop | 21.8 | lon | 21.1 |
 | cs1 | 21.1 | cs2 | 20.2 |
-| ISLICE | 40.5 | PD | 27.4 |
+| ISLICE | 40.1 | PD | 27.3 |
 | PHI | 11.4 | NLO | 22.3 |
 | INP | 6.3 | INN | 7.9 |
-| VSS | 210.7 | VDD | 76.2 |
+| VSS | 207.5 | VDD | 77.1 |
 
 Magic gives each rppd body a node of its own (3.8 fF and 3.6 fF),
 which signoff ties to ground through 1e15 ohm in the simulated netlist.
@@ -1115,6 +1239,11 @@ Each entry gives what was seen, its cause and the fix.
 - **LU.a in the tail row.** Its right end was more than 20 um from a well tap, so the row has a tap at each end.
 - **LVS short between the bleed sources bps and bns.** A reordered row made two nets that shared a track overlap, so the script now stops when nets on one track overlap.
 - **Offset from the EQ trunk.** It ran beside the pop trunk, with 6.03 fF to pop and 0.75 fF to pon, and gave the drawn slice about 5 mV of offset with the clock running. It now runs between the pop and pon trunks (0.66 and 0.94 fF).
+- **lop and lon side by side.** Their trunks ran 0.6 um apart and their
+  tracks lay next to each other in two channels, 11.2 fF between them,
+  which slowed the latch at ss_cold. PDB now runs between the trunks and PDB
+  or VDD between the tracks (4.0 fF); the trunks stand 1.2 um from the VSS
+  trunk, so the two nets carry 21.8 and 21.1 fF.
 - **LU.a at the common-source pull-downs.** Beside the tails they stood more than 20 um from the substrate tap under the N ladder, so they have a tap strip of their own.
 
 ### Open items of the layout
