@@ -163,7 +163,8 @@ decks were run on it. The findings D1 to D6 below come from that reading.
        the peaks at 196.875 MHz (23, 30 and 13 at tt, ss_cold and ff_hot on
        the extracted slice; 17, 30 and 14 after the post-amplifier resize),
        from bandwidth rather than memory at tt and ff_hot; at ss_cold a
-       further cause seen in the whole converter is not isolated; open.
+       further cause seen in the whole converter, the loaded bank clock, is
+       not mended yet; open.
      - Overdrive bench at every corner (row overdrive_recovery, on the
        schematic and on the drawn slice); codes missing against an ideal
        quantiser in the sine bench (row sine_codes, tt).
@@ -220,7 +221,9 @@ decks were run on it. The findings D1 to D6 below come from that reading.
        its latch outputs coupled 11.2 fF to each other. Both were mended
        (design notes, post-amplifier timing at ss_cold), and make nyquist
        gives 29.53 dB at tt and 8.51 dB at ss_cold. The remaining errors at
-       ss_cold appear only in the bank and are not isolated. Open.
+       ss_cold appear only in the bank; with ideal bank clocks they vanish
+       and with ideal ladder taps they stay, so the clock buffer's loaded
+       clock at ss_cold is the next mend. Open.
      - make nyquist at tt and ss_cold, recorded in the notes; open in the
        open items under its own key.
    * - D6

@@ -676,8 +676,9 @@ The resized post-amplifier (post-amplifier timing at ss_cold, below) leaves
 17 of 28, 30 of 30 and 14 of 30 peaks missed and the same two sine codes
 (run at 15:37). At tt the bandwidth argument above accounts for the misses.
 At ss_cold the whole converter also shows wrong decisions far from any
-threshold on fast swings, whose cause is not isolated, so the bandwidth is
-not shown to be the only limit of the overdrive row there.
+threshold on fast swings, traced to the loaded bank clock (below) and not
+yet mended, so the bandwidth is not shown to be the only limit of the
+overdrive row there.
 
 ### The whole converter at 196.875 MHz
 
@@ -800,8 +801,27 @@ outputs about 1 ns after the bank clock edge, and comparator 12's
 preamplifier outputs swung from 0.06 to 0.64 V, against 0.13 to 0.61 V for
 comparator 16 of the redrawn slice alone on ideal taps. Comparators 8 and 16
 alone on ideal taps decide every sample right at ss_cold, so the bank adds
-something that the single deck lacks (the loaded clock buffer's edges, the
-ladders, the shared bias or the input bus); no run has separated it yet.
+something that the single deck lacks.
+
+Two scratch reruns of the same ss_cold deck (17:40, each about 25 minutes)
+took one bank effect out at a time; each counted the ones of the
+thermometer 2.3 ns after every bank clock edge and fitted the 128 counts
+(not the encoder's code, which corrects single bubbles):
+
+| rerun | comparators 8 to 19 after a full negative swing | fitted amplitude of the ones count | SINAD of the ones count | counts |
+|---|---|---|---|---|
+| as the converter | read 0 | 7.98 LSB | 5.0 dB | 5 to 27 |
+| bank CLK and CLKB from ideal sources (50 ps edges, no skew, 0.52 ns after the pin) | read 1 | 10.86 LSB | 15.0 dB | 4 to 28 |
+| every ladder tap from an ideal source | read 0 | 7.80 LSB | 4.6 dB | 5 to 27 |
+
+The wrong decisions come from the bank clock that the clock buffer drives
+into 31 slices at ss_cold, not from the ladders; the clock buffer already
+misses its own edge and skew targets at ss_cold into 0.45 pF (design
+failures). Which property of the loaded clock (edge rate, CLK to CLKB skew
+or the equaliser timing that hangs on CLKB) upsets the slices has not been
+measured, and the clock buffer is not mended yet. With ideal clocks the
+rest of the loss at ss_cold is the preamplifier's bandwidth (0.72 of the
+amplitude) and errors not yet traced.
 
 ### Crossings
 
@@ -1058,7 +1078,10 @@ preamp bench take seconds. The last whole `.ci/run` on a clean clone (commit
 5c7f708, every bench on the extracted slice) took 5,633 CPU s of user time
 (94 minutes) in 16.8 minutes on 8 cores, with the encoder build, the tests,
 the layout, the extraction and both sign-off runs, against the 150 CPU
-minutes that a 2-core machine allows. The table above is of the first
+minutes that a 2-core machine allows. A clean-clone `.ci/run` of commit
+d704c14 (the resized post-amplifier) at 17:39 took 7,326 CPU s of user
+time (122 minutes) in 21.7 minutes on 8 cores, while two single-thread
+scratch simulations ran beside it on the same machine. The table above is of the first
 cut's schematic and has not been measured again bench by bench on the
 extracted slice; the whole runs show the extracted slice costing about as
 much.
