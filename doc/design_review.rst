@@ -163,8 +163,8 @@ decks were run on it. The findings D1 to D6 below come from that reading.
        the peaks at 196.875 MHz (23, 30 and 13 at tt, ss_cold and ff_hot on
        the extracted slice; 17, 30 and 14 after the post-amplifier resize),
        from bandwidth rather than memory at tt and ff_hot; at ss_cold a
-       further cause seen in the whole converter, the loaded bank clock, is
-       not mended yet; open.
+       further cause seen in the whole converter, the post-amplifier's
+       small timing margin, is not mended yet; open.
      - Overdrive bench at every corner (row overdrive_recovery, on the
        schematic and on the drawn slice); codes missing against an ideal
        quantiser in the sine bench (row sine_codes, tt).
@@ -222,8 +222,10 @@ decks were run on it. The findings D1 to D6 below come from that reading.
        (design notes, post-amplifier timing at ss_cold), and make nyquist
        gives 29.53 dB at tt and 8.51 dB at ss_cold. The remaining errors at
        ss_cold appear only in the bank; with ideal bank clocks they vanish
-       and with ideal ladder taps they stay, so the clock buffer's loaded
-       clock at ss_cold is the next mend. Open.
+       and with ideal ladder taps they stay. A probe shows the
+       post-amplifier's self-biased stage still 0.8 ns from the clock edge
+       to mid-rail when it starts from the other rail, so its margin at
+       ss_cold is the next mend. Open.
      - make nyquist at tt and ss_cold, recorded in the notes; open in the
        open items under its own key.
    * - D6

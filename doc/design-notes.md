@@ -676,8 +676,8 @@ The resized post-amplifier (post-amplifier timing at ss_cold, below) leaves
 17 of 28, 30 of 30 and 14 of 30 peaks missed and the same two sine codes
 (run at 15:37). At tt the bandwidth argument above accounts for the misses.
 At ss_cold the whole converter also shows wrong decisions far from any
-threshold on fast swings, traced to the loaded bank clock (below) and not
-yet mended, so the bandwidth is not shown to be the only limit of the
+threshold on fast swings, traced to the post-amplifier's small timing
+margin there (below) and not yet mended, so the bandwidth is not shown to be the only limit of the
 overdrive row there.
 
 ### The whole converter at 196.875 MHz
@@ -814,14 +814,22 @@ thermometer 2.3 ns after every bank clock edge and fitted the 128 counts
 | bank CLK and CLKB from ideal sources (50 ps edges, no skew, 0.52 ns after the pin) | read 1 | 10.86 LSB | 15.0 dB | 4 to 28 |
 | every ladder tap from an ideal source | read 0 | 7.80 LSB | 4.6 dB | 5 to 27 |
 
-The wrong decisions come from the bank clock that the clock buffer drives
-into 31 slices at ss_cold, not from the ladders; the clock buffer already
-misses its own edge and skew targets at ss_cold into 0.45 pF (design
-failures). Which property of the loaded clock (edge rate, CLK to CLKB skew
-or the equaliser timing that hangs on CLKB) upsets the slices has not been
-measured, and the clock buffer is not mended yet. With ideal clocks the
-rest of the loss at ss_cold is the preamplifier's bandwidth (0.72 of the
-amplitude) and errors not yet traced.
+The ladders are not the cause; the bank clock changes the outcome. A third
+scratch rerun (18:10, 90 ns) probed the bank clock and comparator 12. The
+loaded clock buffer gives the slices 90 to 120 ps edges (20 to 80 %), CLKB
+falling 19 to 22 ps after CLK rises, and a high phase of 1.223 ns (1.220 ns
+for the slice alone). On the failing sample at 63.2 ns comparator 12's latch
+outputs reached the rails 0.45 ns after the clock edge, but the
+self-biased amplifier's output, which had rested at the other rail through
+reset, crossed mid-rail only 0.8 ns after the edge, so the hold node was in
+mid-swing as the clock fell and settled back to the old value. Alone on
+ideal taps that output crosses mid-rail 0.37 to 1.01 ns after the edge, so
+the post-amplifier's first stage still has little margin at ss_cold, and
+the clock's edges decide which way a marginal sample falls. Its slow swing
+from the rail of the reset state is the next mend (a reset of that stage to
+its trip point, or a stage that regenerates), or a clock with sharper
+edges. With ideal clocks the rest of the loss at ss_cold is the
+preamplifier's bandwidth (0.72 of the amplitude) and errors not yet traced.
 
 ### Crossings
 
