@@ -1086,10 +1086,10 @@ preamp bench take seconds. The last whole `.ci/run` on a clean clone (commit
 5c7f708, every bench on the extracted slice) took 5,633 CPU s of user time
 (94 minutes) in 16.8 minutes on 8 cores, with the encoder build, the tests,
 the layout, the extraction and both sign-off runs, against the 150 CPU
-minutes that a 2-core machine allows. A clean-clone `.ci/run` of commit
-d704c14 (the resized post-amplifier) at 17:39 took 7,326 CPU s of user
-time (122 minutes) in 21.7 minutes on 8 cores, while two single-thread
-scratch simulations ran beside it on the same machine. The table above is of the first
+minutes that a 2-core machine allows. With the resized post-amplifier a
+clean-clone `.ci/run` of commit 00aa7fc at 18:33 took 7,242 CPU s of user
+time (121 minutes) in 19.0 minutes on 8 cores, with nothing else running,
+up from 94 CPU minutes; which benches grew has not been measured. The table above is of the first
 cut's schematic and has not been measured again bench by bench on the
 extracted slice; the whole runs show the extracted slice costing about as
 much.
