@@ -732,7 +732,8 @@ row R3 up 0.6
 channel C3 {VSS ISLICE {lon CLK} PDB lop CLKB eqc0 clkbd}
 subtap C3 {0.5}
 row R4 down 0.6
-# In C4 and C9 pop and pon are kept apart by a track that overlaps neither
+# In C4 and C9 pop and pon are kept apart by a track that overlaps neither,
+# and in C2 to C4 lop and lon by VDD, PDB or the latch tail
 channel C4 {lop tail lon eqc0 clkbd eq VSS mn mp pop nbs pon bps bns}
 row R5 up 0.6
 channel C5 {pop pon eq PDB nb VSS}
@@ -839,6 +840,8 @@ proc trunks {} {
     global height
     set sd {D1 D1u D3 D3u D5 D7 D7u D9 D9u D11}
     trunk VSS 0.4 [list C0 C3 C4 C5 {*}$sd D5u]
+    # lop and lon with PDB between them and 1.2 um from the VSS trunk: side
+    # by side they shared 11.2 fF, which slowed the latch at ss_cold
     trunk lop 1.6 {C1 C2 C3 C4}
     trunk PDB 2.2 {C1 C3 C5}
     trunk lon 2.8 {C1 C2 C3 C4}

@@ -1067,6 +1067,30 @@ of a CI run, about 60 are left for the extracted slice, the model, the
 logic benches and the fault reruns, which should aim at the shortest bench
 that catches them.
 
+### Wall time of each run in the last CI run
+
+`.ci/run` of commit 2b142a8 at 18:53 on a clean clone ran the sign-off
+benches seven at a time on 8 cores, each a single-thread ngspice on the
+extracted slice, so the wall seconds of a run (its command file written to
+its log's last write) bound its CPU seconds from above:
+
+| bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| sine | 937 | | |
+| start-up | 682 | 739 | 724 |
+| ramp | 516 | 513 | 549 |
+| mismatch, four samples | 169, 176, 168, 164 | | |
+| trip | 144 | 191 | 144 |
+| wake | 128 | 124 | 141 |
+| overdrive | 122 | 91 | 108 |
+| power-down | | | 194 |
+| bias | 66 | 48 | 41 |
+| preamp | 2 | 4 | 2 |
+
+They sum to 6,887 s (115 minutes); that CI run took 6,958 CPU s of user
+time (116 minutes) in all, with the encoder build, the tests, the layout
+and the slice's sign-off, against the 150 CPU minutes of the budget.
+
 ### One whole run
 
 `signoff run signoff/regflash.toml -j 7` at 06:11 on the present decks and
