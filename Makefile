@@ -51,8 +51,9 @@ extracted: layout
 	tclsh tools/merge_fingers.tcl build/extracted/slice.spice build/extracted/slice_merged.spice
 
 # NYQUIST SINE
-# The whole converter on the 196.875 MHz sine at tt and ss_cold. Not part of
-# check: two whole-converter runs of 330 ns, recorded in the design notes.
+# The whole converter on the 96.875 MHz and 196.875 MHz sines at tt, ss_cold
+# and ff_hot. Not part of check: six whole-converter runs of 330 ns, recorded
+# in the design notes.
 nyquist: all extracted
 	signoff sim tools/nyquist.toml nyquist --out build/signoff/nyquist
 

@@ -33,6 +33,11 @@ xpdn OUTN PDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 * RESET
 * L = 0.2 um for a lower threshold at the mid-rail level, where both halves
 * are only weakly on at ss_cold; the PMOS half is the stronger one there.
-xrn OUTP CLKB OUTN VSS sg13_lv_nmos w=4u l=0.2u
-xrp OUTP CLK OUTN VDD sg13_lv_pmos w=6u l=0.2u
+* Under full overdrive one input mirror sinks up to about 200 uA through
+* reset, and at two thirds of these widths the outputs stood up to 140 mV
+* apart at the rising edge at ss_cold, enough to outvote a 1 LSB input.
+* Wider gates cut the split further but load the bank clock, whose skew
+* budget they would break.
+xrn OUTP CLKB OUTN VSS sg13_lv_nmos w=6u l=0.2u
+xrp OUTP CLK OUTN VDD sg13_lv_pmos w=9u l=0.2u
 .ends latch

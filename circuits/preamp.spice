@@ -43,6 +43,15 @@ xdn OUTN OUTN VSS VSS sg13_lv_nmos w=1.8u l=0.5u
 xparkp OUTP PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xparkn OUTN PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
+* OVERDRIVE CLAMPS
+* Each output is fed from VDD by a follower on the other output, so under
+* full overdrive the starved node stops about a threshold below its
+* partner instead of falling to ground. At rest both are off (Vgs = 0).
+* Without them the low node fell to 0.02 V at ss_cold and the latch and
+* its reset saw the whole imbalance.
+xclp VDD OUTN OUTP VSS sg13_lv_nmos w=2u l=0.5u ng=2
+xcln VDD OUTP OUTN VSS sg13_lv_nmos w=2u l=0.5u ng=2
+
 * BLEED REFERENCE
 * Two tail fingers (20 uA) pass through a replica of the input pairs, so
 * the copy sits at the tails' own drain voltage and tracks them over the

@@ -8,11 +8,12 @@
 # table more, the device is drawn folded.
 
 # preamplifier: xt1 xt2, the four pair devices, common source pull-downs
-# xcsd1 xcsd2, xdp xdn, xparkp xparkn, equaliser, bleed reference and replica
-# pair xrpa xrpb, bleed diode and its switch, bleeds and their switches
+# xcsd1 xcsd2, xdp xdn, xparkp xparkn, clamps xclp xcln, equaliser, bleed
+# reference and replica pair xrpa xrpb, bleed diode and its switch, bleeds
+# and their switches
 array set size {
     xt {80 0.5 16}  xp {20 0.5 4}  xcsd {0.5 0.13 1}  xd {1.8 0.5 1}  xpark {0.3 0.13 1}
-    xeq {4 0.13 1}  xmr {10 0.5 2}  xrpa {2.67 0.5 1}  xdr {4 2 4}  xsd {2 0.13 1}
+    xcl {2 0.5 2}  xeq {4 0.13 1}  xmr {10 0.5 2}  xrpa {2.67 0.5 1}  xdr {4 2 4}  xsd {2 0.13 1}
     xb {30 2 30}  xsb {15 0.13 3}
 }
 
@@ -20,16 +21,16 @@ array set size {
 # pull-ups xpdp xpdn, reset gates
 array set size {
     xm {3.6 0.5 2}  xc {1 0.13 1}  xlp {4 0.3 1}  xln {4 0.3 1}
-    xtail {4 0.13 1}  xpd {0.3 0.13 1}  xrn {4 0.2 1}  xrp {6 0.2 1}
+    xtail {4 0.13 1}  xpd {0.3 0.13 1}  xrn {6 0.2 2}  xrp {9 0.2 2}
 }
 
-# post-amplifier: switches, tails, input pairs, park, inverter, clocked
-# inverter, hold latch and its keeper, output NOR (both devices of a pair or
-# stack under one key)
+# post-amplifier: switches, tails, input pairs, reset switches xrsp xrsn,
+# park, clocked inverter, hold latch and its keeper, output NOR (both devices
+# of a pair or stack under one key)
 array set size {
-    xps {4 0.13 1}  xpt {4 0.5 1}  xpin {1 0.5 1}  xnin {0.5 0.5 1}  xnt {2 0.5 1}
-    xns {2 0.13 1}  xppark {0.3 0.13 1}  xi1p {2 0.13 1}  xi1n {1 0.13 1}
-    xcp {2 0.13 1}  xcn {1 0.13 1}  xfip {1 0.13 1}  xfin {0.5 0.13 1}
+    xps {6 0.13 2}  xpt {6 0.5 2}  xpin {1.5 0.5 1}  xnin {0.75 0.5 1}  xnt {3 0.5 2}
+    xns {3 0.13 2}  xrsp {2 0.13 1}  xrsn {1 0.13 1}  xppark {0.3 0.13 1}
+    xcp {2 0.13 1}  xcn {2 0.13 1}  xfip {1 0.13 1}  xfin {0.5 0.13 1}
     xkp {0.3 0.13 1}  xkn {0.15 0.13 1}  xop {2 0.13 1}  xon {0.5 0.13 1}
 }
 
@@ -507,28 +508,30 @@ proc ladder {inst near far nearside chan} {
 
 # POST-AMPLIFIER
 proc postamp {} {
-    device R1 {xns n xns 1} {xnt n xnt 1} {xnin n xnin 2 {conn_gates 0}} {xppark n xppark 1} \
-        {xi1n n xi1n 1} {xcn n xcn 2 {conn_gates 0}} {xfin n xfin 1} \
+    device R1 {xns n xns 2} {xnt n xnt 2} {xnin n xnin 2 {conn_gates 0}} {xrsn n xrsn 1} {xppark n xppark 1} \
+        {xcn n xcn 2 {conn_gates 0}} {xfin n xfin 1} \
         {xkn n xkn 2 {conn_gates 0}} {xon n xon 2 {conn_gates 0}}
-    device R2 {xps p xps 1} {xpt p xpt 1} {xpin p xpin 2 {conn_gates 0}} {xi1p p xi1p 1} \
-        {xcp p xcp 2 {conn_gates 0}} {xfip p xfip 1} {xkp p xkp 2 {conn_gates 0}} \
+    # The clocked inverter's PMOS stands one contact right of its NMOS, where
+    # the CLK and CLKB drops of the two stacks clear each other
+    device R2 {xps p xps 2} {xpt p xpt 2} {xpin p xpin 2 {conn_gates 0}} {xrsp p xrsp 1} \
+        [list at 11.57] {xcp p xcp 2 {conn_gates 0}} {xfip p xfip 1} {xkp p xkp 2 {conn_gates 0}} \
         {xop p xop 2 {conn_gates 0}}
     later {
-        hook xns    {vns VSS} PDB
-        hook xnt    {vns vn} pnb
-        hook xnin   {pnb vn amp} {lop lon}
+        hook xns    {VSS vns VSS} PDB
+        hook xnt    {vns vn vns} pnb
+        hook xnin   {pnb vn amp} {lon lop}
+        hook xrsn   {amp pnb} CLKB
         hook xppark {amp VSS} PD
-        hook xi1n   {inv VSS} amp
-        hook xcn    {VSS - hold} {inv CLK}
+        hook xcn    {VSS - hold} {amp CLK}
         hook xfin   {fb VSS} hold
         hook xkn    {VSS - hold} {fb CLKB}
         hook xon    {VSS OUT VSS} {fb PD}
 
-        hook xps    {vps VDD} PD
-        hook xpt    {vps vp} pnb
-        hook xpin   {pnb vp amp} {lop lon}
-        hook xi1p   {inv VDD} amp
-        hook xcp    {VDD - hold} {inv CLKB}
+        hook xps    {VDD vps VDD} PD
+        hook xpt    {vps vp vps} pnb
+        hook xpin   {pnb vp amp} {lon lop}
+        hook xrsp   {amp pnb} CLK
+        hook xcp    {VDD - hold} {amp CLKB}
         hook xfip   {fb VDD} hold
         hook xkp    {VDD - hold} {fb CLK}
         hook xop    {VDD - OUT} {fb PD}
@@ -538,24 +541,24 @@ proc postamp {} {
 # LATCH
 proc latch {} {
     # The pull-ups stand over the cascodes, so that their PDB gate drops line up
-    device R3 {xlpd1 p xlp 1 {viagate 0}} {xlp p xlp 2 {conn_gates 0}} {xlpd2 p xlp 1 {viagate 0}} {xrp p xrp 1} \
-        [list at 9.31] {xpdp p xpd 1} {xpdn p xpd 1}
+    device R3 {xlpd1 p xlp 1 {viagate 0}} {xlp p xlp 2 {conn_gates 0}} {xlpd2 p xlp 1 {viagate 0}} {xrp p xrp 2} \
+        [list at 9.89] {xpdp p xpd 1} {xpdn p xpd 1}
     device R4 {xlnd1 n xln 1 {viagate 0}} {xln n xln 2 {conn_gates 0}} {xlnd2 n xln 1 {viagate 0}} {xtail n xtail 1} \
-        {xrn n xrn 1} {xcasp n xc 1} {xcasn n xc 1}
+        {xrn n xrn 2} {xcasp n xc 1} {xcasn n xc 1}
     later {
         dummy xlpd1 VDD
         hook xlp    {lop VDD lon} {lon lop}
         dummy xlpd2 VDD
-        hook xrp    {lop lon} CLK
+        hook xrp    {lon lop lon} CLK
         hook xpdp   {lop VDD} PDB
         hook xpdn   {VDD lon} PDB
         dummy xlnd1 VSS
         hook xln    {lop tail lon} {lon lop}
         dummy xlnd2 VSS
         hook xtail  {tail VSS} CLK
-        hook xrn    {lop lon} CLKB
-        hook xcasp  {lon mn} PDB
-        hook xcasn  {lop mp} PDB
+        hook xrn    {lop lon lop} CLKB
+        hook xcasp  {mn lon} PDB
+        hook xcasn  {mp lop} PDB
     }
 }
 
@@ -604,8 +607,12 @@ proc preamp {} {
     lassign $size(xt) w l tng
     lassign $size(xmr) w l rng
     if {[finger xm] ne [finger xd]} {error "the load row draws xm in fingers of xd"}
+    # Both clamps share one four-finger cell, xclp on the left
     device R5 [list at 1.6] {xldd1 n xd 1 {viagate 0}} {xmp n xm 2} {xdp n xd 1} {xdn n xd 1} {xmn n xm 2} {xldd2 n xd 1 {viagate 0}} \
-        {xeq n xeq 1} {xsd n xsd 1} {xsp n xsb 3} {xsn n xsb 3}
+        {xeq n xeq 1} {xcl n xcl 4 {conn_gates 0}} {xsp n xsb 3} {xsn n xsb 3}
+    # The reference's switch stands at the end of the latch row, which leaves
+    # the clamps room beside the equaliser
+    device R4 {xsd n xsd 1}
     # Pair 1 leaves room on its right for the replica pair's own well
     device R6 [list at 4.36] {xp2dl p xp 1 {viagate 0}} [list xp2 p xp [expr {2 * $ng}] {conn_gates 0}] {xp2dr p xp 1 {viagate 0}}
     # The pull-downs stand outside the tails' well, at its right
@@ -623,6 +630,7 @@ proc preamp {} {
         hook xmn    {mp VSS mp} pon
         dummy xldd2 VSS
         hook xeq    {pop pon} eq
+        hook xcl    {VDD pop VDD pon VDD} {pon pon pop pop}
         hook xsd    {nbs VSS} PDB
         hook xsp    {bps VSS bps VSS} PDB
         hook xsn    {VSS bns VSS bns} PDB
@@ -706,8 +714,8 @@ proc bias {} {
 }
 
 # FLOORPLAN
-# From the bottom: post-amplifier, latch and equaliser timing, loads and
-# bleed switches, the bleed array, the N ladder, pair 2, the tails, pair 1
+# From the bottom: post-amplifier, latch and equaliser timing, loads, clamps
+# and bleed switches, the bleed array, the N ladder, pair 2, the tails, pair 1
 # with the replica pair, and the P ladder.
 cellname create slice
 load slice
@@ -723,20 +731,20 @@ bleeds
 
 tap p 0.5 0.3 [expr {$width - 0.5}] 0.46
 set floor 0.6
-channel C0 {VSS {vns pnb amp hold} {vn inv fb OUT}}
+channel C0 {VSS {vns pnb hold} {vn amp fb OUT}}
 row R1 up 0.6
-channel C1 {{PDB CLKB} {lon CLK} PD {pnb amp hold} {lop inv fb}}
+channel C1 {{PDB CLKB} {lon CLK} PD {pnb amp hold} {lop fb}}
 row R2 down 0.6
-channel C2 {{vps vp amp inv OUT} {pnb fb} hold lop VDD lon ISLICE eqc0 clkbd eq}
+channel C2 {{vp amp OUT} {vps pnb fb} hold lop VDD lon ISLICE eqc0 clkbd eq}
 row R3 up 0.6
 channel C3 {VSS ISLICE {lon CLK} PDB lop CLKB eqc0 clkbd}
 subtap C3 {0.5}
 row R4 down 0.6
 # In C4 and C9 pop and pon are kept apart by a track that overlaps neither,
-# and in C2 to C4 lop and lon by VDD, PDB or the latch tail
-channel C4 {lop tail lon eqc0 clkbd eq VSS mn mp pop nbs pon bps bns}
+# in C5 by eq, and in C2 to C4 lop and lon by VDD, PDB or the latch tail
+channel C4 {lop tail lon eqc0 clkbd eq VSS {mn VDD} mp pop nbs pon bps bns}
 row R5 up 0.6
-channel C5 {pop pon eq PDB nb VSS}
+channel C5 {pop eq pon PDB nb VSS}
 subtap C5 {0.5}
 set sdchan(R1) C0; set gchan(R1) C1
 set sdchan(R2) C2; set gchan(R2) C1
@@ -827,30 +835,29 @@ proc wells {} {
 proc buses {} {
     global track
     bus VSS 1.6 1.2
-    bus CLK 8.2
-    bus CLKB 9.4
-    bus PD 10.6
-    bus PDB 11.8
+    bus CLK 7.6 1.2
+    bus CLKB 9.4 1.2
+    bus PD 10.9
+    bus PDB 12.1
     bus VDD $track(C2,VDD) 1.2
     bus INN $track(C6,INN)
     bus INP $track(C10,INP)
 }
 
 proc trunks {} {
-    global height
+    global height track
     set sd {D1 D1u D3 D3u D5 D7 D7u D9 D9u D11}
     trunk VSS 0.4 [list C0 C3 C4 C5 {*}$sd D5u]
-    # lop and lon with PDB between them and 1.2 um from the VSS trunk: side
-    # by side they shared 11.2 fF, which slowed the latch at ss_cold
+    # lop and lon with PDB between them up to C4 and 1.2 um from the VSS
+    # trunk: side by side they shared 11.2 fF, which slowed the latch at ss_cold
     trunk lop 1.6 {C1 C2 C3 C4}
-    trunk PDB 2.2 {C1 C3 C5}
+    trunk PDB 2.2 {C1 C3} $track(C4,lon)
     trunk lon 2.8 {C1 C2 C3 C4}
-    trunk pnb 4.34 {C0 C1 C2}
+    trunk pnb 5.73 {C0 C1 C2}
     trunk PD 5.0 {C1 C8}
-    trunk amp 6.1 {C0 C1 C2}
+    trunk amp 9.8 {C0 C1 C2}
     trunk CLK 6.8 {C1 C3}
     trunk CLKB 7.6 {C1 C3}
-    trunk inv 8.41 {C0 C1 C2}
     trunk eqc0 9.0 {C2 C3 C4}
     trunk clkbd 9.6 {C2 C3 C4}
     # Between pop and pon, which it couples to alike
@@ -863,6 +870,8 @@ proc trunks {} {
     trunk hold 14.4 {C0 C1 C2}
     trunk OUT 15.76 {C0 C2} 0
     trunk ISLICE 16.4 {C2 C3 C8} $height
+    # The bleed switches take PDB from here, which keeps its track in C5 short
+    trunk PDB 18.6 {C3 C5}
     trunk bps 19.8 [list C4 {*}$sd]
     trunk bns 20.4 [list C4 {*}$sd]
     trunk nbs 21.0 {C4 D5u}
@@ -871,7 +880,7 @@ proc trunks {} {
     trunk VSS 22.6 {D11 C7 C9}
     trunk nb 23.4 {C5 D2 D4 D5u D6 D8 D10 C9}
     trunk NLO 24.0 {C6 C10}
-    trunk VDD 24.6 {C2 C7 C9}
+    trunk VDD 24.6 {C2 C4 C7 C9}
     pin OUT m4 15.61 0 15.91 0.6
     pin ISLICE m4 16.25 [expr {$height - 0.6}] 16.55 $height
 }

@@ -34,18 +34,21 @@ puts $out "* ss_cold, 1.3 to 1.8% of its 528 ohm ladder."
 ladder_ends $out REFH REFL PDB VSS
 puts $out ""
 puts $out "* BUSES"
-puts $out "* Input and clock buses run across the bank at the 25 um slice pitch. Their"
-puts $out "* capacitance is in each slice's extracted netlist, and the resistance,"
-puts $out "* which a capacitance-only extraction leaves out, is estimated here at 1 ohm"
-puts $out "* a slice for each input line and 3 ohm for the clocks."
-set previous(in) INP
-set previous(inn) INN
-set previous(clk) CLK
-set previous(clkb) CLKB
-for {set k 1} {$k <= $slices} {incr k} {
-    foreach {net ohms} {in 1 inn 1 clk 3 clkb 3} {
-        puts $out "rw${net}$k $previous($net) ${net}$k $ohms"
-        set previous($net) ${net}$k
+puts $out "* Input and clock buses run across the bank at the 25 um slice pitch. Both"
+puts $out "* are fed at slice 16 and spread both ways, so the clock and the input reach"
+puts $out "* the end slices later than the middle ones by about the same delay. Fed"
+puts $out "* from one end, the clock reached slice 31 44 ps after slice 1. Their"
+puts $out "* capacitance is in each slice's extracted netlist, and the resistance, which"
+puts $out "* a capacitance-only extraction leaves out, is estimated here at 1 ohm a"
+puts $out "* slice for each input line and 1.5 ohm for each 1.2 um clock line."
+set middle [expr {($slices + 1) / 2}]
+foreach {net port ohms} {in INP 1 inn INN 1 clk CLK 1.5 clkb CLKB 1.5} {
+    puts $out "rw${net}$middle $port ${net}$middle $ohms"
+    for {set k [expr {$middle - 1}]} {$k >= 1} {incr k -1} {
+        puts $out "rw${net}$k ${net}[expr {$k + 1}] ${net}$k $ohms"
+    }
+    for {set k [expr {$middle + 1}]} {$k <= $slices} {incr k} {
+        puts $out "rw${net}$k ${net}[expr {$k - 1}] ${net}$k $ohms"
     }
 }
 puts $out ""

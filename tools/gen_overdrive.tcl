@@ -19,9 +19,16 @@ puts $out "vclk clk_source 0 pulse(0 {vdd} 0.2n 50p 50p 1.2n 2.5n)"
 puts $out "rclk clk_source clkin 50"
 puts $out ""
 bench_bias_clock $out $drawn
-puts $out "* The clock bus wire of the bank, 5 fF a slice on each line."
-puts $out "cwclk clkbank 0 155f"
-puts $out "cwclkb clkbbank 0 155f"
+puts $out "* The clock load of the other 29 slices. The bank draws 1.40 pC from CLK"
+puts $out "* and 1.52 pC from CLKB at each edge at tt, 37.6 and 40.9 fF a slice at"
+puts $out "* 1.2 V, wire and CLK-CLKB coupling included. Slices 2 and 30 sit 14"
+puts $out "* slices of clock bus from the feed at slice 16."
+puts $out "cwclk clkbank 0 1.09p"
+puts $out "cwclkb clkbbank 0 1.19p"
+foreach k $drawn {
+    puts $out "rwclk$k clkbank clk$k 21"
+    puts $out "rwclkb$k clkbbank clkb$k 21"
+}
 puts $out ""
 puts $out "* INPUT"
 puts $out "* 63 cycles in 128 samples at -0.5 dBFS through 50 ohm a side."
@@ -39,7 +46,7 @@ puts $out "* SLICES"
 puts $out "* Each output drives an encoder input with its wire (5 fF)."
 foreach k $drawn {
     lassign [slice_taps $k refh] plo phi nlo nhi
-    puts $out "xs$k inp inn $plo $phi $nlo $nhi clkbank clkbbank islice$k pdbuf pdb t$k vdd 0 slice"
+    puts $out "xs$k inp inn $plo $phi $nlo $nhi clk$k clkb$k islice$k pdbuf pdb t$k vdd 0 slice"
     puts $out "cload$k t$k 0 5f"
     puts $out "cwislice$k islice$k 0 100f"
 }

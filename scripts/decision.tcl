@@ -1,0 +1,298 @@
+source [file join [file dirname [file normalize [info script]]] table.tcl]
+
+# Crossings of level by a sampled waveform, as interpolated times, in the
+# given direction (1 rising, 0 falling).
+proc crossings {times values level rising} {
+    set found {}
+    set lastTime [lindex $times 0]
+    set lastValue [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        set above [expr {$value >= $level}]
+        set wasAbove [expr {$lastValue >= $level}]
+        if {$above != $wasAbove && $above == $rising} {
+            lappend found [expr {$lastTime + ($level - $lastValue) * ($time - $lastTime) / ($value - $lastValue)}]
+        }
+        set lastTime $time
+        set lastValue $value
+    }
+    return $found
+}
+
+# Index of the first sample at or after time; times must be increasing.
+proc index_at {times time} {
+    set low 0
+    set high [llength $times]
+    while {$low < $high} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] < $time} {
+            set low [expr {$middle + 1}]
+        } else {
+            set high $middle
+        }
+    }
+    return $low
+}
+
+# Linear interpolation; times must be increasing.
+proc interpolate {times values time} {
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    if {$time <= [lindex $times 0]} {return [lindex $values 0]}
+    if {$time >= [lindex $times $high]} {return [lindex $values $high]}
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $time} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set v0 [lindex $values $low]
+    return [expr {$v0 + ([lindex $values $high] - $v0) * ($time - $t0) / ([lindex $times $high] - $t0)}]
+}
+
+table::main {
+    lassign [table::arguments $argv {
+        -count {count 31}
+        -from {real 15e-9}
+        -lsb {positive 0.0125}
+        -overdrive {positive 0.03125}
+        -window {positive 0.3e-9}
+        -aperture {positive 1.2e-9}
+        -before {positive 20e-12}
+    }] path options
+    set count [dict get $options -count]
+    set from [dict get $options -from]
+    set lsb [dict get $options -lsb]
+    set overdrive [dict get $options -overdrive]
+    set window [dict get $options -window]
+    set aperture [dict get $options -aperture]
+    set before [dict get $options -before]
+    if {$count < 1} {
+        error "-count $count: at least one comparator is needed"
+    }
+
+    set wanted {time vdd vin}
+    for {set k 1} {$k <= $count} {incr k} {
+        lappend wanted clk$k ref$k pop$k pon$k lop$k lon$k hold$k
+    }
+    set columns [table::load $path $wanted]
+    set times [dict get $columns time]
+    set vin [dict get $columns vin]
+    set previous -Inf
+    foreach time $times {
+        if {$time <= $previous} {
+            error "$path: time does not increase at $time s"
+        }
+        set previous $time
+    }
+    set vdd [expr {[tcl::mathop::+ {*}[dict get $columns vdd]] / [llength $times]}]
+    set logic [expr {$vdd / 2.0}]
+
+    # EDGES AND LATCH DECISIONS
+    # Each evaluation runs from a rising crossing of the comparator's own
+    # bank clock to the next one. The latch's decision is the sign of its
+    # outputs just before the clock falls; outputs less than VDD/2 apart
+    # there have not decided.
+    set evaluations {}
+    set lowest Inf
+    set split 0.0
+    set arrivals [dict create]
+    for {set k 1} {$k <= $count} {incr k} {
+        set clock [dict get $columns clk$k]
+        set pop [dict get $columns pop$k]
+        set pon [dict get $columns pon$k]
+        set lop [dict get $columns lop$k]
+        set lon [dict get $columns lon$k]
+        foreach time $times p $pop n $pon {
+            if {$time >= $from} {
+                set lowest [expr {min($lowest, $p, $n)}]
+            }
+        }
+
+        set rises [lmap rise [crossings $times $clock $logic 1] {
+            if {$rise < $from} continue
+            set rise
+        }]
+        set falls [crossings $times $clock $logic 0]
+        if {[llength $rises] < 2} {
+            error "$path: comparator $k has [llength $rises] rising clock edges after $from s, at least 2 are needed"
+        }
+        dict set arrivals $k $rises
+
+        foreach rise [lrange $rises 0 end-1] next [lrange $rises 1 end] {
+            set fall ""
+            foreach candidate $falls {
+                if {$candidate > $rise} {
+                    set fall $candidate
+                    break
+                }
+            }
+            if {$fall eq "" || $fall > $next} {
+                error "$path: comparator $k has no falling clock edge between [format %.4g $rise] and [format %.4g $next] s"
+            }
+            set at [expr {$rise - $before}]
+            set split [expr {max($split, abs([interpolate $times $lop $at] - [interpolate $times $lon $at]))}]
+            set at [expr {$fall - $before}]
+            set difference [expr {[interpolate $times $lop $at] - [interpolate $times $lon $at]}]
+            set decided [expr {abs($difference) >= $logic ? ($difference > 0) : ""}]
+
+            # The sign that the preamplifier gives the latch while it
+            # regenerates, if it keeps at least -overdrive of one sign.
+            set low Inf
+            set high -Inf
+            for {set step 0} {$step <= 6} {incr step} {
+                set at [expr {$rise + $window * $step / 6.0}]
+                set output [expr {[interpolate $times $pop $at] - [interpolate $times $pon $at]}]
+                set low [expr {min($low, $output)}]
+                set high [expr {max($high, $output)}]
+            }
+            set driven [expr {$low >= $overdrive ? 1 : ($high <= -$overdrive ? 0 : "")}]
+            lappend evaluations [list $k $rise $fall $next $decided $driven]
+        }
+    }
+
+    # APERTURE
+    # One delay from the input to the latch for the whole bank, searched in
+    # 10 ps steps: the middle of the longest run of delays with the fewest
+    # latch decisions against the input.
+    proc disagreements {delay} {
+        upvar 1 evaluations evaluations times times vin vin columns columns
+        set wrong 0
+        foreach evaluation $evaluations {
+            lassign $evaluation k rise fall next decided
+            set at [expr {$rise - $delay}]
+            set input [expr {[interpolate $times $vin $at] - [interpolate $times [dict get $columns ref$k] $at]}]
+            if {$decided eq "" || $decided != ($input > 0)} {incr wrong}
+        }
+        return $wrong
+    }
+    set counts {}
+    set steps [expr {int(round($aperture / 10e-12))}]
+    for {set step 0} {$step <= $steps} {incr step} {
+        lappend counts [disagreements [expr {$step * 10e-12}]]
+    }
+    set fewest [tcl::mathfunc::min {*}$counts]
+    set bestStart 0
+    set bestLength 0
+    set start -1
+    foreach count [concat $counts Inf] step [concat [lsearch -all $counts *] [llength $counts]] {
+        if {$count == $fewest} {
+            if {$start < 0} {set start $step}
+        } elseif {$start >= 0} {
+            if {$step - $start > $bestLength} {
+                set bestStart $start
+                set bestLength [expr {$step - $start}]
+            }
+            set start -1
+        }
+    }
+    set delay [expr {($bestStart + ($bestLength - 1) / 2.0) * 10e-12}]
+
+    # HOLD NODE
+    # The time from the clock edge to the hold node's last crossing of
+    # mid-rail towards the wanted value. A hold node on the wrong side when
+    # the clock falls, or a latch that has not decided the wanted way by
+    # then, counts the whole period.
+    proc hold_time {evaluation wanted} {
+        upvar 1 columns columns times times logic logic
+        lassign $evaluation k rise fall next decided
+        set hold [dict get $columns hold$k]
+        set settled $rise
+        set wrongAtFall 0
+        set last [expr {[llength $times] - 1}]
+        for {set i [index_at $times $rise]} {$i <= $last && [lindex $times $i] < $next} {incr i} {
+            set time [lindex $times $i]
+            set value [lindex $hold $i]
+            set right [expr {$wanted ? $value >= $logic : $value < $logic}]
+            if {!$right} {
+                set settled ""
+                if {$time >= $fall && [lindex $times $i-1] < $fall} {
+                    set wrongAtFall 1
+                }
+            } elseif {$settled eq ""} {
+                set lastTime [lindex $times $i-1]
+                set lastValue [lindex $hold $i-1]
+                set settled [expr {$lastTime + ($logic - $lastValue) * ($time - $lastTime) / ($value - $lastValue)}]
+            }
+        }
+        if {$decided ne $wanted || $settled eq "" || $settled > $fall || $wrongAtFall} {
+            return [list 1 [expr {$next - $rise}]]
+        }
+        return [list 0 [expr {$settled - $rise}]]
+    }
+
+    # The evaluation chain: every evaluation whose latch is driven with at
+    # least 1 LSB through the gain row's floor while it regenerates.
+    set worst 0.0
+    set late 0
+    set judged 0
+    set changed 0
+    foreach evaluation $evaluations {
+        lassign $evaluation k rise
+        set driven [lindex $evaluation 5]
+        if {$driven eq ""} continue
+        incr judged
+        set before [interpolate $times [dict get $columns hold$k] $rise]
+        if {($before >= $logic) != $driven} {incr changed}
+        lassign [hold_time $evaluation $driven] missed time
+        incr late $missed
+        set worst [expr {max($worst, $time)}]
+    }
+    if {$changed == 0} {
+        error "$path: no decision changed a hold node, the input does not drive the comparators across their thresholds"
+    }
+
+    # The same from the input: every evaluation whose input at the aperture
+    # lies at least 1 LSB from its threshold at that instant. Latch
+    # decisions against the input are counted apart and not timed.
+    set inputWorst 0.0
+    set inputLate 0
+    set inputWrong 0
+    set inputJudged 0
+    foreach evaluation $evaluations {
+        lassign $evaluation k rise fall next decided
+        set at [expr {$rise - $delay}]
+        set input [expr {[interpolate $times $vin $at] - [interpolate $times [dict get $columns ref$k] $at]}]
+        if {abs($input) < $lsb} continue
+        incr inputJudged
+        set wanted [expr {$input > 0}]
+        if {$decided ne "" && $decided != $wanted} {
+            incr inputWrong
+            continue
+        }
+        lassign [hold_time $evaluation $wanted] missed time
+        incr inputLate $missed
+        set inputWorst [expr {max($inputWorst, $time)}]
+    }
+    if {$inputJudged == 0} {
+        error "$path: no evaluation saw [expr {$lsb * 1e3}] mV of input overdrive at the aperture"
+    }
+
+    # CLOCK SKEW
+    # Spread of the arrival of each bank clock edge over the comparators.
+    set edges [tcl::mathfunc::min {*}[lmap k [dict keys $arrivals] {llength [dict get $arrivals $k]}]]
+    set skew 0.0
+    for {set edge 0} {$edge < $edges} {incr edge} {
+        set arrival [lmap k [dict keys $arrivals] {lindex [dict get $arrivals $k] $edge}]
+        set spread [expr {[tcl::mathfunc::max {*}$arrival] - [tcl::mathfunc::min {*}$arrival]}]
+        if {$spread > 1e-9} {
+            error "$path: the clock edges of the comparators differ by more than 1 ns, an edge is missing"
+        }
+        set skew [expr {max($skew, $spread)}]
+    }
+
+    table::report [list \
+        decision_ns [format %.3f [expr {$worst * 1e9}]] \
+        late_decisions $late \
+        decisions_judged $judged \
+        input_decision_ns [format %.3f [expr {$inputWorst * 1e9}]] \
+        input_late_decisions $inputLate \
+        input_wrong_decisions $inputWrong \
+        input_decisions_judged $inputJudged \
+        aperture_ns [format %.2f [expr {$delay * 1e9}]] \
+        load_min_v [format %.4f $lowest] \
+        reset_split_mv [format %.1f [expr {$split * 1e3}]] \
+        clock_skew_ps [format %.1f [expr {$skew * 1e12}]]]
+}
