@@ -22,7 +22,12 @@ xnorp2 eq clkbd norm VDD sg13_lv_pmos w=1.5u l=0.13u
 xnorn1 eq CLKB VSS VSS sg13_lv_nmos w=0.75u l=0.13u
 xnorn2 eq clkbd VSS VSS sg13_lv_nmos w=0.75u l=0.13u
 
+* HOLD ENABLE
+* eqc0 is CLK delayed by one gate; its complement comes from a second one.
+xhebp heb eqc0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xhebn heb eqc0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
 xpre INP INN REFP REFN pop pon ISLICE eq PD PDB VDD VSS preamp
 xlat pop pon CLK CLKB PDB lop lon VDD VSS latch
-xpost lop lon CLK CLKB PD PDB OUT VDD VSS postamp
+xpost lop lon CLK CLKB eqc0 heb PD PDB OUT VDD VSS postamp
 .ends comparator

@@ -129,7 +129,9 @@ S1 to S4. Results of the runs are in the design notes.
        could pass.
      - blocks function at the corners
      - A code counts as missing if any sample in its input range reads more
-       than 1 LSB from it, and wake and start-up settle on code 24 exactly.
+       than 1 LSB from it, and wake and start-up settle within 1 LSB of
+       code 24, as the specification's wake row allows (the wake script's
+       tolerance of 1 LSB).
      - Ramp, wake and startup benches at every corner.
 
 Review of the first cut
@@ -416,3 +418,215 @@ comparator 24 at ss_cold on the schematic (three-quarter scale sine, the
      - should check
      - The sign-off configuration simulates the extracted slice.
      - Powerdown bench at ff_hot, extracted.
+
+Review of the drawn slice
+-------------------------
+
+The drawn slice's netlists, benches and notes were read, and its own
+benches and scratch copies of them were run on its extracted netlist. E1 to
+E8 are the findings. Three trial changes tested the causes named first (about
+1.3 times the slice current at ss_cold, the latch cascodes gated by CLK, and
+both): on the 96.875 MHz sine at ss_cold they gave 14.8, 9.7 and 10.6 dB
+against 15.1 dB, and a bench clock with a 60 % high phase gave 23.8 dB, which
+put the failure in the evaluation phase (E8). The figures under "Covered by"
+come from the runs of the revised evaluation chain on its redrawn, extracted
+slice, named in the design notes (evaluation chain revision).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - At ss_cold each load node gets 97 uA from the pairs and loses 93 uA
+       to its bleed, so the diode keeps 4 uA. One diode cuts off about
+       1.2 LSB past threshold and the bleed pulls its node to 0.03 V at
+       ss_cold (0.09 V at tt, 0.16 V at ff_hot), far below half its rest
+       level, and it recovers over nanoseconds.
+     - risks the overdrive row and recovery near Nyquist
+     - Cross-connected NMOS followers from VDD (xclp, xcln, 2u/0.5u) feed
+       each output from the other, off at rest. The starved node now stops
+       about a threshold below its partner. The budget of half the rest
+       level is not met: the follower cannot hold the node higher without
+       a lower threshold than the kit's lv devices give at 2u/0.5u, and
+       wider or longer followers load the nodes that set the bandwidth.
+       Open.
+     - Row load_node_floor (decision bench, every corner); open item
+       load_node_floor.
+   * - E2
+     - The latch's input mirrors stay connected through reset, so under
+       overdrive the outputs stand 25 to 87 mV apart at the end of reset at
+       ss_cold and the mid-rail reset does not happen.
+     - risks the technique and the decision time
+     - Reset gates 1.5 times wider (6u and 9u at 0.2 um). Shorting the
+       mirror drains to each other through reset brought the split to 12 to
+       19 mV but slowed every decision at ss_cold (scratch, design notes),
+       so it was not kept. The split that remains is in the sign of the
+       preamplifier's latest output and is printed beside the decision
+       time.
+     - Figure reset_split_mv of the decision bench, every corner.
+   * - E3
+     - The diode current is a 4 % difference of two currents near 95 uA at
+       ss_cold, and reference and bleed mismatch can take it near zero in
+       some comparator of a die.
+     - risks DNL, missing codes and the model's delays at ss_cold
+     - Recorded, no fix yet: at ss_cold on the schematic with the trip
+       points held and the clock in reset, the smallest diode current over
+       the 62 loads of four mismatch samples is 0.70 to 1.39 uA against
+       3.16 uA without mismatch (mean 4.9 uA). The four-sample trip run at
+       ss_cold is in the notes. The larger bleed reference that the
+       finding asks for is open.
+     - Scratch diode-current run and the mismatch bench at ss_cold,
+       recorded in the notes; open item diode_current.
+   * - E4
+     - The overdrive bench loaded the clock buffer with two slices and
+       155 fF a line, about a fifth of the bank's clock load.
+     - risks the overdrive row
+     - The bench's clock lines carry 1.09 pF and 1.19 pF, the other 29
+       slices' share of the charge that the bank draws at each edge at tt
+       (1.40 pC on CLK, 1.52 pC on CLKB), and reach the two slices through
+       the bus resistance of 14 slices.
+     - Overdrive bench at every corner.
+   * - E5
+     - Finding S4 said that wake and start-up settle on code 24 exactly,
+       but the benches allow the specification's 1 LSB.
+     - minor
+     - The text of S4 is corrected.
+     - This table.
+   * - E6
+     - The bank clock was driven from slice 1 and reached slice 31 44 ps
+       later, while the input bus had its own delay profile.
+     - risks model_sndr_nyquist
+     - The clock and input buses are fed at slice 16, and the clock lines
+       are 1.2 um wide (1.5 ohm a slice). The clock's spread over the bank
+       and the input bus's delay to the ends are both about 7 to 8 ps.
+     - Row clock_skew and figure input_skew_ps of the decision bench,
+       every corner; make nyquist.
+   * - E7
+     - One clean-clone CI run cost 128.5 CPU minutes before the model, the
+       logic, the flow and two more faults.
+     - risks CI on a 2-core machine
+     - The CPU table in the notes is measured again bench by bench on the
+       extracted slice. The new decision bench runs the bank alone for
+       70 ns.
+     - CPU table in the notes.
+   * - E8
+     - At ss_cold the self-biased amplifier rests at a rail through reset
+       and slews across the supply after a decision of the other sign, so
+       the hold node is still mid-swing when the clock falls and the
+       comparator keeps its old decision: 15.1 dB at 96.875 MHz and 8.5 dB
+       at 196.875 MHz.
+     - blocks the converter at ss_cold
+     - The amplifier is reset to its own trip point, the inverter before
+       the hold latch is gone, and the hold latch is driven from the clock
+       delayed by one gate (A1 to A5 and B1 to B7 below).
+     - Row decision_time at every corner; make nyquist at three corners
+       and two frequencies.
+
+Review of the evaluation-chain revision
+---------------------------------------
+
+The mend of E8 was read twice before it was built as it stands, against the
+specification and the plan, with the proposal's scratch runs of the whole
+bank. A1 to A5 are the findings of the first reading, on a version with a
+doubled amplifier and latch tail and an inverter before the hold latch. B1
+to B7 are those of the second reading, on the version that was then drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - make nyquist measured the clock skew from slice 1 to slice 31, which
+       reads near zero once the bus is fed at slice 16.
+     - risks the skew record
+     - The deck measures from slice 16 to the later end, and the decision
+       bench takes the spread over all 31 slices.
+     - make nyquist; row clock_skew.
+   * - A2
+     - With doubled reset gates and tail the centre-fed clock still spread
+       17 to 20 ps against the 15 ps budget.
+     - risks the skew budget
+     - The latch tail stays at 4u, the reset gates grow 1.5 times, and the
+       clock lines are 1.2 um wide.
+     - Row clock_skew, every corner.
+   * - A3
+     - The doubled amplifier, reset to its trip point, and the inverter
+       behind it that crowbars through every reset phase would take the
+       analog power to about 22.1 mW at tt.
+     - blocks analog_power
+     - The amplifier is 1.5 times the first cut's sizes and the inverter is
+       removed; the clocked inverter, off through reset, takes the
+       amplifier output.
+     - Row analog_power (sine bench at tt).
+   * - A4
+     - The layout still held the old sizes, so LVS would fail.
+     - blocks the slice's sign-off
+     - The slice is redrawn.
+     - signoff/slice.toml (DRC, LVS, extraction).
+   * - A5
+     - Counting only evaluations whose preamplifier output keeps 31 mV of
+       one sign hides slow decisions whose input is 1 to 2 LSB from the
+       threshold at the sampling instant.
+     - risks decision_time
+     - The row also takes every evaluation with at least 1 LSB at a
+       bank-wide fitted aperture, and a latch that decides against either
+       sign counts the whole period.
+     - Row decision_time; tests of scripts/decision.tcl.
+   * - B1
+     - The followers stop the starved node near 0.08 V at ss_cold, about a
+       fifth of its rest level, so the E1 budget is missed, and no row held
+       it.
+     - risks overdrive_recovery
+     - The row load_node_floor holds the lowest node against the
+       comparator's own rest level. Not met; see E1.
+     - Row load_node_floor; open item load_node_floor.
+   * - B2
+     - The amplifier's reset level follows the latch's common mode and
+       spreads 0.39 to 0.64 V at ss_cold, so from the clock edge the
+       clocked inverter drove about one hold node in 25 the wrong way until
+       the amplifier moved; those decisions took up to 0.99 ns.
+     - risks decision_time
+     - Both halves of the clocked inverter are enabled by the clock delayed
+       by one gate (HE and its complement HEB), 0.26 ns late at ss_cold.
+       Gating it with the equaliser's own signal was tried and gave
+       1.05 ns, because that signal rises 0.82 ns after the edge at
+       ss_cold.
+     - Row decision_time; figure hold_excursions of the decision bench.
+   * - B3
+     - The row could pass a decision that is wrong for the input.
+     - risks decision_time
+     - As A5.
+     - As A5.
+   * - B4
+     - At ss_cold about one evaluation in 20 starts with the latch up to
+       20 mV against its own decision, and those are the slow ones.
+     - risks decision_time
+     - The split is printed; the decision time that it costs is inside
+       the row.
+     - Row decision_time; figure reset_split_mv.
+   * - B5
+     - The followers and the three-high clocked inverter add leakage paths
+       in power-down (about 2 uA at ff_hot by hand).
+     - note
+     - None.
+     - Row powerdown_current at ff_hot.
+   * - B6
+     - The analog power margin at tt is thin.
+     - risks analog_power
+     - Read from the sine bench at tt.
+     - Row analog_power.
+   * - B7
+     - No row held the clock skew.
+     - minor
+     - Row clock_skew at every corner.
+     - Row clock_skew.

@@ -35,11 +35,11 @@ array set size {
 }
 
 # slice bias diode and its park switch, equaliser timing inverters and NOR,
-# ladder segment (w, l)
+# hold enable inverter, ladder segment (w, l)
 array set size {
     xbias {20 0.5 4}  xbpark {1 0.13 1}
     xeq0p {0.5 0.13 1}  xeq0n {0.3 0.13 1}  xeq1p {1 0.5 1}  xeq1n {0.5 0.5 1}
-    xnorp {1.5 0.13 1}  xnorn {0.75 0.13 1}
+    xnorp {1.5 0.13 1}  xnorn {0.75 0.13 1}  xhebp {0.5 0.13 1}  xhebn {0.3 0.13 1}
     rseg {20 1}
 }
 
@@ -509,12 +509,12 @@ proc ladder {inst near far nearside chan} {
 # POST-AMPLIFIER
 proc postamp {} {
     device R1 {xns n xns 2} {xnt n xnt 2} {xnin n xnin 2 {conn_gates 0}} {xrsn n xrsn 1} {xppark n xppark 1} \
-        {xcn n xcn 2 {conn_gates 0}} {xfin n xfin 1} \
+        {xcn n xcn 3 {conn_gates 0}} {xfin n xfin 1} \
         {xkn n xkn 2 {conn_gates 0}} {xon n xon 2 {conn_gates 0}}
     # The clocked inverter's PMOS stands one contact right of its NMOS, where
     # the CLK and CLKB drops of the two stacks clear each other
     device R2 {xps p xps 2} {xpt p xpt 2} {xpin p xpin 2 {conn_gates 0}} {xrsp p xrsp 1} \
-        [list at 11.57] {xcp p xcp 2 {conn_gates 0}} {xfip p xfip 1} {xkp p xkp 2 {conn_gates 0}} \
+        [list at 11.57] {xcp p xcp 3 {conn_gates 0}} {xfip p xfip 1} {xkp p xkp 2 {conn_gates 0}} \
         {xop p xop 2 {conn_gates 0}}
     later {
         hook xns    {VSS vns VSS} PDB
@@ -522,7 +522,7 @@ proc postamp {} {
         hook xnin   {pnb vn amp} {lon lop}
         hook xrsn   {amp pnb} CLKB
         hook xppark {amp VSS} PD
-        hook xcn    {VSS - hold} {amp CLK}
+        hook xcn    {VSS - - hold} {amp eqc0 CLK}
         hook xfin   {fb VSS} hold
         hook xkn    {VSS - hold} {fb CLKB}
         hook xon    {VSS OUT VSS} {fb PD}
@@ -531,7 +531,7 @@ proc postamp {} {
         hook xpt    {vps vp vps} pnb
         hook xpin   {pnb vp amp} {lon lop}
         hook xrsp   {amp pnb} CLK
-        hook xcp    {VDD - hold} {amp CLKB}
+        hook xcp    {VDD - - hold} {amp heb CLKB}
         hook xfip   {fb VDD} hold
         hook xkp    {VDD - hold} {fb CLK}
         hook xop    {VDD - OUT} {fb PD}
@@ -559,6 +559,19 @@ proc latch {} {
         hook xrn    {lop lon lop} CLKB
         hook xcasp  {mn lon} PDB
         hook xcasn  {mp lop} PDB
+    }
+}
+
+# HOLD ENABLE
+# The inverter stands at the right end of the post-amplifier rows, so heb is
+# made beside the stack that it gates and only eqc0 comes down from the
+# equaliser timing.
+proc holdenable {} {
+    device R1 {xhebn n xhebn 1}
+    device R2 {xhebp p xhebp 1}
+    later {
+        hook xhebn {VSS heb} eqc0
+        hook xhebp {VDD heb} eqc0
     }
 }
 
@@ -714,15 +727,16 @@ proc bias {} {
 }
 
 # FLOORPLAN
-# From the bottom: post-amplifier, latch and equaliser timing, loads, clamps
-# and bleed switches, the bleed array, the N ladder, pair 2, the tails, pair 1
-# with the replica pair, and the P ladder.
+# From the bottom: post-amplifier and hold enable, latch and equaliser timing,
+# loads, clamps and bleed switches, the bleed array, the N ladder, pair 2, the
+# tails, pair 1 with the replica pair, and the P ladder.
 cellname create slice
 load slice
 select top cell
 snap internal
 
 postamp
+holdenable
 latch
 eqtiming
 bias
@@ -731,11 +745,14 @@ bleeds
 
 tap p 0.5 0.3 [expr {$width - 0.5}] 0.46
 set floor 0.6
-channel C0 {VSS {vns pnb hold} {vn amp fb OUT}}
+channel C0 {VSS {vns pnb hold} {vn amp fb OUT heb}}
 row R1 up 0.6
-channel C1 {{PDB CLKB} {lon CLK} PD {pnb amp hold} {lop fb}}
+# eqc0 lies below amp, so that the NMOS stack's eqc0 drop ends short of the
+# PMOS stack's amp drop above it. heb keeps two tracks from eqc0, which
+# switches the other way.
+channel C1 {{PDB CLKB} {lon CLK} PD eqc0 {pnb amp hold} {lop fb} heb}
 row R2 down 0.6
-channel C2 {{vp amp OUT} {vps pnb fb} hold lop VDD lon ISLICE eqc0 clkbd eq}
+channel C2 {{vp amp OUT heb} {vps pnb fb} hold lop VDD lon ISLICE eqc0 clkbd eq}
 row R3 up 0.6
 channel C3 {VSS ISLICE {lon CLK} PDB lop CLKB eqc0 clkbd}
 subtap C3 {0.5}
@@ -859,6 +876,10 @@ proc trunks {} {
     trunk CLK 6.8 {C1 C3}
     trunk CLKB 7.6 {C1 C3}
     trunk eqc0 9.0 {C2 C3 C4}
+    # eqc0 reaches the post-amplifier on the right, away from the amp and
+    # hold trunks
+    trunk eqc0 17.4 {C1 C2}
+    trunk heb 19.8 {C0 C1 C2}
     trunk clkbd 9.6 {C2 C3 C4}
     # Between pop and pon, which it couples to alike
     trunk eq 12.0 {C2 C4 C5}

@@ -61,6 +61,7 @@ table::main {
         -window {positive 0.3e-9}
         -aperture {positive 1.2e-9}
         -before {positive 20e-12}
+        -balance {positive 0.01}
     }] path options
     set count [dict get $options -count]
     set from [dict get $options -from]
@@ -69,6 +70,7 @@ table::main {
     set window [dict get $options -window]
     set aperture [dict get $options -aperture]
     set before [dict get $options -before]
+    set balance [dict get $options -balance]
     if {$count < 1} {
         error "-count $count: at least one comparator is needed"
     }
@@ -97,6 +99,7 @@ table::main {
     # there have not decided.
     set evaluations {}
     set lowest Inf
+    set floor Inf
     set split 0.0
     set arrivals [dict create]
     for {set k 1} {$k <= $count} {incr k} {
@@ -105,11 +108,25 @@ table::main {
         set pon [dict get $columns pon$k]
         set lop [dict get $columns lop$k]
         set lon [dict get $columns lon$k]
+        # LOAD NODES
+        # The lowest load node against the comparator's own rest level, the
+        # mean of the two nodes while they lie within -balance of each other.
+        set low Inf
+        set sum 0.0
+        set samples 0
         foreach time $times p $pop n $pon {
-            if {$time >= $from} {
-                set lowest [expr {min($lowest, $p, $n)}]
+            if {$time < $from} continue
+            set low [expr {min($low, $p, $n)}]
+            if {abs($p - $n) < $balance} {
+                set sum [expr {$sum + ($p + $n) / 2.0}]
+                incr samples
             }
         }
+        if {$samples == 0} {
+            error "$path: the load nodes of comparator $k never come within [expr {$balance * 1e3}] mV of each other, so their rest level is unknown"
+        }
+        set lowest [expr {min($lowest, $low)}]
+        set floor [expr {min($floor, $low / ($sum / $samples))}]
 
         set rises [lmap rise [crossings $times $clock $logic 1] {
             if {$rise < $from} continue
@@ -223,51 +240,77 @@ table::main {
         return [list 0 [expr {$settled - $rise}]]
     }
 
-    # The evaluation chain: every evaluation whose latch is driven with at
-    # least 1 LSB through the gain row's floor while it regenerates.
-    set worst 0.0
-    set late 0
-    set judged 0
+    # Every evaluation whose latch is driven with at least 1 LSB through the
+    # gain row's floor while it regenerates, wanting that sign.
+    set wanted [dict create]
     set changed 0
     foreach evaluation $evaluations {
-        lassign $evaluation k rise
-        set driven [lindex $evaluation 5]
+        lassign $evaluation k rise fall next decided driven
         if {$driven eq ""} continue
-        incr judged
+        dict set wanted $k,$rise $driven
         set before [interpolate $times [dict get $columns hold$k] $rise]
         if {($before >= $logic) != $driven} {incr changed}
-        lassign [hold_time $evaluation $driven] missed time
-        incr late $missed
-        set worst [expr {max($worst, $time)}]
     }
     if {$changed == 0} {
         error "$path: no decision changed a hold node, the input does not drive the comparators across their thresholds"
     }
 
-    # The same from the input: every evaluation whose input at the aperture
-    # lies at least 1 LSB from its threshold at that instant. Latch
-    # decisions against the input are counted apart and not timed.
-    set inputWorst 0.0
-    set inputLate 0
-    set inputWrong 0
-    set inputJudged 0
+    # And every evaluation whose input at the aperture lies at least 1 LSB
+    # from its threshold at that instant, wanting the input's sign. Where
+    # the two disagree the latch cannot be right for both, and the
+    # evaluation counts as wrong.
+    set wrong 0
     foreach evaluation $evaluations {
-        lassign $evaluation k rise fall next decided
+        lassign $evaluation k rise
         set at [expr {$rise - $delay}]
         set input [expr {[interpolate $times $vin $at] - [interpolate $times [dict get $columns ref$k] $at]}]
         if {abs($input) < $lsb} continue
-        incr inputJudged
-        set wanted [expr {$input > 0}]
-        if {$decided ne "" && $decided != $wanted} {
-            incr inputWrong
+        set sign [expr {$input > 0}]
+        if {[dict exists $wanted $k,$rise] && [dict get $wanted $k,$rise] != $sign} {
+            dict set wanted $k,$rise ""
+        } else {
+            dict set wanted $k,$rise $sign
+        }
+    }
+
+    set worst 0.0
+    set late 0
+    set judged 0
+    foreach evaluation $evaluations {
+        lassign $evaluation k rise fall next decided
+        if {![dict exists $wanted $k,$rise]} continue
+        incr judged
+        set sign [dict get $wanted $k,$rise]
+        if {$sign eq "" || ($decided ne "" && $decided != $sign)} {
+            incr wrong
+            set worst [expr {max($worst, $next - $rise)}]
             continue
         }
-        lassign [hold_time $evaluation $wanted] missed time
-        incr inputLate $missed
-        set inputWorst [expr {max($inputWorst, $time)}]
+        lassign [hold_time $evaluation $sign] missed time
+        incr late $missed
+        set worst [expr {max($worst, $time)}]
     }
-    if {$inputJudged == 0} {
-        error "$path: no evaluation saw [expr {$lsb * 1e3}] mV of input overdrive at the aperture"
+
+    # HOLD EXCURSIONS
+    # Evaluations whose hold node crosses mid-rail and comes back before the
+    # next edge, whatever the input.
+    set excursions 0
+    foreach evaluation $evaluations {
+        lassign $evaluation k rise fall next
+        set hold [dict get $columns hold$k]
+        set first [index_at $times $rise]
+        set start [expr {[lindex $hold $first] >= $logic}]
+        set away 0
+        set last [expr {[llength $times] - 1}]
+        for {set i $first} {$i <= $last && [lindex $times $i] < $next} {incr i} {
+            set side [expr {[lindex $hold $i] >= $logic}]
+            if {$side != $start} {
+                set away 1
+            } elseif {$away} {
+                incr excursions
+                break
+            }
+        }
     }
 
     # CLOCK SKEW
@@ -286,13 +329,12 @@ table::main {
     table::report [list \
         decision_ns [format %.3f [expr {$worst * 1e9}]] \
         late_decisions $late \
+        wrong_decisions $wrong \
         decisions_judged $judged \
-        input_decision_ns [format %.3f [expr {$inputWorst * 1e9}]] \
-        input_late_decisions $inputLate \
-        input_wrong_decisions $inputWrong \
-        input_decisions_judged $inputJudged \
+        hold_excursions $excursions \
         aperture_ns [format %.2f [expr {$delay * 1e9}]] \
         load_min_v [format %.4f $lowest] \
+        load_floor [format %.3f $floor] \
         reset_split_mv [format %.1f [expr {$split * 1e3}]] \
         clock_skew_ps [format %.1f [expr {$skew * 1e12}]]]
 }
