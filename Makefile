@@ -36,11 +36,13 @@ signoff: all extracted
 	done
 
 # GENERATED NETLISTS
-# The bank and the trip deck are written by Tcl generators and committed.
+# The bank and the trip, overdrive, decision and preamp decks are written by
+# Tcl generators and committed.
 netlists:
 	tclsh tools/gen_bank.tcl
 	tclsh tools/gen_trip.tcl
 	tclsh tools/gen_overdrive.tcl
+	tclsh tools/gen_decision.tcl
 	tclsh tools/gen_preamp.tcl
 
 # EXTRACTED SLICE

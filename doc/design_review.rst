@@ -455,8 +455,9 @@ slice, named in the design notes (evaluation chain revision).
        a lower threshold than the kit's lv devices give at 2u/0.5u, and
        wider or longer followers load the nodes that set the bandwidth.
        Open.
-     - Row load_node_floor (decision bench, every corner); open item
-       load_node_floor.
+     - Row load_node_floor (decision bench, every corner): 0.313, 0.198 and
+       0.465 of the rest level at tt, ss_cold and ff_hot (lowest node
+       0.125, 0.076 and 0.188 V); open.
    * - E2
      - The latch's input mirrors stay connected through reset, so under
        overdrive the outputs stand 25 to 87 mV apart at the end of reset at
@@ -468,7 +469,8 @@ slice, named in the design notes (evaluation chain revision).
        so it was not kept. The split that remains is in the sign of the
        preamplifier's latest output and is printed beside the decision
        time.
-     - Figure reset_split_mv of the decision bench, every corner.
+     - Figure reset_split_mv of the decision bench: 89.6, 81.1 and
+       78.3 mV at tt, ss_cold and ff_hot.
    * - E3
      - The diode current is a 4 % difference of two currents near 95 uA at
        ss_cold, and reference and bleed mismatch can take it near zero in
@@ -480,8 +482,8 @@ slice, named in the design notes (evaluation chain revision).
        3.16 uA without mismatch (mean 4.9 uA). The four-sample trip run at
        ss_cold is in the notes. The larger bleed reference that the
        finding asks for is open.
-     - Scratch diode-current run and the mismatch bench at ss_cold,
-       recorded in the notes; open item diode_current.
+     - Scratch diode-current run (smallest 0.70 uA) and the mismatch
+       bench at ss_cold, recorded in the notes; open item diode_current.
    * - E4
      - The overdrive bench loaded the clock buffer with two slices and
        155 fF a line, about a fifth of the bank's clock load.
@@ -490,7 +492,9 @@ slice, named in the design notes (evaluation chain revision).
        slices' share of the charge that the bank draws at each edge at tt
        (1.40 pC on CLK, 1.52 pC on CLKB), and reach the two slices through
        the bus resistance of 14 slices.
-     - Overdrive bench at every corner.
+     - Overdrive bench at every corner: 19 of 30, 30 of 30 and 14 of 30
+       peaks missed at tt, ss_cold and ff_hot (row overdrive_recovery,
+       open).
    * - E5
      - Finding S4 said that wake and start-up settle on code 24 exactly,
        but the benches allow the specification's 1 LSB.
@@ -504,8 +508,8 @@ slice, named in the design notes (evaluation chain revision).
      - The clock and input buses are fed at slice 16, and the clock lines
        are 1.2 um wide (1.5 ohm a slice). The clock's spread over the bank
        and the input bus's delay to the ends are both about 7 to 8 ps.
-     - Row clock_skew and figure input_skew_ps of the decision bench,
-       every corner; make nyquist.
+     - Row clock_skew: 7.8, 7.4 and 7.8 ps at tt, ss_cold and ff_hot, with
+       input_skew_ps 7.3, 7.0 and 7.8 ps; make nyquist 6.9 to 8.3 ps.
    * - E7
      - One clean-clone CI run cost 128.5 CPU minutes before the model, the
        logic, the flow and two more faults.
@@ -513,7 +517,7 @@ slice, named in the design notes (evaluation chain revision).
      - The CPU table in the notes is measured again bench by bench on the
        extracted slice. The new decision bench runs the bank alone for
        70 ns.
-     - CPU table in the notes.
+     - CPU table in the notes, from the clean-clone CI run.
    * - E8
      - At ss_cold the self-biased amplifier rests at a rail through reset
        and slews across the supply after a decision of the other sign, so
@@ -524,8 +528,12 @@ slice, named in the design notes (evaluation chain revision).
      - The amplifier is reset to its own trip point, the inverter before
        the hold latch is gone, and the hold latch is driven from the clock
        delayed by one gate (A1 to A5 and B1 to B7 below).
-     - Row decision_time at every corner; make nyquist at three corners
-       and two frequencies.
+     - Row evaluation_chain: 0.481, 0.849 and 0.322 ns at tt, ss_cold and
+       ff_hot. Row decision_time: 0.498 and 0.347 ns at tt and ff_hot,
+       missed at ss_cold (2.5 ns from six decisions after a full swing,
+       the preamplifier's recovery). make nyquist: 30.9, 30.3 and 30.9 dB
+       at 96.875 MHz, 29.8, 26.9 and 29.6 dB at 196.875 MHz (ss_cold at
+       196.875 MHz open).
 
 Review of the evaluation-chain revision
 ---------------------------------------
@@ -558,7 +566,7 @@ to B7 are those of the second reading, on the version that was then drawn.
      - risks the skew budget
      - The latch tail stays at 4u, the reset gates grow 1.5 times, and the
        clock lines are 1.2 um wide.
-     - Row clock_skew, every corner.
+     - Row clock_skew: 7.4 to 7.8 ps at the corners.
    * - A3
      - The doubled amplifier, reset to its trip point, and the inverter
        behind it that crowbars through every reset phase would take the
@@ -567,12 +575,12 @@ to B7 are those of the second reading, on the version that was then drawn.
      - The amplifier is 1.5 times the first cut's sizes and the inverter is
        removed; the clocked inverter, off through reset, takes the
        amplifier output.
-     - Row analog_power (sine bench at tt).
+     - Row analog_power: 21.66 mW at tt.
    * - A4
      - The layout still held the old sizes, so LVS would fail.
      - blocks the slice's sign-off
      - The slice is redrawn.
-     - signoff/slice.toml (DRC, LVS, extraction).
+     - signoff/slice.toml: DRC clean, 78 devices and 14 ports match.
    * - A5
      - Counting only evaluations whose preamplifier output keeps 31 mV of
        one sign hides slow decisions whose input is 1 to 2 LSB from the
@@ -601,7 +609,9 @@ to B7 are those of the second reading, on the version that was then drawn.
        Gating it with the equaliser's own signal was tried and gave
        1.05 ns, because that signal rises 0.82 ns after the edge at
        ss_cold.
-     - Row decision_time; figure hold_excursions of the decision bench.
+     - Row evaluation_chain (0.849 ns at ss_cold, 1.05 ns with the
+       equaliser's signal, 0.98 ns without a hold enable); figure
+       hold_excursions 1, 0 and 1 at tt, ss_cold and ff_hot.
    * - B3
      - The row could pass a decision that is wrong for the input.
      - risks decision_time
@@ -619,11 +629,11 @@ to B7 are those of the second reading, on the version that was then drawn.
        in power-down (about 2 uA at ff_hot by hand).
      - note
      - None.
-     - Row powerdown_current at ff_hot.
+     - Row powerdown_current: 6.62 uA at ff_hot (4.76 uA before).
    * - B6
      - The analog power margin at tt is thin.
      - risks analog_power
-     - Read from the sine bench at tt.
+     - Read from the sine bench at tt: 21.66 mW against 22 mW.
      - Row analog_power.
    * - B7
      - No row held the clock skew.

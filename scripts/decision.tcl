@@ -99,7 +99,8 @@ table::main {
     # there have not decided.
     set evaluations {}
     set lowest Inf
-    set floor Inf
+    set restSum 0.0
+    set restSamples 0
     set split 0.0
     set arrivals [dict create]
     for {set k 1} {$k <= $count} {incr k} {
@@ -109,24 +110,17 @@ table::main {
         set lop [dict get $columns lop$k]
         set lon [dict get $columns lon$k]
         # LOAD NODES
-        # The lowest load node against the comparator's own rest level, the
-        # mean of the two nodes while they lie within -balance of each other.
-        set low Inf
-        set sum 0.0
-        set samples 0
+        # Every comparator shares one bias, so their rest level is the mean
+        # of the two nodes wherever a comparator's nodes lie within
+        # -balance of each other.
         foreach time $times p $pop n $pon {
             if {$time < $from} continue
-            set low [expr {min($low, $p, $n)}]
+            set lowest [expr {min($lowest, $p, $n)}]
             if {abs($p - $n) < $balance} {
-                set sum [expr {$sum + ($p + $n) / 2.0}]
-                incr samples
+                set restSum [expr {$restSum + ($p + $n) / 2.0}]
+                incr restSamples
             }
         }
-        if {$samples == 0} {
-            error "$path: the load nodes of comparator $k never come within [expr {$balance * 1e3}] mV of each other, so their rest level is unknown"
-        }
-        set lowest [expr {min($lowest, $low)}]
-        set floor [expr {min($floor, $low / ($sum / $samples))}]
 
         set rises [lmap rise [crossings $times $clock $logic 1] {
             if {$rise < $from} continue
@@ -169,6 +163,11 @@ table::main {
             lappend evaluations [list $k $rise $fall $next $decided $driven]
         }
     }
+
+    if {$restSamples == 0} {
+        error "$path: no comparator's load nodes come within [expr {$balance * 1e3}] mV of each other, so their rest level is unknown"
+    }
+    set floor [expr {$lowest / ($restSum / $restSamples)}]
 
     # APERTURE
     # One delay from the input to the latch for the whole bank, searched in
@@ -255,6 +254,15 @@ table::main {
         error "$path: no decision changed a hold node, the input does not drive the comparators across their thresholds"
     }
 
+    # The chain alone: the same time over the latch-driven evaluations only.
+    set chain 0.0
+    foreach evaluation $evaluations {
+        lassign $evaluation k rise fall next decided driven
+        if {$driven eq ""} continue
+        set time [lindex [hold_time $evaluation $driven] 1]
+        set chain [expr {max($chain, $time)}]
+    }
+
     # And every evaluation whose input at the aperture lies at least 1 LSB
     # from its threshold at that instant, wanting the input's sign. Where
     # the two disagree the latch cannot be right for both, and the
@@ -328,6 +336,7 @@ table::main {
 
     table::report [list \
         decision_ns [format %.3f [expr {$worst * 1e9}]] \
+        chain_ns [format %.3f [expr {$chain * 1e9}]] \
         late_decisions $late \
         wrong_decisions $wrong \
         decisions_judged $judged \

@@ -115,8 +115,9 @@ test decision-1.6 {a hold node of the wrong sign is late} -body {
 
 test decision-1.7 {a latch that decides against its input is wrong} -body {
     set result [decision [write_table wrong.txt $::header [decision_rows {0.5e-9 0.5e-9 0.5e-9} {0 0 0} {} 0.188813 60e-9 1]]]
-    list [expr {[dict get $result wrong_decisions] > 0}] [expr {abs([dict get $result decision_ns] - 2.5) <= 0.02}]
-} -result {1 1}
+    list [expr {[dict get $result wrong_decisions] > 0}] [expr {abs([dict get $result decision_ns] - 2.5) <= 0.02}] \
+        [expr {[dict get $result chain_ns] >= 2.48}]
+} -result {1 1 1}
 
 # Excursions are counted on the first comparator and on the last.
 test decision-1.8 {a hold node that leaves and comes back is counted} -body {
@@ -137,7 +138,7 @@ test decision-2.1 {a missing column fails} -body {
 
 test decision-2.2 {an input that never crosses a threshold fails} -body {
     failure decision [write_table small.txt $::header [decision_rows {0.5e-9 0.5e-9 0.5e-9} {0 0 0} {} 0.005 30e-9]] -count 3
-} -match glob -result {failed: *rest level is unknown*}
+} -match glob -result {failed: *no decision changed*}
 
 test decision-2.3 {a garbled value fails} -body {
     set path [write_table garbled.txt $::header [decision_rows {0.5e-9 0.5e-9 0.5e-9} {0 0 0} {} 0.188813 20e-9]]

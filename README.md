@@ -40,43 +40,55 @@ section II.
 
 ## Results
 
-All converter figures come from one `signoff run signoff/regflash.toml` at
-15:37, in which every bench simulates the drawn slice's extracted netlist
-(capacitance only, parallel fingers merged) in all 31 positions, with the
-bias generator, clock buffer and ladder ends from their schematics. The
-slice passes DRC, LVS and extraction in `signoff/slice.toml`, which ends
-SIGNOFF PASS. The model does not exist yet.
+The figures below come from `signoff sim signoff/regflash.toml BENCH
+--corner C`, one bench at one corner, run between 00:10 and 01:30 on the
+slice of the evaluation chain revision: every bench simulates the drawn
+slice's extracted netlist (capacitance only, parallel fingers merged) in
+each position, with the bias generator, clock buffer and ladder ends from
+their schematics. The slice passes DRC, LVS and extraction in
+`signoff/slice.toml`, which ends SIGNOFF PASS. The model does not exist
+yet.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| DNL from trip points (trip) | 0.5 LSB | 0.030 | 0.034 | 0.030 | met |
-| offset sigma, 4 mismatch samples (mismatch) | 3 mV | 2.19 to 3.68 | | | missed in two samples, open |
-| DNL under mismatch (mismatch) | 1 LSB | 0.53 to 0.90 | | | met |
-| missing codes under mismatch (mismatch) | 0 | 0 | | | met |
-| SNDR, 96.875 MHz, -0.5 dBFS, 128 samples (sine) | 28 dB min | 31.45 | | | met |
-| analog power at 400 MS/s (sine) | 22 mW | 20.49 | | | met |
-| wake from PD release (wake) | 50 ns, stretch 25 ns | 15.0 | 20.0 | 12.5 | met, stretch met |
-| power-down current, worst of four held states (powerdown) | 20 uA | | | 4.76 | met |
+| DNL from trip points (trip) | 0.5 LSB | 0.030 | 0.038 | 0.030 | met |
+| offset sigma, 4 mismatch samples (mismatch) | 3 mV | 2.63 to 3.44 | | | missed in two samples, open |
+| DNL under mismatch (mismatch) | 1 LSB | 0.45 to 1.035 | | | missed in one sample, open |
+| missing codes under mismatch (mismatch) | 0 | 0 to 1 | | | missed in one sample, open |
+| SNDR, 96.875 MHz, -0.5 dBFS, 128 samples (sine) | 28 dB min | 30.92 | | | met |
+| analog power at 400 MS/s (sine) | 22 mW | 21.66 | | | met |
+| wake from PD release (wake) | 50 ns, stretch 25 ns | 22.5 | 32.5 | 12.5 | met, stretch missed at ss_cold |
+| power-down current, worst of four held states (powerdown) | 20 uA | | | 6.62 | met |
 | ramp code errors over 1 LSB (ramp) | 0 | 0 | 0 | 0 | met |
 | missing codes on the ramp (ramp) | 0 | 0 | 0 | 0 | met |
-| start-up after a 200 ns supply ramp (startup) | 100 ns | 0 | 12.5 | 0 | met |
+| start-up after a 200 ns supply ramp (startup) | 100 ns | 0 | 27.5 | 0 | met |
 | bias start on a 10 us ramp (bias) | 0.99 min | 1 | 1 | 1 | met |
 | bias loop settling after a kick (bias) | 10 ns | 2.28 | 2.62 | 2.01 | met |
-| overdrive recovery, comparators 2 and 30, 196.875 MHz (overdrive, own row) | 0 missed | 17 | 30 | 14 | missed, open |
+| decision time from the input, whole bank, 196.875 MHz (decision, own row) | 0.9 ns | 0.498 | 2.502 | 0.347 | missed at ss_cold, open |
+| evaluation chain alone (decision, own row) | 0.9 ns | 0.481 | 0.849 | 0.322 | met |
+| bank clock skew (decision, own row) | 15 ps | 7.8 | 7.4 | 7.8 | met |
+| lowest load node over its rest level (decision, own row) | 0.5 min | 0.313 | 0.198 | 0.465 | missed, open |
+| overdrive recovery, comparators 2 and 30, 196.875 MHz (overdrive, own row) | 0 missed | 19 | 30 | 14 | missed, open |
 | preamplifier gain, comparators 1, 16, 31 (preamp, own row) | 2.5 min | 3.21 | 3.54 | 2.76 | met |
 | codes an ideal quantiser reaches and the sine does not (sine, own row) | 0 | 2 | | | missed, open |
 | model SNDR at 196.875 MHz | 28 dB min | | | | model not built |
 | encoder bench, reset test, flow rows | | | | | not built |
 
-The planted circuit fault (the clock buffer's CLK and CLKB drivers swapped)
-fails the preamplifier gain row at every corner. That run ended SIGNOFF
-OPEN: every failed item is on `signoff/pending`. Outside CI, `make nyquist`
-on the same slice gave 29.53 dB SNDR at tt and 8.51 dB at ss_cold at
-196.875 MHz (extracted slice, 15:37). The design notes
-give the operating points, the comparator revision and its power-down and
-layout mends, the offset shares, the failures met on the way and the CPU
-cost of each testbench; the design review holds the findings and what
-covers each.
+`make nyquist` runs the whole converter on the 96.875 MHz and 196.875 MHz
+sines at the three corners (00:10, extracted slice): 30.92, 30.31 and
+30.90 dB at 96.875 MHz and 29.78, 26.90 and 29.61 dB at 196.875 MHz, so the
+converter now works at ss_cold (15.1 and 8.5 dB before), and ss_cold near
+Nyquist still misses 28 dB on the preamplifier's bandwidth. The DNL and
+missing-code rows under mismatch, met on the landed slice's draws, miss in
+one of the redrawn slice's four samples: the redraw reorders the extracted
+devices, so the samples are new draws of the same 3 mV offset population,
+which fails a set of four about one time in four (design notes). The
+planted circuit fault (the clock buffer's CLK and CLKB drivers swapped)
+fails the preamplifier gain row at every corner, and every failed row is on
+`signoff/pending`. The design notes give the operating points, the
+comparator and evaluation chain revisions, the offset shares, the failures
+met on the way and the CPU cost of each testbench; the design review holds
+the findings and what covers each.
 
 ## Building and testing
 
@@ -104,8 +116,9 @@ in `signoff/pending`, which also holds every part of the specification that is
 not built yet. `signoff sim signoff/regflash.toml BENCH --corner tt` runs one
 testbench at one corner. `make offset-shares` measures each device group's
 share of the comparator offset (about two CPU hours, outside `make check`).
-`make nyquist` runs the whole converter on the 196.875 MHz sine at tt and
-ss_cold on the extracted slice (two 330 ns runs, outside `make check`).
+`make nyquist` runs the whole converter on the 96.875 MHz and 196.875 MHz
+sines at tt, ss_cold and ff_hot on the extracted slice (six 330 ns runs,
+outside `make check`).
 
 ## Files
 
@@ -113,9 +126,9 @@ ss_cold on the extracted slice (two 330 ns runs, outside `make check`).
 |---|---|
 | circuits/ | one block a file: ladder_segment, preamp, latch, postamp, comparator, slice, bias, clock_buffer, bank (generated), regflash |
 | rtl/ | the encoder and its d_cosim wrapper |
-| bench/ | ngspice testbenches: trip, overdrive and preamp (generated), ramp, sine, nyquist, wake, startup, powerdown, bias, and the shared converter and encoder includes |
-| scripts/ | Tcl measurement scripts: codes, sndr, dnl, wake, overdrive |
-| tools/ | Tcl generators of the bank netlist and the trip, overdrive and preamp testbenches, the finger merge of the extracted slice, the 196.875 MHz configuration for `make nyquist`, and the offset share study |
+| bench/ | ngspice testbenches: trip, overdrive, decision and preamp (generated), ramp, sine, nyquist, wake, startup, powerdown, bias, and the shared converter and encoder includes |
+| scripts/ | Tcl measurement scripts: codes, sndr, dnl, wake, overdrive, decision |
+| tools/ | Tcl generators of the bank netlist and the trip, overdrive, decision and preamp testbenches, the finger merge of the extracted slice, the configuration of the six sine runs of `make nyquist`, and the offset share study |
 | layout/ | the Magic script that draws the slice, the EXTBlock step, the row of three slices for the abutment check and the picture script |
 | tests/ | tcltest tests of the scripts and of the finger merge, and the planted faults |
 | tests/cases/ | the project's own test inputs: the d_cosim walking deck |
