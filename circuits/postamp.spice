@@ -42,10 +42,11 @@ xpark amp PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * as wide as the PMOS stack to bring its threshold down to that reset level
 * (about 0.45 V at ss_cold); it drives the hold node's wire (about 8 fF).
 * HE and HEB, the clock delayed by one gate in the comparator, keep it off
-* for the first 0.1 to 0.26 ns of evaluation. The reset level follows the
-* latch's common mode and spread 0.39 to 0.64 V at ss_cold, so from the
-* clock edge the inverter pulled one hold node in 25 the wrong way until
-* the amplifier moved, and those decisions took up to 0.99 ns.
+* for the first quarter nanosecond of evaluation at ss_cold. The reset
+* level follows the latch's common mode and spread 0.39 to 0.64 V at
+* ss_cold, so from the clock edge the inverter drove about one hold node in
+* 25 the wrong way until the amplifier moved, and those decisions took up
+* to 0.99 ns.
 xcp1 c1 amp VDD VDD sg13_lv_pmos w=2u l=0.13u
 xcp3 c1b HEB c1 VDD sg13_lv_pmos w=2u l=0.13u
 xcp2 hold CLKB c1b VDD sg13_lv_pmos w=2u l=0.13u

@@ -48,7 +48,9 @@ xparkn OUTN PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * full overdrive the starved node stops about a threshold below its
 * partner instead of falling to ground. At rest both are off (Vgs = 0).
 * Without them the low node fell to 0.02 V at ss_cold and the latch and
-* its reset saw the whole imbalance.
+* its reset saw the whole imbalance. One 1u follower a side held it at
+* 0.05 V and two hold 0.08 V; longer or wider ones would load the nodes
+* that set the preamplifier's bandwidth.
 xclp VDD OUTN OUTP VSS sg13_lv_nmos w=2u l=0.5u ng=2
 xcln VDD OUTP OUTN VSS sg13_lv_nmos w=2u l=0.5u ng=2
 

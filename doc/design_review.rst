@@ -479,9 +479,11 @@ slice, named in the design notes (evaluation chain revision).
      - Recorded, no fix yet: at ss_cold on the schematic with the trip
        points held and the clock in reset, the smallest diode current over
        the 62 loads of four mismatch samples is 0.70 to 1.39 uA against
-       3.16 uA without mismatch (mean 4.9 uA). The four-sample trip run at
-       ss_cold is in the notes. The larger bleed reference that the
-       finding asks for is open.
+       3.16 uA without mismatch (mean 4.9 uA). Of the four-sample trip run
+       at ss_cold one sample ran through, with an offset sigma of 7.2 mV
+       against 3.05 mV at tt for the same seed; two lost comparators
+       outside the bench's search window (notes). The larger bleed
+       reference that the finding asks for is open.
      - Scratch diode-current run (smallest 0.70 uA) and the mismatch
        bench at ss_cold, recorded in the notes; open item diode_current.
    * - E4

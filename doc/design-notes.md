@@ -1180,7 +1180,8 @@ loads its clock buffer with 1.09 pF on CLK and 1.19 pF on CLKB and reaches
 the two slices through 21 ohm, the share of the other 29 slices and of the
 bus. The bank draws 1.40 pC from CLK and 1.52 pC from CLKB at each edge at
 tt (scratch run of the bank with the clock buffer's outputs through 0 V
-sources, 23:45), 37.6 and 40.9 fF a slice. The bench had 155 fF a line
+sources, 23:45, on the first redraw, before the hold enable added about
+1 fF of clock wiring a slice), 37.6 and 40.9 fF a slice. The bench had 155 fF a line
 before, about a fifth of this.
 
 ### E3 record at ss_cold
@@ -1202,8 +1203,19 @@ kit's mismatch models:
 The four-sample trip run at ss_cold (`signoff sim signoff/regflash.toml
 mismatch --corner ss_cold --samples 4`, 00:40) stopped in every sample at
 its first operating point with a singular matrix at a ladder resistor's
-inner node under KLU ("timestep too small"). The same decks without KLU
-were run by hand; their trip points are given below.
+inner node under KLU ("timestep too small"). The same decks were rerun by
+hand without KLU (00:50). Samples 3 and 4 stopped with 2 and 6 comparators
+whose trip points lay outside the deck's search window of 24 mV around the
+ideal threshold, and their tap readings came out as indices, so the
+thresholds below are those of the run without mismatch. Sample 1 gives an
+offset sigma of 7.2 mV, a mean of +7.2 mV, a largest offset of 28.6 mV and
+a DNL of about 1.06 LSB, against 3.05 mV and 1.035 LSB for the same seed
+at tt. So at ss_cold the mismatch of the bleeds and their reference,
+referred through the smaller pair current, costs more than twice the
+offset of tt, as E3 predicts. No row judges mismatch at ss_cold; the
+finding stays open (open item diode_current), and a search window that
+follows the corner's ladder error and offset is needed before the trip
+bench can give four samples there.
 
 ### Crossings
 
