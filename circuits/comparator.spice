@@ -23,7 +23,8 @@ xnorn1 eq CLKB VSS VSS sg13_lv_nmos w=0.75u l=0.13u
 xnorn2 eq clkbd VSS VSS sg13_lv_nmos w=0.75u l=0.13u
 
 * HOLD ENABLE
-* eqc0 is CLK delayed by one gate; its complement comes from a second one.
+* eqc0 is CLK delayed by one gate; its complement comes from a second one,
+* minimum size because it drives only the clocked inverter's 2u PMOS gate.
 xhebp heb eqc0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 xhebn heb eqc0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 

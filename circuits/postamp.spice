@@ -24,7 +24,8 @@ xns vns PDB VSS VSS sg13_lv_nmos w=3u l=0.13u
 * evaluation starts from the amplifier's own trip point. Left alone the
 * output followed the latch's small split through reset to a rail and had
 * to slew across the supply after a decision of the other sign, which at
-* ss_cold left the hold node mid-swing as the clock fell.
+* ss_cold left the hold node mid-swing as the clock fell. The PMOS half is
+* twice the NMOS, as in the amplifier, because both sit near mid-rail.
 xrsn amp CLKB nb VSS sg13_lv_nmos w=1u l=0.13u
 xrsp amp CLK nb VDD sg13_lv_pmos w=2u l=0.13u
 

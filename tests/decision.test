@@ -149,7 +149,7 @@ test decision-2.3 {a garbled value fails} -body {
 } -match glob -result {failed: *not a number*}
 
 test decision-2.4 {a record with one clock edge fails} -body {
-    failure decision [write_table brief.txt $::header [decision_rows {0.5e-9 0.5e-9 0.5e-9} {0 0 0} {} 0.188813 17e-9]] -count 3
+    failure decision [write_table short_record.txt $::header [decision_rows {0.5e-9 0.5e-9 0.5e-9} {0 0 0} {} 0.188813 17e-9]] -count 3
 } -match glob -result {failed: *rising clock edges*}
 
 finish
