@@ -1354,27 +1354,31 @@ that catches them.
 
 ### Wall time of each run in the last CI run
 
-`.ci/run` of commit 2b142a8 at 18:53 on a clean clone ran the sign-off
-benches seven at a time on 8 cores, each a single-thread ngspice on the
-extracted slice, so the wall seconds of a run (its command file written to
-its log's last write) bound its CPU seconds from above:
+`.ci/run` of commit 3e913a8 at 00:55 on a clean clone with an empty HOME
+ran the sign-off benches on 8 cores, each a single-thread ngspice on the
+extracted slice of the evaluation chain revision, so the wall seconds of a
+run (its command file written to its log's last write) bound its CPU
+seconds from above:
 
-| bench | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| sine | 937 | | |
-| start-up | 682 | 739 | 724 |
-| ramp | 516 | 513 | 549 |
-| mismatch, four samples | 169, 176, 168, 164 | | |
-| trip | 144 | 191 | 144 |
-| wake | 128 | 124 | 141 |
-| overdrive | 122 | 91 | 108 |
-| power-down | | | 194 |
-| bias | 66 | 48 | 41 |
-| preamp | 2 | 4 | 2 |
+| bench | tt | ss_cold | ff_hot | sum |
+|---|---|---|---|---|
+| sine | 1073 | | | 1073 |
+| start-up | 747 | 762 | 747 | 2256 |
+| ramp | 578 | 534 | 562 | 1674 |
+| mismatch, four samples | 197, 209, 201, 210 | | | 817 |
+| decision (new, 70 ns of the bank) | 216 | 219 | 219 | 654 |
+| trip | 208 | 220 | 166 | 594 |
+| wake | 163 | 150 | 156 | 469 |
+| overdrive | 123 | 103 | 126 | 352 |
+| power-down | | | 216 | 216 |
+| bias | 43 | 54 | 41 | 138 |
+| preamp | 4 | 3 | 2 | 9 |
 
-They sum to 6,887 s (115 minutes); that CI run took 6,958 CPU s of user
-time (116 minutes) in all, with the encoder build, the tests, the layout
-and the slice's sign-off, against the 150 CPU minutes of the budget.
+They sum to 8,252 s (138 minutes) of wall time. The whole CI run took
+8,025 CPU s of user and system time (133.8 minutes) in 19.6 minutes, with
+the encoder build, the tests, the layout, the extraction, both sign-off
+runs and the planted faults, against the 150 CPU minutes of the budget.
+The start-up deck is the largest item, at 28 % of the runs.
 
 ### One whole run
 
@@ -1398,10 +1402,10 @@ the layout, the extraction and both sign-off runs, against the 150 CPU
 minutes that a 2-core machine allows. With the resized post-amplifier a
 clean-clone `.ci/run` of commit 00aa7fc at 18:33 took 7,242 CPU s of user
 time (121 minutes) in 19.0 minutes on 8 cores, with nothing else running,
-up from 94 CPU minutes; which benches grew has not been measured. The table above is of the first
-cut's schematic and has not been measured again bench by bench on the
-extracted slice; the whole runs show the extracted slice costing about as
-much.
+up from 94 CPU minutes. The evaluation chain revision's clean-clone run
+took 133.8 CPU minutes, measured bench by bench in the wall-time table
+above; the decision bench added about 11 minutes of it. The CPU table
+further up is of the first cut's schematic.
 
 ### Figures of the first and present decks
 
