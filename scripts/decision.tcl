@@ -33,25 +33,6 @@ proc index_at {times time} {
     return $low
 }
 
-# Linear interpolation; times must be increasing.
-proc interpolate {times values time} {
-    set low 0
-    set high [expr {[llength $times] - 1}]
-    if {$time <= [lindex $times 0]} {return [lindex $values 0]}
-    if {$time >= [lindex $times $high]} {return [lindex $values $high]}
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $times $middle] <= $time} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    set t0 [lindex $times $low]
-    set v0 [lindex $values $low]
-    return [expr {$v0 + ([lindex $values $high] - $v0) * ($time - $t0) / ([lindex $times $high] - $t0)}]
-}
-
 table::main {
     lassign [table::arguments $argv {
         -count {count 31}
@@ -144,9 +125,9 @@ table::main {
                 error "$path: comparator $k has no falling clock edge between [format %.4g $rise] and [format %.4g $next] s"
             }
             set at [expr {$rise - $before}]
-            set split [expr {max($split, abs([interpolate $times $lop $at] - [interpolate $times $lon $at]))}]
+            set split [expr {max($split, abs([table::interpolate $times $lop $at] - [table::interpolate $times $lon $at]))}]
             set at [expr {$fall - $before}]
-            set difference [expr {[interpolate $times $lop $at] - [interpolate $times $lon $at]}]
+            set difference [expr {[table::interpolate $times $lop $at] - [table::interpolate $times $lon $at]}]
             set decided [expr {abs($difference) >= $logic ? ($difference > 0) : ""}]
 
             # The sign that the preamplifier gives the latch while it
@@ -155,7 +136,7 @@ table::main {
             set high -Inf
             for {set step 0} {$step <= 6} {incr step} {
                 set at [expr {$rise + $window * $step / 6.0}]
-                set output [expr {[interpolate $times $pop $at] - [interpolate $times $pon $at]}]
+                set output [expr {[table::interpolate $times $pop $at] - [table::interpolate $times $pon $at]}]
                 set low [expr {min($low, $output)}]
                 set high [expr {max($high, $output)}]
             }
@@ -179,7 +160,7 @@ table::main {
         foreach evaluation $evaluations {
             lassign $evaluation k rise fall next decided
             set at [expr {$rise - $delay}]
-            set input [expr {[interpolate $times $vin $at] - [interpolate $times [dict get $columns ref$k] $at]}]
+            set input [expr {[table::interpolate $times $vin $at] - [table::interpolate $times [dict get $columns ref$k] $at]}]
             if {$decided eq "" || $decided != ($input > 0)} {incr wrong}
         }
         return $wrong
@@ -189,22 +170,7 @@ table::main {
     for {set step 0} {$step <= $steps} {incr step} {
         lappend counts [disagreements [expr {$step * 10e-12}]]
     }
-    set fewest [tcl::mathfunc::min {*}$counts]
-    set bestStart 0
-    set bestLength 0
-    set start -1
-    foreach count [concat $counts Inf] step [concat [lsearch -all $counts *] [llength $counts]] {
-        if {$count == $fewest} {
-            if {$start < 0} {set start $step}
-        } elseif {$start >= 0} {
-            if {$step - $start > $bestLength} {
-                set bestStart $start
-                set bestLength [expr {$step - $start}]
-            }
-            set start -1
-        }
-    }
-    set delay [expr {($bestStart + ($bestLength - 1) / 2.0) * 10e-12}]
+    set delay [expr {[table::longest_minimum $counts] * 10e-12}]
 
     # HOLD NODE
     # The time from the clock edge to the hold node's last crossing of
@@ -247,7 +213,7 @@ table::main {
         lassign $evaluation k rise fall next decided driven
         if {$driven eq ""} continue
         dict set wanted $k,$rise $driven
-        set before [interpolate $times [dict get $columns hold$k] $rise]
+        set before [table::interpolate $times [dict get $columns hold$k] $rise]
         if {($before >= $logic) != $driven} {incr changed}
     }
     if {$changed == 0} {
@@ -271,7 +237,7 @@ table::main {
     foreach evaluation $evaluations {
         lassign $evaluation k rise
         set at [expr {$rise - $delay}]
-        set input [expr {[interpolate $times $vin $at] - [interpolate $times [dict get $columns ref$k] $at]}]
+        set input [expr {[table::interpolate $times $vin $at] - [table::interpolate $times [dict get $columns ref$k] $at]}]
         if {abs($input) < $lsb} continue
         set sign [expr {$input > 0}]
         if {[dict exists $wanted $k,$rise] && [dict get $wanted $k,$rise] != $sign} {

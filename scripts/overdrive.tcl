@@ -1,26 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] table.tcl]
 
-# Linear interpolation of a sampled waveform; times must be increasing.
-proc interpolate {times values time} {
-    set low 0
-    set high [expr {[llength $times] - 1}]
-    if {$time <= [lindex $times 0]} {return [lindex $values 0]}
-    if {$time >= [lindex $times $high]} {return [lindex $values $high]}
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $times $middle] <= $time} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    set t0 [lindex $times $low]
-    set t1 [lindex $times $high]
-    set v0 [lindex $values $low]
-    set v1 [lindex $values $high]
-    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
-}
-
 table::main {
     lassign [table::arguments $argv {
         -low {count 2}
@@ -91,7 +70,7 @@ table::main {
         set threshold($k) [expr {$sum / $count}]
         set decisions($k) {}
         foreach edge [lrange $edges 0 end-1] next [lrange $edges 1 end] {
-            set output [interpolate $times [dict get $columns t$k] [expr {$next - 20e-12}]]
+            set output [table::interpolate $times [dict get $columns t$k] [expr {$next - 20e-12}]]
             lappend decisions($k) [expr {$output > $logic}]
         }
     }
@@ -108,7 +87,7 @@ table::main {
         set outer 0
         foreach k $comparators {
             foreach edge [lrange $edges 0 end-1] decision $decisions($k) {
-                set overdrive [expr {[interpolate $times $vin [expr {$edge - $delay}]] - $threshold($k)}]
+                set overdrive [expr {[table::interpolate $times $vin [expr {$edge - $delay}]] - $threshold($k)}]
                 if {abs($overdrive) <= $margin} continue
                 set beyond [expr {$k > 16 ? $overdrive > 0 : $overdrive < 0}]
                 if {$beyond} {incr outer}
@@ -125,22 +104,7 @@ table::main {
     for {set step 0} {$step <= $steps} {incr step} {
         lappend counts [lindex [judge [expr {$step * 10e-12}] 0.0] 0]
     }
-    set fewest [tcl::mathfunc::min {*}$counts]
-    set bestStart 0
-    set bestLength 0
-    set start -1
-    foreach count [concat $counts Inf] step [concat [lsearch -all $counts *] [llength $counts]] {
-        if {$count == $fewest} {
-            if {$start < 0} {set start $step}
-        } elseif {$start >= 0} {
-            if {$step - $start > $bestLength} {
-                set bestStart $start
-                set bestLength [expr {$step - $start}]
-            }
-            set start -1
-        }
-    }
-    set delay [expr {($bestStart + ($bestLength - 1) / 2.0) * 10e-12}]
+    set delay [expr {[table::longest_minimum $counts] * 10e-12}]
 
     # DECISIONS BEYOND THE THRESHOLDS
     lassign [judge $delay $margin] wrong missed outer

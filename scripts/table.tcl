@@ -143,6 +143,48 @@ proc table::codes {values {name code}} {
     return $codes
 }
 
+# WAVEFORMS
+
+# Linear interpolation of a sampled waveform; times must be increasing.
+proc table::interpolate {times values time} {
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    if {$time <= [lindex $times 0]} {return [lindex $values 0]}
+    if {$time >= [lindex $times $high]} {return [lindex $values $high]}
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $time} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set v0 [lindex $values $low]
+    return [expr {$v0 + ([lindex $values $high] - $v0) * ($time - $t0) / ([lindex $times $high] - $t0)}]
+}
+
+# Index, possibly fractional, of the middle of the longest run of entries
+# equal to the smallest one; the first such run wins a tie.
+proc table::longest_minimum {counts} {
+    set fewest [tcl::mathfunc::min {*}$counts]
+    set bestStart 0
+    set bestLength 0
+    set start -1
+    foreach count [concat $counts Inf] step [concat [lsearch -all $counts *] [llength $counts]] {
+        if {$count == $fewest} {
+            if {$start < 0} {set start $step}
+        } elseif {$start >= 0} {
+            if {$step - $start > $bestLength} {
+                set bestStart $start
+                set bestLength [expr {$step - $start}]
+            }
+            set start -1
+        }
+    }
+    return [expr {$bestStart + ($bestLength - 1) / 2.0}]
+}
+
 # OUTPUT
 
 proc table::main {body} {

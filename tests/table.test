@@ -158,4 +158,21 @@ test table-5.8 {an integer option with a leading zero is decimal} -body {
     figures codes [write_text good.txt [table_text {vin code} [ramp_rows]]] -skip 010
 } -match figures -result {{code_errors 0} {missing_codes 0}}
 
+# WAVEFORM HELPERS
+# Sourced directly, as every script sources them.
+source [file join $::scriptsDirectory table.tcl]
+
+test table-6.1 {interpolation between samples and beyond the ends} -body {
+    set times {0.0 1.0 2.0}
+    set values {0.0 10.0 4.0}
+    list [table::interpolate $times $values 0.25] [table::interpolate $times $values 1.5] \
+        [table::interpolate $times $values -1.0] [table::interpolate $times $values 3.0]
+} -result {2.5 7.0 0.0 4.0}
+
+# The longest run of the smallest count wins, wherever it stands.
+test table-6.2 {the middle of the longest run of the fewest, in either order} -body {
+    list [table::longest_minimum {3 1 1 2 1 1 1 1 4}] [table::longest_minimum {4 1 1 1 1 2 1 1 3}] \
+        [table::longest_minimum {5 0 5}] [table::longest_minimum {2 2}]
+} -result {5.5 2.5 1.0 0.5}
+
 finish
