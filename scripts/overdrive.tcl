@@ -29,13 +29,7 @@ table::main {
     set times [dict get $columns time]
     set vin [dict get $columns vin]
     set clock [dict get $columns clk]
-    set previous -Inf
-    foreach time $times {
-        if {$time <= $previous} {
-            error "$path: time does not increase at $time s"
-        }
-        set previous $time
-    }
+    table::increasing $path $times
     set vdd [expr {[tcl::mathop::+ {*}[dict get $columns vdd]] / [llength $times]}]
     set logic [expr {$vdd / 2.0}]
 

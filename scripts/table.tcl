@@ -145,6 +145,17 @@ proc table::codes {values {name code}} {
 
 # WAVEFORMS
 
+# Fails unless every time is later than the one before.
+proc table::increasing {path times} {
+    set previous -Inf
+    foreach time $times {
+        if {$time <= $previous} {
+            error "$path: time does not increase at $time s"
+        }
+        set previous $time
+    }
+}
+
 # Linear interpolation of a sampled waveform; times must be increasing.
 proc table::interpolate {times values time} {
     set low 0
