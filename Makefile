@@ -5,6 +5,8 @@ ENCODER_DIR := build/encoder
 ENCODER_LIB := $(ENCODER_DIR)/encoder.so
 COSIM_DIR := build/test-cosim
 ICARUS_DIR := build/icarus
+LOGIC_DIR := build/logic
+ENCODER_BENCHES := tests/cases/encoder_tb.sv tests/cases/encoder_reset_tb.sv
 
 # Port lists that bench/encoder.inc is written for
 INPUT_PORTS := clk[0:0] pd[0:0] t[30:0]
@@ -12,7 +14,7 @@ OUTPUT_PORTS := code[4:0]
 
 port_list = $$(sed -n 's/^VL_DATA([0-9]*,\([a-z]*\),\([0-9]*\),\([0-9]*\))$$/\1[\2:\3]/p' $(1) | xargs)
 
-.PHONY: all test test-tcl test-icarus test-cosim signoff check netlists offset-shares nyquist clean layout layout-png extracted
+.PHONY: all test test-tcl test-icarus test-cosim logic signoff check netlists offset-shares nyquist clean layout layout-png extracted
 
 all: $(ENCODER_LIB)
 
@@ -110,11 +112,28 @@ $(ENCODER_LIB): $(ENCODER_RTL)
 	mv $(ENCODER_DIR)/.so $@
 
 # ICARUS COMPILE CHECK
+# The testbenches come ahead of the RTL, which has no timescale of its own
+# and inherits theirs, so that warning alone is turned off for them.
 test-icarus:
 	mkdir -p $(ICARUS_DIR)
 	iverilog -g2012 -Wall -o $(ICARUS_DIR)/encoder.vvp rtl/encoder.sv 2> $(ICARUS_DIR)/iverilog.log \
 	  || { cat $(ICARUS_DIR)/iverilog.log; exit 1; }
 	@if [ -s $(ICARUS_DIR)/iverilog.log ]; then cat $(ICARUS_DIR)/iverilog.log; exit 1; fi
+	for bench in $(ENCODER_BENCHES); do \
+	  iverilog -g2012 -Wall -Wno-timescale -o $(ICARUS_DIR)/$$(basename $$bench .sv).vvp $$bench rtl/encoder.sv \
+	    2> $(ICARUS_DIR)/iverilog.log || { cat $(ICARUS_DIR)/iverilog.log; exit 1; }; \
+	  if [ -s $(ICARUS_DIR)/iverilog.log ]; then cat $(ICARUS_DIR)/iverilog.log; exit 1; fi; \
+	done
+
+# ENCODER TESTBENCHES
+# The self-checking testbench and the reset test print their figures, which
+# the logic bench of signoff/regflash.toml judges from its own folder.
+logic:
+	mkdir -p $(LOGIC_DIR)
+	iverilog -g2012 -o $(LOGIC_DIR)/encoder_tb.vvp tests/cases/encoder_tb.sv rtl/encoder.sv
+	vvp -n $(LOGIC_DIR)/encoder_tb.vvp
+	iverilog -g2012 -o $(LOGIC_DIR)/encoder_reset_tb.vvp tests/cases/encoder_reset_tb.sv rtl/encoder.sv
+	vvp -n $(LOGIC_DIR)/encoder_reset_tb.vvp
 
 # D_COSIM CONNECTION WALK
 # The deck names the library and include file as $ROOT, which sign-off

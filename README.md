@@ -73,7 +73,9 @@ SIGNOFF PASS) in 133.8 CPU minutes. The model does not exist yet.
 | preamplifier gain, comparators 1, 16, 31 (preamp, own row) | 2.5 min | 3.21 | 3.54 | 2.76 | met |
 | codes an ideal quantiser reaches and the sine does not (sine, own row) | 0 | 2 | | | missed, open |
 | model SNDR at 196.875 MHz | 28 dB min | | | | model not built |
-| encoder bench, reset test, flow rows | | | | | not built |
+| encoder testbench mismatches against an ideal quantiser (logic) | 0 | 0 | | | met |
+| unknown output bits in the encoder's reset test (logic) | 0 | 0 | | | met |
+| encoder flow rows | | | | | not built |
 
 `make nyquist` runs the whole converter on the 96.875 MHz and 196.875 MHz
 sines at the three corners (00:10, extracted slice): 30.92, 30.31 and
@@ -86,10 +88,16 @@ devices, so the samples are new draws of the same 3 mV offset population,
 which fails a set of four about one time in four (design notes). The
 planted circuit fault (the clock buffer's CLK and CLKB drivers swapped)
 fails the preamplifier gain row at every corner, and every failed row is on
-`signoff/pending`. The design notes give the operating points, the
-comparator and evaluation chain revisions, the offset shares, the failures
-met on the way and the CPU cost of each testbench; the design review holds
-the findings and what covers each.
+`signoff/pending`. The logic bench runs the encoder's RTL in Icarus Verilog
+once, with no corner, and its rows above come from `signoff sim
+signoff/regflash.toml logic`. The planted logic fault (one-of-N gates
+without bubble suppression) gave 59 mismatches when its patch was applied
+to a copy of the project and the row was run there alone; the faults check
+of a whole sign-off run has not been run on it yet. The design notes give
+the operating points, the comparator and evaluation chain revisions, the
+offset shares, the failures met on the way, the CPU cost of each testbench
+and the encoder testbenches; the design review holds the findings and what
+covers each.
 
 ## Building and testing
 
@@ -106,8 +114,8 @@ make check
 ```
 
 It builds the encoder library, runs the Tcl tests of the measurement scripts,
-the Icarus compile check and the d_cosim walking test
-(tests/cases/cosim_walk.sp), draws the slice (`make layout`, which writes
+the Icarus compile check of the encoder and its testbenches and the d_cosim
+walking test (tests/cases/cosim_walk.sp), draws the slice (`make layout`, which writes
 `build/layout/slice.gds`), extracts it and merges its fingers (`make
 extracted`), and then runs `signoff run` whole on every configuration in
 `signoff/`. The last line of
@@ -115,8 +123,10 @@ each sign-off run is its verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the list of open items
 in `signoff/pending`, which also holds every part of the specification that is
 not built yet. `signoff sim signoff/regflash.toml BENCH --corner tt` runs one
-testbench at one corner. `make offset-shares` measures each device group's
-share of the comparator offset (about two CPU hours, outside `make check`).
+testbench at one corner. `make logic` runs the encoder's self-checking
+testbench and reset test in Icarus Verilog and prints their figures.
+`make offset-shares` measures each device group's share of the comparator
+offset (about two CPU hours, outside `make check`).
 `make nyquist` runs the whole converter on the 96.875 MHz and 196.875 MHz
 sines at tt, ss_cold and ff_hot on the extracted slice (six 330 ns runs,
 outside `make check`).
@@ -132,6 +142,6 @@ outside `make check`).
 | tools/ | Tcl generators of the bank netlist and the trip, overdrive, decision and preamp testbenches, the finger merge of the extracted slice, the configuration of the six sine runs of `make nyquist`, and the offset share study |
 | layout/ | the Magic script that draws the slice, the EXTBlock step, the row of three slices for the abutment check and the picture script |
 | tests/ | tcltest tests of the scripts and of the finger merge, and the planted faults |
-| tests/cases/ | the project's own test inputs: the d_cosim walking deck |
+| tests/cases/ | the project's own test inputs: the d_cosim walking deck, the encoder's self-checking testbench and its reset test |
 | signoff/ | the sign-off configurations (converter and drawn slice), the locked limits and the open items |
 | doc/ | design notes and the design review |

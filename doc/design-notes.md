@@ -1618,3 +1618,60 @@ Each entry gives what was seen, its cause and the fix.
 - eqc0 carries 18.2 fF and is still driven by the minimum first inverter
   of the equaliser timing. It delays HE by about 0.26 ns at ss_cold
   (scratch bank deck before the redraw, 11 fF on eqc0).
+
+## Encoder testbenches
+
+The encoder's RTL is run in Icarus Verilog by two testbenches in
+tests/cases/. `make logic` compiles and runs both, and the logic bench of
+`signoff/regflash.toml` runs the same target once, since the encoder's
+function does not depend on the analog corner. Its timing is left to the
+flow rows, which are not built yet.
+
+We took the timing from the RTL:
+
+- A thermometer that changes after rising edge n is captured at edge n+1
+  and reaches the code at edge n+2, one clock after the capture edge and
+  two after the sample's own edge. The self-checking testbench reads the
+  code 2.3 ns after each edge. With its latency set to one or to three
+  edges in scratch copies it reported 346 and 347 mismatches.
+- PD resets the synchroniser, the capture register and the output register
+  asynchronously, so the code reads 0 from the assertion on. After a
+  release between edges n and n+1, the internal reset ends after edge n+2,
+  the capture register first loads at edge n+3 and the first code appears
+  at edge n+4. The code is never unknown once PD has been asserted, so the
+  reset test counts unknown bits from the first assertion to the end.
+- A single bubble next to the transition is suppressed. Ones from t[0] to
+  t[j], a zero at t[j+1] and a lone one at t[j+2] give code j+1, so a zero
+  below the top one at t[top] gives top-1 and a one above it gives top+1.
+  A zero two places below the top one fires two one-of-N lines, and such
+  wider bubbles are not tested.
+
+The self-checking testbench drives t as an ideal quantiser of a real input
+(LSB 12.5 mV), in place of the real-number model that is still to come, and
+compares each code with the ideal code of its sample:
+
+| record | samples | input |
+|---|---|---|
+| power-down | 5 | random levels while PD is held and the synchroniser runs, so the code must read 0 |
+| ramp | 280 | -17.5 to +17.5 LSB in steps of 1/8 LSB, halfway between grid points |
+| sine | 128 | 31 cycles in 128 samples at -0.5 dBFS |
+| overrange sine | 128 | the same at +1 dBFS, clipped |
+| bubble below the top one | 30 | top one at t[1] to t[30] |
+| bubble above the top one | 29 | top one at t[0] to t[28] |
+
+The reset test asserts and releases PD at twelve phases of the clock, from
+the rising edge itself to 1 ps before the next one, with each phase used
+once for the assertion and once for the release. PD is held for three
+cycles and the encoder then runs for eight, while t takes a new level every
+cycle with a bubble about one time in four. The code is sampled every 50 ps
+and at each change.
+
+| figure | value |
+|---|---|
+| failures (logic_bench) | 0 of 602 checked cycles |
+| reset_unknowns (logic_reset) | 0 in 7,257 samples |
+| failures with the planted fault (one-of-N without bubble suppression) | 59, every bubble sample and nothing else |
+
+In scratch copies of the RTL, the output register without its asynchronous
+reset and the synchroniser without PD each gave 130 unknown bits in the
+reset test.
