@@ -12,8 +12,9 @@ This sheet gives the figures of the evaluation chain revision. Every figure
 names its run and its source: "extracted" means the drawn slice's extracted
 netlist in all 31 positions with the bias generator, clock buffer and
 ladder ends from their schematics; "schematic" means the slice's
-schematic. The real-number model, the encoder's bench and flow do not
-exist yet, so no figure here comes from the model.
+schematic. The encoder's rows come from its RTL in Icarus Verilog. The
+real-number model and the encoder's flow do not exist yet, so no figure
+here comes from the model.
 
 ## Block diagram
 
@@ -78,7 +79,9 @@ unless the row says otherwise.
 | SNDR at 196.875 MHz, transistors (make nyquist) | 28 dB | 29.78 | 26.90 | 29.61 | missed at ss_cold |
 | SNDR at 196.875 MHz, worst corner (model) | 28 dB | | | | model not built |
 | model agreement at 96.875 MHz | 1.5 dB | | | | model not built |
-| encoder bench, reset test, flow | | | | | not built |
+| encoder testbench mismatches against an ideal quantiser (logic, RTL in Icarus, no corner) | 0 | 0 | | | met |
+| unknown output bits in the encoder's reset test (logic, RTL in Icarus, no corner) | 0 | 0 | | | met |
+| encoder flow rows (setup and hold slack, violations, power) | | | | | not built |
 
 Rows of the design's own:
 
@@ -165,6 +168,6 @@ falls by 3 LSB while the preamplifier's bias settles, and returns at
 - The preamplifier load node falls below half its rest level under full
   overdrive at every corner, and the end comparators miss overdrive peaks.
 - The wake stretch of 25 ns misses at ss_cold (32.5 ns).
-- The real-number model, the encoder's self-checking bench, its reset
-  test and its flow are not built, so the model rows, the agreement goal,
-  the logic rows, the flow rows and the encoder power have no figure.
+- The real-number model and the encoder's flow are not built, so the
+  model rows, the agreement goal, the flow rows and the encoder power have
+  no figure.
