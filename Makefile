@@ -14,7 +14,7 @@ OUTPUT_PORTS := code[4:0]
 
 port_list = $$(sed -n 's/^VL_DATA([0-9]*,\([a-z]*\),\([0-9]*\),\([0-9]*\))$$/\1[\2:\3]/p' $(1) | xargs)
 
-.PHONY: all test test-tcl test-icarus test-cosim logic signoff check netlists offset-shares nyquist clean layout layout-png extracted
+.PHONY: all test test-tcl test-icarus test-cosim logic sine plots signoff check netlists offset-shares nyquist clean layout layout-png extracted
 
 all: $(ENCODER_LIB)
 
@@ -60,6 +60,28 @@ extracted: layout
 # in the design notes.
 nyquist: all extracted
 	signoff sim tools/nyquist.toml nyquist --out build/signoff/nyquist
+
+# MAIN JOB AND PLOTS
+# The converter on the coherent 96.875 MHz sine at tt: prints SNDR, SFDR and
+# the codes, and draws the output spectrum. The plots of the datasheet come
+# from the trip bench at tt and the wake bench at ss_cold. gnuplot draws
+# them; neither target is part of check. signoff sim exits 1 when any row of
+# the bench misses (the sine's own code row does), so its status is not
+# taken; a run that leaves no record fails at the next step.
+SINE_DIR := build/sine
+PLOT_DIR := build/plots
+
+sine: all extracted
+	signoff sim signoff/regflash.toml sine --corner tt --out $(SINE_DIR) || true
+	tclsh scripts/sndr.tcl $(SINE_DIR)/spec/sine/tt/samples.txt -skip 4 -samples 128 -bin 31 -amplitude 15.104 \
+	  -spectrum $(SINE_DIR)/spectrum.txt
+	tclsh tools/plot.tcl spectrum $(SINE_DIR)/spectrum.txt "96.875 MHz, -0.5 dBFS, tt, extracted slice" doc/spectrum_96875.png
+
+plots: all extracted
+	signoff sim signoff/regflash.toml trip --corner tt --out $(PLOT_DIR)/trip
+	signoff sim signoff/regflash.toml wake --corner ss_cold --out $(PLOT_DIR)/wake || true
+	tclsh tools/plot.tcl dnl $(PLOT_DIR)/trip/spec/trip/tt/trips.txt "DNL and INL from trip points, end-point LSB, tt, extracted slice" doc/dnl_inl.png
+	tclsh tools/plot.tcl wake $(PLOT_DIR)/wake/spec/wake/ss_cold/samples.txt "wake from power-down, three-quarter scale, ss_cold" doc/wake.png
 
 # OFFSET SHARES
 # Mismatch runs with one device group mismatched at a time, and the trip

@@ -6,11 +6,13 @@ table::main {
         -samples {count 128}
         -bin {count 31}
         -amplitude {real 0}
+        -spectrum {path none}
     }] path options
     set skip [dict get $options -skip]
     set size [dict get $options -samples]
     set signal [dict get $options -bin]
     set amplitude [dict get $options -amplitude]
+    set spectrum [dict get $options -spectrum]
     if {$amplitude < 0 || $amplitude > 64} {
         error "-amplitude $amplitude: the input amplitude must lie in 0..64 LSB"
     }
@@ -84,6 +86,17 @@ table::main {
     }
     if {$power($signal) <= $spur} {
         error "$path: bin $spurBin is at least as large as the signal bin $signal"
+    }
+
+    # SPECTRUM FILE
+    # Bin and power against a full-scale sine of 16 LSB amplitude, for plots.
+    if {$spectrum ne "none"} {
+        set channel [open $spectrum w]
+        puts $channel "bin dbfs"
+        for {set k 1} {$k <= $half} {incr k} {
+            puts $channel "$k [format %.3f [expr {10.0 * log10(max($power($k), 1e-30) / 128.0)}]]"
+        }
+        close $channel
     }
 
     set sndr [expr {10.0 * log10($power($signal) / $noise)}]

@@ -62,6 +62,12 @@ proc table::value {option type text} {
             }
             set value $text
         }
+        path {
+            if {$text eq "" || [string index $text 0] eq "-"} {
+                error "option $option: '$text' is not a file name"
+            }
+            set value $text
+        }
         default {
             error "option $option has unknown type $type"
         }

@@ -72,6 +72,20 @@ test sndr-1.3 {SNDR falls 6 dB for a sine 6 dB lower} -body {
 
 # KNOWN SPECTRA
 
+# The spectrum file of a quantised -0.5 dBFS sine peaks at the signal bin
+# near -0.5 dBFS; the same record with the tone 6 dB lower peaks 6 dB lower.
+test sndr-1.4 {the spectrum file holds every bin and the tone's level} -body {
+    set path [file join $::scratch spectrum.txt]
+    set result {}
+    foreach level {-0.5 -6.5} {
+        figures sndr [write_table sine.txt {time code} [sine_rows $level 128 31 0.1]] -spectrum $path
+        set lines [lrange [split [string trim [read_text $path]] \n] 1 end]
+        set peak [lindex [lsort -real -decreasing -index 1 $lines] 0]
+        lappend result [llength $lines] [lindex $peak 0] [expr {abs([lindex $peak 1] - $level) < 0.3}]
+    }
+    set result
+} -result {64 31 1 64 31 1}
+
 test sndr-2.1 {spur above the Nyquist tone} -body {
     figures sndr [write_table tones.txt {time code} [three_tone_rows 2 1]] \
         -samples 96 -bin 16

@@ -105,7 +105,15 @@ The project needs these tools on the machine: `signoff` (the sign-off
 command), ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic,
 KLayout, Tcl 8.6 with tcllib, GNU make, and the IHP SG13G2 kit under
 `PDK_ROOT`. `.ci/run` installs Tcl, tcllib and make from Debian's packages
-and checks the others.
+and checks the others. The plots need gnuplot (Debian's gnuplot-nox).
+
+The main job runs the converter on the coherent 96.875 MHz sine at tt,
+prints SNDR, SFDR and the codes, and draws the output spectrum in
+`doc/spectrum_96875.png` (about 15 CPU minutes):
+
+```
+make sine
+```
 
 The test command is
 
@@ -139,9 +147,9 @@ outside `make check`).
 | rtl/ | the encoder and its d_cosim wrapper |
 | bench/ | ngspice testbenches: trip, overdrive, decision and preamp (generated), ramp, sine, nyquist, wake, startup, powerdown, bias, and the shared converter and encoder includes |
 | scripts/ | Tcl measurement scripts: codes, sndr, dnl, wake, overdrive, decision |
-| tools/ | Tcl generators of the bank netlist and the trip, overdrive, decision and preamp testbenches, the finger merge of the extracted slice, the configuration of the six sine runs of `make nyquist`, and the offset share study |
+| tools/ | the plot script, Tcl generators of the bank netlist and the trip, overdrive, decision and preamp testbenches, the finger merge of the extracted slice, the configuration of the six sine runs of `make nyquist`, and the offset share study |
 | layout/ | the Magic script that draws the slice, the EXTBlock step, the row of three slices for the abutment check and the picture script |
 | tests/ | tcltest tests of the scripts and of the finger merge, and the planted faults |
 | tests/cases/ | the project's own test inputs: the d_cosim walking deck, the encoder's self-checking testbench and its reset test |
 | signoff/ | the sign-off configurations (converter and drawn slice), the locked limits and the open items |
-| doc/ | design notes and the design review |
+| doc/ | datasheet, design notes, design review and the plots (`make sine`, `make plots`, `make layout-png`) |

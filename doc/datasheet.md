@@ -104,6 +104,29 @@ extracted):
 | ss_cold | 30.31 / 39.6 dB | 26.90 / 31.3 dB | 12.40 LSB |
 | ff_hot | 30.90 / 40.5 dB | 29.61 / 36.0 dB | 13.70 LSB |
 
+## Plots
+
+![Output spectrum of the converter on the 96.875 MHz sine at tt, extracted slice](spectrum_96875.png)
+
+`make sine` at 01:30: the converter with its encoder on the 96.875 MHz,
+-0.5 dBFS coherent sine, 128 samples, at tt on the extracted slice. The
+spectrum at 196.875 MHz belongs to the model, which is not built.
+
+![DNL and INL from the trip points at tt, extracted slice](dnl_inl.png)
+
+`make plots` at 01:27: the trip bench at tt, DNL and INL against the
+end-point LSB. The row's 0.030 LSB also counts the ladder's gain error of
+-2.6 % against the ideal 12.5 mV.
+
+![Wake from power-down at ss_cold](wake.png)
+
+`make plots` at 01:27: the wake bench at ss_cold, the code against time
+with PD falling at 5 ns and the input at three-quarter scale.
+
+![The slice layout](slice_layout.png)
+
+`make layout-png`: the drawn slice, 25.00 um by 152.77 um.
+
 ## Power
 
 Analog power at tt (1.2 V, 27 C) on the 96.875 MHz sine: 21.66 mW from the
