@@ -73,7 +73,22 @@ SIGNOFF PASS) in 133.8 CPU minutes. The model does not exist yet.
 | preamplifier gain, comparators 1, 16, 31 (preamp, own row) | 2.5 min | 3.21 | 3.54 | 2.76 | met |
 | codes an ideal quantiser reaches and the sine does not (sine, own row) | 0 | 2 | | | missed, open |
 | model SNDR at 196.875 MHz | 28 dB min | | | | model not built |
-| encoder bench, reset test, flow rows | | | | | not built |
+| encoder setup slack, routed, slow and fast Liberty, 5 % derate (flow) | 0 ns min | 0.468 | | | met |
+| encoder hold slack, routed, slow and fast Liberty, 5 % derate (flow) | 0 ns min | 0.117 | | | met |
+| encoder routing, antenna and DRC violations (flow) | 0 | 0 | | | met |
+| encoder power at 400 MHz, typical Liberty (flow, stretch) | reported | 1146 uW | | | reported |
+| encoder bench, reset test | | | | | not built |
+
+The flow rows come from `flow/run.tcl`, which takes the encoder through the
+stock OpenROAD flow on the ihp-sg13g2 platform (`signoff sim
+signoff/regflash.toml flow`, 84 s wall and 148 CPU s). The flow prints its
+figures in the tt column although it times the slow and fast Liberty
+corners. The comparator outputs are constrained with the window in which
+they change on the transistor converter at tt, ss_cold and ff_hot
+(flow/encoder.sdc). Encoder power uses OpenSTA's default input activity
+(0.1 transitions a cycle). The violation count leaves out the kit deck's
+global density rules, which the 150 um block misses on its own (13 rules,
+`density_violations`) and which are judged on the chip.
 
 `make nyquist` runs the whole converter on the 96.875 MHz and 196.875 MHz
 sines at the three corners (00:10, extracted slice): 30.92, 30.31 and
@@ -95,9 +110,10 @@ the findings and what covers each.
 
 The project needs these tools on the machine: `signoff` (the sign-off
 command), ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic,
-KLayout, Tcl 8.6 with tcllib, GNU make, and the IHP SG13G2 kit under
-`PDK_ROOT`. `.ci/run` installs Tcl, tcllib and make from Debian's packages
-and checks the others.
+KLayout, OpenROAD, Yosys, OpenROAD-flow-scripts under `FLOW_HOME`, Tcl 8.6
+with tcllib, GNU make and GNU time, and the IHP SG13G2 kit under
+`PDK_ROOT`. `.ci/run` installs Tcl, tcllib, make and time from Debian's
+packages and checks the others.
 
 The test command is
 
@@ -127,6 +143,7 @@ outside `make check`).
 |---|---|
 | circuits/ | one block a file: ladder_segment, preamp, latch, postamp, comparator, slice, bias, clock_buffer, bank (generated), regflash |
 | rtl/ | the encoder and its d_cosim wrapper |
+| flow/ | the encoder's OpenROAD flow script and its timing constraints |
 | bench/ | ngspice testbenches: trip, overdrive, decision and preamp (generated), ramp, sine, nyquist, wake, startup, powerdown, bias, and the shared converter and encoder includes |
 | scripts/ | Tcl measurement scripts: codes, sndr, dnl, wake, overdrive, decision |
 | tools/ | Tcl generators of the bank netlist and the trip, overdrive, decision and preamp testbenches, the finger merge of the extracted slice, the configuration of the six sine runs of `make nyquist`, and the offset share study |
