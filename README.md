@@ -75,7 +75,21 @@ SIGNOFF PASS) in 133.8 CPU minutes. The model does not exist yet.
 | model SNDR at 196.875 MHz | 28 dB min | | | | model not built |
 | encoder testbench mismatches against an ideal quantiser (logic) | 0 | 0 | | | met |
 | unknown output bits in the encoder's reset test (logic) | 0 | 0 | | | met |
-| encoder flow rows | | | | | not built |
+| encoder setup slack, routed, slow and fast Liberty, 5 % derate (flow) | 0 ns min | 0.468 | | | met |
+| encoder hold slack, routed, slow and fast Liberty, 5 % derate (flow) | 0 ns min | 0.117 | | | met |
+| encoder routing, antenna and DRC violations (flow) | 0 | 0 | | | met |
+| encoder power at 400 MHz, typical Liberty (flow, stretch) | reported | 1146 uW | | | reported |
+
+The flow rows come from `flow/run.tcl`, which takes the encoder through the
+stock OpenROAD flow on the ihp-sg13g2 platform (`signoff sim
+signoff/regflash.toml flow`, 84 s wall and 148 CPU s). The flow prints its
+figures in the tt column although it times the slow and fast Liberty
+corners. The comparator outputs are constrained with the window in which
+they change on the transistor converter at tt, ss_cold and ff_hot
+(flow/encoder.sdc). Encoder power uses OpenSTA's default input activity
+(0.1 transitions a cycle). The violation count leaves out the kit deck's
+global density rules, which the 150 um block misses on its own (13 rules,
+`density_violations`) and which are judged on the chip.
 
 `make nyquist` runs the whole converter on the 96.875 MHz and 196.875 MHz
 sines at the three corners (00:10, extracted slice): 30.92, 30.31 and
@@ -103,9 +117,11 @@ covers each.
 
 The project needs these tools on the machine: `signoff` (the sign-off
 command), ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic,
-KLayout, Tcl 8.6 with tcllib, GNU make, and the IHP SG13G2 kit under
-`PDK_ROOT`. `.ci/run` installs Tcl, tcllib and make from Debian's packages
-and checks the others. The plots need gnuplot (Debian's gnuplot-nox).
+KLayout, OpenROAD, Yosys, OpenROAD-flow-scripts under `FLOW_HOME`, Tcl 8.6
+with tcllib, GNU make and GNU time, and the IHP SG13G2 kit under
+`PDK_ROOT`. `.ci/run` installs Tcl, tcllib, make and time from Debian's
+packages and checks the others. The plots need gnuplot (Debian's
+gnuplot-nox).
 
 The main job runs the converter on the coherent 96.875 MHz sine at tt,
 prints SNDR, SFDR and the codes, and draws the output spectrum in
@@ -145,6 +161,7 @@ outside `make check`).
 |---|---|
 | circuits/ | one block a file: ladder_segment, preamp, latch, postamp, comparator, slice, bias, clock_buffer, bank (generated), regflash |
 | rtl/ | the encoder and its d_cosim wrapper |
+| flow/ | the encoder's OpenROAD flow script and its timing constraints |
 | bench/ | ngspice testbenches: trip, overdrive, decision and preamp (generated), ramp, sine, nyquist, wake, startup, powerdown, bias, and the shared converter and encoder includes |
 | scripts/ | Tcl measurement scripts: codes, sndr, dnl, wake, overdrive, decision |
 | tools/ | the plot script, Tcl generators of the bank netlist and the trip, overdrive, decision and preamp testbenches, the finger merge of the extracted slice, the configuration of the six sine runs of `make nyquist`, and the offset share study |
