@@ -12,9 +12,11 @@ This sheet gives the figures of the evaluation chain revision. Every figure
 names its run and its source: "extracted" means the drawn slice's extracted
 netlist in all 31 positions with the bias generator, clock buffer and
 ladder ends from their schematics; "schematic" means the slice's
-schematic. The encoder's rows come from its RTL in Icarus Verilog. The
-real-number model and the encoder's flow do not exist yet, so no figure
-here comes from the model.
+schematic. The encoder's logic rows come from its RTL in Icarus Verilog and
+its flow rows from the routed netlist of the stock OpenROAD flow
+(`signoff sim signoff/regflash.toml logic` and `flow`, 01:30). The
+real-number model does not exist yet, so no figure here comes from the
+model.
 
 ## Block diagram
 
@@ -81,7 +83,9 @@ unless the row says otherwise.
 | model agreement at 96.875 MHz | 1.5 dB | | | | model not built |
 | encoder testbench mismatches against an ideal quantiser (logic, RTL in Icarus, no corner) | 0 | 0 | | | met |
 | unknown output bits in the encoder's reset test (logic, RTL in Icarus, no corner) | 0 | 0 | | | met |
-| encoder flow rows (setup and hold slack, violations, power) | | | | | not built |
+| encoder setup slack, routed, slow and fast Liberty, 5 % derate (flow) | 0 ns | 0.468 | | | met |
+| encoder hold slack, routed, slow and fast Liberty, 5 % derate (flow) | 0 ns | 0.117 | | | met |
+| encoder routing, antenna and DRC violations, density rules left out (flow) | 0 | 0 | | | met |
 
 Rows of the design's own:
 
@@ -146,7 +150,9 @@ the bias bench (41.2 uA at tt) and the mirror ratios, not measured.
 | references (0.74 mA through both ladders, 0.2 V) | 0.15 mW |
 | total | 21.66 mW |
 
-The encoder's power from the routed netlist is not available yet.
+The encoder draws 1146 uW at 400 MHz in the routed netlist at the typical
+Liberty corner, with OpenSTA's default input activity of 0.1 transitions a
+cycle (flow bench). It is not part of the analog power row.
 
 ## Power-down and wake
 
@@ -191,6 +197,8 @@ falls by 3 LSB while the preamplifier's bias settles, and returns at
 - The preamplifier load node falls below half its rest level under full
   overdrive at every corner, and the end comparators miss overdrive peaks.
 - The wake stretch of 25 ns misses at ss_cold (32.5 ns).
-- The real-number model and the encoder's flow are not built, so the
-  model rows, the agreement goal, the flow rows and the encoder power have
-  no figure.
+- The real-number model is not built, so the model rows and the
+  agreement goal have no figure.
+- The routed encoder misses 13 global density rules of the kit's DRC deck
+  on its own 150 um die; they are left out of its violation row and are
+  judged on the chip.

@@ -1625,7 +1625,7 @@ The encoder's RTL is run in Icarus Verilog by two testbenches in
 tests/cases/. `make logic` compiles and runs both, and the logic bench of
 `signoff/regflash.toml` runs the same target once, since the encoder's
 function does not depend on the analog corner. Its timing is left to the
-flow rows, which are not built yet.
+flow rows (encoder flow, below).
 
 We took the timing from the RTL:
 
@@ -1675,3 +1675,47 @@ and at each change.
 In scratch copies of the RTL, the output register without its asynchronous
 reset and the synchroniser without PD each gave 130 unknown bits in the
 reset test.
+
+## Encoder flow
+
+`flow/run.tcl` takes rtl/encoder.sv through the stock OpenROAD flow on the
+ihp-sg13g2 platform (slang front end, a 150 um die with a 110 um core, fill
+cells only, metal fill, seed 1) at the slow and fast Liberty corners, times
+the routed netlist again at both with its extracted parasitics and the 5 %
+derate of flow/encoder.sdc, and prints the worst slacks, the violations and
+the power. The flow bench of `signoff/regflash.toml` runs it once.
+
+The comparator outputs are constrained to the window in which they change
+on the transistor converter. Scratch copies of the decision bench's deck
+(00:55 to 01:20, extracted slice) saved the CLK pin and T1 to T31, and the
+earliest and latest crossing of VDD/2 by any output after each rising CLK
+pin edge, clock buffer included, were:
+
+| corner | earliest | latest |
+|---|---|---|
+| tt | 0.867 ns | 1.573 ns |
+| ss_cold | 1.379 ns | 1.955 ns |
+| ff_hot | 0.609 ns | 1.124 ns |
+
+The late extremes at tt and ff_hot are short pulses on single outputs (t4,
+t5, t29) that change and come back. A slice changes t after one rising
+edge and the encoder takes it on the next, so setup is held against the
+latest change and hold against the earliest; the input delays are 2.06 ns
+(1.955 x 1.05) and 0.57 ns (0.609 x 0.95), because the derate does not
+reach an input delay. The script of that measurement was not kept.
+
+`signoff sim signoff/regflash.toml flow` (01:30) gives:
+
+| figure | value |
+|---|---|
+| setup slack, worst of slow and fast | 0.468 ns (t into the capture register) |
+| hold slack, worst of slow and fast | 0.117 ns (the reset synchroniser at the fast corner) |
+| routing, antenna and DRC violations | 0 |
+| global density rules of the kit's DRC deck | 13, left out of the row |
+| power at 400 MHz, typical Liberty, default activity 0.1 | 1146 uW |
+
+The Liberty corners (slow at 1.08 V and 125 C, fast at 1.32 V and -40 C)
+are not the transistor corners; the input delays cover all three transistor
+corners at both. One parasitic extraction from the platform's rule file
+serves both corners. The run takes 84 s of wall time and 148 CPU s.
+
