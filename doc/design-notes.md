@@ -1687,7 +1687,7 @@ the power. The flow bench of `signoff/regflash.toml` runs it once.
 
 The comparator outputs are constrained to the window in which they change
 on the transistor converter. Scratch copies of the decision bench's deck
-(00:55 to 01:20, extracted slice) saved the CLK pin and T1 to T31, and the
+(01:15 to 01:20, extracted slice) saved the CLK pin and T1 to T31, and the
 earliest and latest crossing of VDD/2 by any output after each rising CLK
 pin edge, clock buffer included, were:
 
