@@ -34,7 +34,7 @@ table::main {
             set channel [open $data w]
             puts $channel [join [lrange $lines 1 end] \n]
             close $channel
-            gnuplot "${style}set xlabel 'bin of 128'\nset ylabel 'dBFS'\nset yrange \[-80:5\]\nplot '$data' using 1:2 with impulses lw 2 notitle\n"
+            gnuplot "${style}set xlabel 'bin of 128'\nset ylabel 'dBFS'\nset yrange \[-80:5\]\nplot '$data' using 1:(-80):(0):(\$2 + 80) with vectors nohead lw 2 notitle\n"
         }
         dnl {
             set columns [table::load $input {comparator trip threshold}]

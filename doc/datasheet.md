@@ -112,7 +112,7 @@ extracted):
 
 ![Output spectrum of the converter on the 96.875 MHz sine at tt, extracted slice](spectrum_96875.png)
 
-`make sine` at 01:30: the converter with its encoder on the 96.875 MHz,
+`make sine` at 01:45: the converter with its encoder on the 96.875 MHz,
 -0.5 dBFS coherent sine, 128 samples, at tt on the extracted slice. The
 spectrum at 196.875 MHz belongs to the model, which is not built.
 
