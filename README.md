@@ -47,8 +47,10 @@ slice's extracted netlist (capacitance only, parallel fingers merged) in
 each position, with the bias generator, clock buffer and ladder ends from
 their schematics. The slice passes DRC, LVS and extraction in
 `signoff/slice.toml`, which ends SIGNOFF PASS. A clean-clone `.ci/run` of
-commit 3e913a8 at 00:55 gave the same figures (regflash SIGNOFF OPEN, slice
-SIGNOFF PASS) in 133.8 CPU minutes. The model does not exist yet.
+commit b152d73 at 01:35, with the encoder's logic and flow benches, gave the
+same figures (regflash SIGNOFF OPEN, both planted faults of regflash
+caught, slice SIGNOFF PASS) in 134.7 CPU minutes. The model does not exist
+yet.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|

@@ -1404,7 +1404,11 @@ clean-clone `.ci/run` of commit 00aa7fc at 18:33 took 7,242 CPU s of user
 time (121 minutes) in 19.0 minutes on 8 cores, with nothing else running,
 up from 94 CPU minutes. The evaluation chain revision's clean-clone run
 took 133.8 CPU minutes, measured bench by bench in the wall-time table
-above; the decision bench added about 11 minutes of it. The CPU table
+above; the decision bench added about 11 minutes of it. With the encoder's
+logic and flow benches, a clean-clone `.ci/run` of commit b152d73 at 01:35
+with an empty HOME took 8,083 CPU s of user and system time (134.7 CPU
+minutes) in 19.9 minutes on 8 cores: the flow bench took 98 s of wall time,
+the logic bench under 1 s, and the SPICE runs 8,383 s of wall time in all. The CPU table
 further up is of the first cut's schematic.
 
 ### Figures of the first and present decks
