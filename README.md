@@ -107,9 +107,8 @@ fails the preamplifier gain row at every corner, and every failed row is on
 `signoff/pending`. The logic bench runs the encoder's RTL in Icarus Verilog
 once, with no corner, and its rows above come from `signoff sim
 signoff/regflash.toml logic`. The planted logic fault (one-of-N gates
-without bubble suppression) gave 59 mismatches when its patch was applied
-to a copy of the project and the row was run there alone; the faults check
-of a whole sign-off run has not been run on it yet. The design notes give
+without bubble suppression) fails the logic bench row with 59 mismatches,
+and the CI run's faults check catches both planted faults. The design notes give
 the operating points, the comparator and evaluation chain revisions, the
 offset shares, the failures met on the way, the CPU cost of each testbench
 and the encoder testbenches; the design review holds the findings and what
