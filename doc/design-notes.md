@@ -1,14 +1,109 @@
 # regflash design notes
 
-These notes record the design choices of the first cut, the operating points
-behind them, every design failure with its cause and fix, the offset shares,
-the revision of the comparator, the revision of its evaluation chain that
-the project now keeps, the CPU cost of each testbench, and the slice
-layout. Figures name the run that made them.
-They come from schematic simulation (sg13_lv MOS and rppd from the kit,
-estimated wire loads) unless they say that they come from an extracted
-slice, as those of the slice layout section and of the revised comparator's
-sign-off runs do. Nothing here is from the model yet.
+The first part of these notes is the design as it stands, block by block,
+with the runs that show each operating point. The rest keeps the history in
+the order it happened: the first cut and its failures, the offset shares,
+the comparator revision, the evaluation chain revision, the CPU cost of each
+testbench, the slice layout and the encoder's testbenches and flow. Figures
+name the run that made them. They come from schematic simulation (sg13_lv
+MOS and rppd from the kit, estimated wire loads) unless they say that they
+come from an extracted slice, as those of the sign-off runs since the slice
+was drawn do. Nothing here is from the model yet.
+
+## The design as it stands
+
+Figures in this part come from `signoff sim signoff/regflash.toml BENCH
+--corner C` on the extracted slice of the evaluation chain revision (00:10
+to 01:45) unless they say otherwise, and are the same in the clean-clone CI
+run of commit b152d73.
+
+### Ladders and bank
+
+| item | value | run or reason |
+|---|---|---|
+| ladder segment | rppd 20 um by 1 um, about 16.5 ohm | the tap motion, finding R2 |
+| ladder current | 0.37 mA each from REFH (0.35 V) to REFL (0.15 V) | sine bench at tt |
+| REFL switches | 120u/0.13u NMOS, 6.6 ohm at tt | ladder gain error -2.6 % at tt, -2.9 % at ss_cold (trip bench) |
+| tap motion at mid-scale | 44.6 mV p-p at 96.875 MHz, 66.4 mV at 196.875 MHz | make nyquist at tt |
+| input and clock buses | fed at slice 16; 1 ohm and 1.5 ohm a slice | clock skew 7.4 to 7.8 ps, input 7.0 to 7.8 ps (decision bench) |
+
+### Preamplifier
+
+Two cross-connected PMOS pairs (20u/0.5u, four fingers) at an input common
+mode of 0.25 V drive NMOS diode loads (1.8u/0.5u) with bleeds (30u/2u
+against a 4u/2u reference fed through a replica of the pairs). The tails
+(80u/0.5u) copy the slice's bias diode (20u/0.5u) four to one. An equaliser
+(4u/0.13u) shorts the outputs from about 0.35 ns after the clock rises (0.8
+ns at ss_cold) until it falls, and two followers from VDD (2u/0.5u) stop a
+starved output about a threshold below its partner.
+
+| corner | ISLICE (bias bench) | tail current | gain at comparators 1, 16, 31 (preamp bench) | lowest load node on the 196.875 MHz sine (decision bench) |
+|---|---|---|---|---|
+| tt | 41.2 uA | about 165 uA | 3.21 | 0.125 V, 0.31 of its rest level |
+| ss_cold | 24.3 uA | about 97 uA | 3.54 | 0.076 V, 0.20 |
+| ff_hot | 63.3 uA | about 253 uA | 2.76 | 0.188 V, 0.47 |
+
+The -3 dB bandwidth on the drawn slice is 0.28, 0.21 and 0.35 GHz at tt,
+ss_cold and ff_hot (AC at comparator 16's trip point, three extracted
+slices, before the followers were added). It sets the amplitude at
+196.875 MHz, the overdrive row and the codes of the sine's extremes (rows
+that need preamplifier bandwidth, below).
+
+### Latch
+
+NMOS mirrors (3.6u/0.5u, twice the loads) copy the preamplifier's load
+currents through cascodes (1u/0.13u on PDB) into a cross-coupled pair of
+NMOS and PMOS devices (4u/0.3u) on a clocked tail (4u/0.13u). Reset gates
+(6u NMOS on CLKB and 9u PMOS on CLK, at 0.2 um) short the outputs while
+CLK is low. At the end of reset the outputs stand at most 90, 81 and 78 mV
+apart at tt, ss_cold and ff_hot under full overdrive (decision bench).
+
+### Post-amplifier and hold latch
+
+A self-biased amplifier (inputs 1.5u and 0.75u at 0.5 um, tails 6u and 3u)
+is reset to its own trip point while CLK is low, and drives a clocked
+inverter (three high, 2u a device) that is enabled by the clock delayed by
+one gate (HE, HEB, about 0.26 ns at ss_cold). The hold latch keeps each
+decision through the reset phase, and a NOR with PD drives T. From the bank
+clock edge to the hold node at mid-rail the chain takes at most 0.481,
+0.849 and 0.322 ns at tt, ss_cold and ff_hot (row evaluation_chain). The
+amplifier's bias window at ss_cold, 1.08 V, is 0.247 V (operating point of
+the first cut, same devices at L = 0.5 um).
+
+### Bias generator and clock buffer
+
+The beta-multiplier gives 41.2, 24.3 and 63.3 uA a slice at tt, ss_cold and
+ff_hot, starts on a 10 us supply ramp (start ratio 1) and settles in 2.28,
+2.62 and 2.01 ns after a kick (bias bench, schematic). The clock buffer
+holds the bank clock low in power-down and drives both clock lines from
+the bank's middle.
+
+### Converter
+
+| figure | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|
+| SNDR at 96.875 MHz | 30.92 dB | 30.31 dB | 30.90 dB | sine bench (tt), make nyquist |
+| SNDR at 196.875 MHz | 29.78 dB | 26.90 dB | 29.61 dB | make nyquist |
+| analog power | 21.66 mW | | | sine bench |
+| wake | 22.5 ns | 32.5 ns | 12.5 ns | wake bench |
+| start-up after the supply ramp | 0 ns | 27.5 ns | 0 ns | start-up bench |
+| power-down current | | | 6.62 uA | powerdown bench |
+| DNL from trip points | 0.030 LSB | 0.038 LSB | 0.030 LSB | trip bench |
+| offset sigma, four samples | 2.63 to 3.44 mV | | | mismatch bench |
+
+Of the 21.66 mW at tt the bank takes 18.96 mW (an estimated 14.6 mW of it
+in the preamplifiers and their bias), the clock buffer 2.29 mW, the bias generator
+0.26 mW and the references 0.15 mW (datasheet, power).
+
+### Encoder
+
+The encoder captures T on the rising edge that starts the next evaluation,
+suppresses single bubbles in its one-of-N gates and registers the code one
+clock later. Its self-checking testbench and reset test pass (logic bench),
+and the stock OpenROAD flow routes it with 0.468 ns of setup slack and
+0.117 ns of hold slack at the slow and fast corners with a 5 % derate
+(flow bench). T changes 0.61 to 1.96 ns after the CLK pin's rising edge
+over the three corners (encoder flow, below).
 
 ## Input common mode and pair polarity
 
