@@ -519,7 +519,8 @@ slice, named in the design notes (evaluation chain revision).
      - The CPU table in the notes is measured again bench by bench on the
        extracted slice. The new decision bench runs the bank alone for
        70 ns.
-     - CPU table in the notes, from the clean-clone CI run.
+     - CPU table in the notes, from the clean-clone CI run: 134.7 CPU
+       minutes with the decision, logic and flow benches.
    * - E8
      - At ss_cold the self-biased amplifier rests at a rail through reset
        and slews across the supply after a decision of the other sign, so

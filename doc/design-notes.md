@@ -1449,7 +1449,7 @@ that catches them.
 
 ### Wall time of each run in the last CI run
 
-`.ci/run` of commit 3e913a8 at 00:55 on a clean clone with an empty HOME
+`.ci/run` of commit b152d73 at 01:35 on a clean clone with an empty HOME
 ran the sign-off benches on 8 cores, each a single-thread ngspice on the
 extracted slice of the evaluation chain revision, so the wall seconds of a
 run (its command file written to its log's last write) bound its CPU
@@ -1457,23 +1457,27 @@ seconds from above:
 
 | bench | tt | ss_cold | ff_hot | sum |
 |---|---|---|---|---|
-| sine | 1073 | | | 1073 |
-| start-up | 747 | 762 | 747 | 2256 |
-| ramp | 578 | 534 | 562 | 1674 |
-| mismatch, four samples | 197, 209, 201, 210 | | | 817 |
-| decision (new, 70 ns of the bank) | 216 | 219 | 219 | 654 |
-| trip | 208 | 220 | 166 | 594 |
-| wake | 163 | 150 | 156 | 469 |
-| overdrive | 123 | 103 | 126 | 352 |
-| power-down | | | 216 | 216 |
-| bias | 43 | 54 | 41 | 138 |
-| preamp | 4 | 3 | 2 | 9 |
+| sine | 1065 | | | 1065 |
+| start-up | 737 | 751 | 737 | 2225 |
+| ramp | 605 | 544 | 578 | 1727 |
+| mismatch, four samples | 224, 230, 231, 226 | | | 911 |
+| decision (70 ns of the bank) | 208 | 204 | 202 | 614 |
+| trip | 223 | 234 | 187 | 644 |
+| wake | 166 | 155 | 163 | 484 |
+| overdrive | 111 | 97 | 111 | 319 |
+| power-down | | | 237 | 237 |
+| bias | 47 | 55 | 45 | 147 |
+| preamp | 4 | 3 | 3 | 10 |
+| flow (encoder, OpenROAD, 4 threads) | 98 | | | 98 |
+| logic (encoder, Icarus) | under 1 | | | 0 |
 
-They sum to 8,252 s (138 minutes) of wall time. The whole CI run took
-8,025 CPU s of user and system time (133.8 minutes) in 19.6 minutes, with
+They sum to 8,481 s (141 minutes) of wall time. The whole CI run took
+8,083 CPU s of user and system time (134.7 minutes) in 19.9 minutes, with
 the encoder build, the tests, the layout, the extraction, both sign-off
-runs and the planted faults, against the 150 CPU minutes of the budget.
-The start-up deck is the largest item, at 28 % of the runs.
+runs and the three planted faults, against the 150 CPU minutes of the
+budget. The start-up deck is the largest item, at 26 % of the runs. The
+run before it, of commit 3e913a8 without the logic and flow benches, took
+133.8 CPU minutes.
 
 ### One whole run
 
@@ -1498,12 +1502,9 @@ minutes that a 2-core machine allows. With the resized post-amplifier a
 clean-clone `.ci/run` of commit 00aa7fc at 18:33 took 7,242 CPU s of user
 time (121 minutes) in 19.0 minutes on 8 cores, with nothing else running,
 up from 94 CPU minutes. The evaluation chain revision's clean-clone run
-took 133.8 CPU minutes, measured bench by bench in the wall-time table
-above; the decision bench added about 11 minutes of it. With the encoder's
-logic and flow benches, a clean-clone `.ci/run` of commit b152d73 at 01:35
-with an empty HOME took 8,083 CPU s of user and system time (134.7 CPU
-minutes) in 19.9 minutes on 8 cores: the flow bench took 98 s of wall time,
-the logic bench under 1 s, and the SPICE runs 8,383 s of wall time in all. The CPU table
+took 133.8 CPU minutes, and with the encoder's logic and flow benches
+134.7 CPU minutes (commit b152d73), measured bench by bench in the
+wall-time table above; the decision bench added about 10 minutes of it. The CPU table
 further up is of the first cut's schematic.
 
 ### Figures of the first and present decks
