@@ -1477,7 +1477,11 @@ the encoder build, the tests, the layout, the extraction, both sign-off
 runs and the three planted faults, against the 150 CPU minutes of the
 budget. The start-up deck is the largest item, at 26 % of the runs. The
 run before it, of commit 3e913a8 without the logic and flow benches, took
-133.8 CPU minutes.
+133.8 CPU minutes, and a clean-clone run of commit 41f6cf7 (documents only
+changed) at 02:03 took 8,687 CPU s (144.8 minutes) in 20.8 minutes with
+the same benches, so the same work varies by about 8 % between runs and
+leaves little of the 150 CPU minutes for the model's block runs. The
+start-up and ramp decks, 47 % of the runs, are the first to make cheaper.
 
 ### One whole run
 
