@@ -47,14 +47,12 @@ puts $out ".control"
 # The slice is simulated from its extracted netlist, whose inner nets carry
 # the schematic path with underscores.
 set saves {v(inp) v(inn) v(vdd)}
-foreach k {1 16 31} {
-    lappend saves v(xadc.xbank.in$k) v(xadc.xbank.inn$k)
-}
 set lets {}
 set columns {vin vdd}
 for {set k 1} {$k <= $slices} {incr k} {
     set slice xadc.xbank.xs$k
-    set nets [list clk$k v(xadc.xbank.clk$k) \
+    set nets [list in$k "v(xadc.xbank.in$k) - v(xadc.xbank.inn$k)" \
+        clk$k v(xadc.xbank.clk$k) \
         ref$k "v(xadc.xbank.p$k) - v(xadc.xbank.n[expr {32 - $k}])" \
         pop$k v($slice.xcmp_pop) pon$k v($slice.xcmp_pon) \
         lop$k v($slice.xcmp_lop) lon$k v($slice.xcmp_lon) \
