@@ -73,6 +73,7 @@ table::main {
         -amplitude {positive 0.18881}
         -phase {real 334}
         -before {positive 20e-12}
+        -latch {positive 0.3e-9}
     }] path options
     dict with options {}
     set count ${-count}
@@ -189,11 +190,18 @@ table::main {
             lappend highs [expr {$fall - $rise}]
             lappend lows [expr {$rise - $released}]
 
-            # Tracking window samples of the input less the threshold
+            # Tracking window samples of the input less the threshold, and
+            # those of the first -latch seconds after the edge
             set window {}
+            set after {}
             set i [expr {int(ceil(($released - [lindex $times 0]) / $step))}]
-            while {[lindex $times $i] <= $rise} {
-                lappend window [expr {[lindex $input $i] - [lindex $reference $i]}]
+            while {$i < [llength $times] && [lindex $times $i] <= $rise + ${-latch}} {
+                set x [expr {[lindex $input $i] - [lindex $reference $i]}]
+                if {[lindex $times $i] <= $rise} {
+                    lappend window $x
+                } else {
+                    lappend after $x
+                }
                 incr i
             }
             set output [expr {[table::interpolate $times $pop $rise] - [table::interpolate $times $pon $rise]}]
@@ -216,7 +224,7 @@ table::main {
                 }
                 incr i
             }
-            lappend evaluations [list $k $rise $output $decided $settled $window]
+            lappend evaluations [list $k $rise $output $decided $settled $window $after $fall]
         }
         if {[llength $highs] < 2} {
             error "$path: comparator $k has fewer than 2 whole clock cycles after $from s"
@@ -257,35 +265,62 @@ table::main {
 
     # A coarse grid of time constant and clamp, then two finer ones around
     # the best point, with no residual state.
-    set taus [lmap i [lsearch -all [lrepeat 14 x] x] {expr {0.1e-9 * 1.2 ** $i}}]
-    set saturations [lmap i [lsearch -all [lrepeat 12 x] x] {expr {0.005 * 1.3 ** $i}}]
+    set taus [lmap i [lsearch -all [lrepeat 18 x] x] {expr {0.1e-9 * 1.2 ** $i}}]
+    set saturations [lmap i [lsearch -all [lrepeat 15 x] x] {expr {0.005 * 1.3 ** $i}}]
     lassign [fit $taus $saturations 0.0] error tau saturation gain
     foreach spread {0.1 0.04} {
         set factors [list [expr {1 - 2 * $spread}] [expr {1 - $spread}] 1.0 [expr {1 + $spread}] [expr {1 + 2 * $spread}]]
         lassign [fit [scaled $tau $factors] [scaled $saturation $factors] 0.0] error tau saturation gain
     }
-    set best [list $error 0.0]
-    foreach residual {0.05 0.1 0.15 0.2 0.3 0.4 0.5} {
-        lassign [fit [list $tau] [list $saturation] $residual] error
-        if {$error < [lindex $best 0]} {
-            set best [list $error $residual]
-        }
-    }
-    set residual [lindex $best 1]
 
-    # Latch decisions that the fitted preamplifier gets right
-    set states {}
-    dict for {k windows} $byComparator {
-        lappend states {*}[preamp_states $windows $step $tau $saturation $residual]
+    # EQUALISER
+    # What the equaliser leaves of a full swing: the output as the clock
+    # falls against the output at the rising edge before it, over the
+    # evaluations within 20 % of the largest output.
+    set cross 0.0
+    set power 0.0
+    foreach evaluation $evaluations {
+        lassign $evaluation k rise output decided settled window after fall
+        if {abs($output) < 0.8 * $largest} continue
+        set left [expr {[table::interpolate $times [dict get $columns pop$k] $fall] - [table::interpolate $times [dict get $columns pon$k] $fall]}]
+        set cross [expr {$cross + $left * $output}]
+        set power [expr {$power + $output * $output}]
     }
-    set judged 0
-    set agreed 0
-    foreach evaluation $evaluations z $states {
-        set decided [lindex $evaluation 3]
-        if {$decided eq ""} continue
-        incr judged
-        if {($z > 0) == $decided} {incr agreed}
+    set residual [expr {$power > 0 ? max(0.0, $cross / $power) : 0.0}]
+
+    # LATCH APERTURE
+    # The latch goes on weighing the preamplifier for a while after the
+    # clock edge, longer where it regenerates slowly. The decision instant
+    # is the delay after the edge, in 10 ps steps, at the middle of the
+    # longest run with the fewest latch decisions against the fitted
+    # preamplifier's sign.
+    set counts {}
+    set apertures {}
+    for {set aperture 0.0} {$aperture <= ${-latch} + 1e-15} {set aperture [expr {$aperture + 10e-12}]} {
+        set extra [expr {int(round($aperture / $step))}]
+        set lengthened [dict create]
+        foreach evaluation $evaluations {
+            lassign $evaluation k rise output decided settled window after
+            dict lappend lengthened $k [concat $window [lrange $after 0 $extra-1]]
+        }
+        set states {}
+        dict for {k windows} $lengthened {
+            lappend states {*}[preamp_states $windows $step $tau $saturation $residual]
+        }
+        set wrong 0
+        foreach evaluation $evaluations z $states {
+            set decided [lindex $evaluation 3]
+            if {$decided ne "" && ($z > 0) != $decided} {incr wrong}
+        }
+        lappend counts $wrong
+        lappend apertures $aperture
     }
+    set latchAperture [expr {[table::longest_minimum $counts] * 10e-12}]
+    set judged [llength [lmap evaluation $evaluations {
+        if {[lindex $evaluation 3] eq ""} continue
+        set evaluation
+    }]]
+    set agreed [expr {$judged - [tcl::mathfunc::min {*}$counts]}]
 
     # DECISION DELAY
     # Clock edge to the hold node at mid-rail against the preamplifier
@@ -323,13 +358,17 @@ table::main {
     puts $channel [format "tau %.6g" $tau]
     puts $channel [format "saturation %.6g" $saturation]
     puts $channel [format "residual %.6g" $residual]
-    puts $channel [format "regen_base %.6g" $regenBase]
+    puts $channel [format "regen_base %.6g" [expr {$regenBase - $latchAperture}]]
     puts $channel [format "regen_tau %.6g" $regenTau]
-    puts $channel [format "# preamplifier gain %.4g, %d evaluations" $gain [llength $evaluations]]
+    puts $channel [format "# preamplifier gain %.4g, %d evaluations, latch aperture %.3g s after the clock edge" \
+        $gain [llength $evaluations] $latchAperture]
+    puts $channel "# The clock, window and deadline of each comparator, and regen_base, are"
+    puts $channel "# taken from the decision instant, the latch aperture after the edge."
     for {set k 1} {$k <= $count} {incr k} {
         lassign [lindex $slices $k-1] inputGain inputDelay motion clock low high
         puts $channel [format "comparator %d offset %.6g motion %.6g clock %.6g input_gain %.6g input_delay %.6g window %.6g deadline %.6g" \
-            $k [lindex $offsets $k-1] $motion $clock $inputGain $inputDelay $low $high]
+            $k [lindex $offsets $k-1] $motion [expr {$clock + $latchAperture}] $inputGain $inputDelay \
+            [expr {$low + $latchAperture}] [expr {$high - $latchAperture}]]
     }
     close $channel
 
@@ -338,6 +377,7 @@ table::main {
         model_preamp_gain [format %.2f $gain] \
         model_residual [format %.2f $residual] \
         model_decisions_agreed [format %.4f [expr {double($agreed) / $judged}]] \
+        model_latch_aperture_ps [format %.0f [expr {$latchAperture * 1e12}]] \
         model_regen_base_ns [format %.3f [expr {$regenBase * 1e9}]] \
         model_regen_tau_ps [format %.1f [expr {$regenTau * 1e12}]]]
 }
