@@ -64,10 +64,11 @@ nyquist: all extracted
 # MAIN JOB AND PLOTS
 # The converter on the coherent 96.875 MHz sine at tt: prints SNDR, SFDR and
 # the codes, and draws the output spectrum. The plots of the datasheet come
-# from the trip bench at tt and the wake bench at ss_cold. gnuplot draws
-# them; neither target is part of check. signoff sim exits 1 when any row of
-# the bench misses (the sine's own code row does), so its status is not
-# taken; a run that leaves no record fails at the next step.
+# from the trip bench at tt, the wake bench at ss_cold and the model bench
+# at tt. gnuplot draws them; neither target is part of check. signoff sim
+# exits 1 when any row of the bench misses (the sine's own code row does),
+# so its status is not taken; a run that leaves no record fails at the next
+# step.
 SINE_DIR := build/sine
 PLOT_DIR := build/plots
 
@@ -82,6 +83,10 @@ plots: all extracted
 	signoff sim signoff/regflash.toml wake --corner ss_cold --out $(PLOT_DIR)/wake || true
 	tclsh tools/plot.tcl dnl $(PLOT_DIR)/trip/spec/trip/tt/trips.txt "DNL and INL from trip points, end-point LSB, tt, extracted slice" doc/dnl_inl.png
 	tclsh tools/plot.tcl wake $(PLOT_DIR)/wake/spec/wake/ss_cold/samples.txt "wake from power-down, three-quarter scale, ss_cold" doc/wake.png
+	signoff sim signoff/regflash.toml model --corner tt --out $(PLOT_DIR)/model || true
+	tclsh scripts/sndr.tcl $(PLOT_DIR)/model/spec/model/tt/model/nyquist.txt -skip 4 -samples 128 -bin 63 -amplitude 15.104 \
+	  -spectrum $(PLOT_DIR)/model_spectrum.txt
+	tclsh tools/plot.tcl spectrum $(PLOT_DIR)/model_spectrum.txt "196.875 MHz, -0.5 dBFS, tt, real-number model" doc/spectrum_196875_model.png
 
 # OFFSET SHARES
 # Mismatch runs with one device group mismatched at a time, and the trip
