@@ -6,7 +6,10 @@ ENCODER_LIB := $(ENCODER_DIR)/encoder.so
 COSIM_DIR := build/test-cosim
 ICARUS_DIR := build/icarus
 LOGIC_DIR := build/logic
-ENCODER_BENCHES := tests/cases/encoder_tb.sv tests/cases/encoder_reset_tb.sv
+MODEL_SOURCES := model/regflash_params.sv model/input_network.sv model/ladder.sv model/comparator.sv model/regflash_model.sv
+LOGIC_PARAMS := tests/cases/model_ideal.params
+ENCODER_TB := $(MODEL_SOURCES) tests/cases/encoder_tb.sv rtl/encoder.sv
+ENCODER_RESET_TB := tests/cases/encoder_reset_tb.sv rtl/encoder.sv
 
 # Port lists that bench/encoder.inc is written for
 INPUT_PORTS := clk[0:0] pd[0:0] t[30:0]
@@ -139,27 +142,31 @@ $(ENCODER_LIB): $(ENCODER_RTL)
 	mv $(ENCODER_DIR)/.so $@
 
 # ICARUS COMPILE CHECK
-# The testbenches come ahead of the RTL, which has no timescale of its own
-# and inherits theirs, so that warning alone is turned off for them.
+# The model and the testbenches come ahead of the RTL, which has no
+# timescale of its own and inherits theirs, so that warning alone is turned
+# off for them.
+icarus_check = iverilog -g2012 -Wall -Wno-timescale -o $(ICARUS_DIR)/$(1).vvp $(2) 2> $(ICARUS_DIR)/iverilog.log \
+	  || { cat $(ICARUS_DIR)/iverilog.log; exit 1; }; \
+	  if [ -s $(ICARUS_DIR)/iverilog.log ]; then cat $(ICARUS_DIR)/iverilog.log; exit 1; fi
+
 test-icarus:
 	mkdir -p $(ICARUS_DIR)
 	iverilog -g2012 -Wall -o $(ICARUS_DIR)/encoder.vvp rtl/encoder.sv 2> $(ICARUS_DIR)/iverilog.log \
 	  || { cat $(ICARUS_DIR)/iverilog.log; exit 1; }
 	@if [ -s $(ICARUS_DIR)/iverilog.log ]; then cat $(ICARUS_DIR)/iverilog.log; exit 1; fi
-	for bench in $(ENCODER_BENCHES); do \
-	  iverilog -g2012 -Wall -Wno-timescale -o $(ICARUS_DIR)/$$(basename $$bench .sv).vvp $$bench rtl/encoder.sv \
-	    2> $(ICARUS_DIR)/iverilog.log || { cat $(ICARUS_DIR)/iverilog.log; exit 1; }; \
-	  if [ -s $(ICARUS_DIR)/iverilog.log ]; then cat $(ICARUS_DIR)/iverilog.log; exit 1; fi; \
-	done
+	$(call icarus_check,encoder_tb,$(ENCODER_TB))
+	$(call icarus_check,encoder_reset_tb,$(ENCODER_RESET_TB))
 
 # ENCODER TESTBENCHES
-# The self-checking testbench and the reset test print their figures, which
-# the logic bench of signoff/regflash.toml judges from its own folder.
+# The self-checking testbench runs the encoder behind the model's
+# comparators on the ideal params, and the reset test drives it alone. Both
+# print their figures, which the logic bench of signoff/regflash.toml judges
+# from its own folder.
 logic:
 	mkdir -p $(LOGIC_DIR)
-	iverilog -g2012 -o $(LOGIC_DIR)/encoder_tb.vvp tests/cases/encoder_tb.sv rtl/encoder.sv
-	vvp -n $(LOGIC_DIR)/encoder_tb.vvp
-	iverilog -g2012 -o $(LOGIC_DIR)/encoder_reset_tb.vvp tests/cases/encoder_reset_tb.sv rtl/encoder.sv
+	iverilog -g2012 -o $(LOGIC_DIR)/encoder_tb.vvp $(ENCODER_TB)
+	vvp -n $(LOGIC_DIR)/encoder_tb.vvp +params=$(LOGIC_PARAMS)
+	iverilog -g2012 -o $(LOGIC_DIR)/encoder_reset_tb.vvp $(ENCODER_RESET_TB)
 	vvp -n $(LOGIC_DIR)/encoder_reset_tb.vvp
 
 # D_COSIM CONNECTION WALK

@@ -1735,9 +1735,12 @@ We took the timing from the RTL:
 
 - A thermometer that changes after rising edge n is captured at edge n+1
   and reaches the code at edge n+2, one clock after the capture edge and
-  two after the sample's own edge. The self-checking testbench reads the
-  code 2.3 ns after each edge. With its latency set to one or to three
-  edges in scratch copies it reported 346 and 347 mismatches.
+  two after the sample's own edge. Behind the comparators the code follows
+  its sample by three clocks, as on the transistor benches, so the
+  self-checking testbench reads it at the multiples of the period, three
+  rows after the sample. With the latency set to two or to four rows in
+  scratch copies it reported 245 mismatches each, and with PD released one
+  period early or late it reported 1.
 - PD resets the synchroniser, the capture register and the output register
   asynchronously, so the code reads 0 from the assertion on. After a
   release between edges n and n+1, the internal reset ends after edge n+2,
@@ -1750,18 +1753,36 @@ We took the timing from the RTL:
   A zero two places below the top one fires two one-of-N lines, and such
   wider bubbles are not tested.
 
-The self-checking testbench drives t as an ideal quantiser of a real input
-(LSB 12.5 mV), in place of the real-number model that is still to come, and
-compares each code with the ideal code of its sample:
+The self-checking testbench runs the encoder inside the real-number model
+(model/regflash_model.sv) with the ideal params of
+tests/cases/model_ideal.params, which `make logic` passes as `+params=`, so
+t comes from the model's 31 comparators. Each code is compared with the
+ideal code (LSB 12.5 mV) of the model's input at the clock edge of its
+sample.
+
+The ideal model's preamplifier reads its input within the last integration
+step before the edge, 100 ps at most. The bench requires every sample to
+give one code, at least 0.005 LSB from a threshold, at every 20 ps source
+point of that aperture, and stops on a sample that does not. The ideal code
+is then exact wherever the model places its sampling instant. Because of
+this rule the sines run one cycle a record. At full scale that input moves
+at most 0.03 LSB in 100 ps, against 1.2 LSB for the 31-cycle sine of the
+transistor benches, and the phases were chosen for the clearance.
+
+Bubbles are forced onto the model's t bus, one comparator output flipped,
+from the multiple of the period before the capture edge to the one after it.
+The expected code is the ideal code of the input with the encoder's bubble
+rule applied.
 
 | record | samples | input |
 |---|---|---|
-| power-down | 5 | random levels while PD is held and the synchroniser runs, so the code must read 0 |
-| ramp | 280 | -17.5 to +17.5 LSB in steps of 1/8 LSB, halfway between grid points |
-| sine | 128 | 31 cycles in 128 samples at -0.5 dBFS |
-| overrange sine | 128 | the same at +1 dBFS, clipped |
-| bubble below the top one | 30 | top one at t[1] to t[30] |
-| bubble above the top one | 29 | top one at t[0] to t[28] |
+| power-down | 5 | random mid-code levels while PD is held and the synchroniser runs, so the code must read 0 |
+| sine | 128 | one cycle at -0.5 dBFS, phase 70 degrees, first code 30 |
+| overrange sine | 128 | one cycle at +1 dBFS, phase 43 degrees, clipped |
+| rising ramp | 280 | -17.5 to +17.5 LSB in steps of 1/8 LSB, halfway between grid points |
+| falling ramp | 280 | the same from +17.5 to -17.5 LSB |
+| bubble below the top one | 30 | top one at t[1] to t[30], the bit below it cleared |
+| bubble above the top one | 29 | top one at t[0] to t[28], the bit two above it set |
 
 The reset test asserts and releases PD at twelve phases of the clock, from
 the rising edge itself to 1 ps before the next one, with each phase used
@@ -1772,13 +1793,15 @@ and at each change.
 
 | figure | value |
 |---|---|
-| failures (logic_bench) | 0 of 602 checked cycles |
+| failures (logic_bench) | 0 of 882 checked rows |
 | reset_unknowns (logic_reset) | 0 in 7,257 samples |
 | failures with the planted fault (one-of-N without bubble suppression) | 59, every bubble sample and nothing else |
 
 In scratch copies of the RTL, the output register without its asynchronous
 reset and the synchroniser without PD each gave 130 unknown bits in the
 reset test.
+
+`make logic` takes about 3.6 CPU s, 3.1 s of it in the model's run.
 
 ## Encoder flow
 
