@@ -102,10 +102,16 @@ test params-motion {tap motion as a multiple of the input's slope} -body {
     format %.0f [expr {[dict get [dict get $values comparator3] motion] * 1e12}]
 } -result 50
 
+# The latch here decides on the state at the edge, so its aperture is a few
+# samples at most, and the clock, window and deadline are taken from it.
 test params-clock {clock arrival, tracking window and deadline} -body {
     set slice [dict get $values comparator1]
-    lmap name {clock window deadline} {format %.2f [expr {[dict get $slice $name] * 1e9}]}
-} -result {0.30 1.30 1.20}
+    set aperture [expr {[dict get $figures model_latch_aperture_ps] * 1e-3}]
+    list [expr {$aperture <= 0.03}] \
+        [format %.2f [expr {[dict get $slice clock] * 1e9 - $aperture}]] \
+        [format %.2f [expr {[dict get $slice window] * 1e9 - $aperture}]] \
+        [format %.2f [expr {[dict get $slice deadline] * 1e9 + $aperture}]]
+} -result {1 0.30 1.30 1.20}
 
 # The clock edges and the hold node's steps fall between samples, so times
 # read from them are known to about 5 ps, and the regeneration slope, taken
