@@ -1846,3 +1846,132 @@ are not the transistor corners; the input delays cover all three transistor
 corners at both. One parasitic extraction from the platform's rule file
 serves both corners. The run takes 84 s of wall time and 148 CPU s.
 
+
+## Real-number model
+
+The model in model/ is a timed real-number SystemVerilog description of
+the converter, run in Icarus Verilog:
+
+- The input network gives each slice input_gain times the source, input_delay
+  late, read from a 20 ps history of the source with linear interpolation.
+- The ladders give threshold k as (1 + gain_error)(k - 16) LSB plus motion_k
+  times the slope of that slice's input, so the tap motion acts as a delay
+  that depends on the tap.
+- Each comparator has its own offset, clock arrival, tracking window and
+  deadline. Its preamplifier is released by the equaliser window seconds
+  before its clock edge, from residual times the last edge's state, and
+  follows dz/dt = (x - z)/tau on x = input - threshold - offset, clamped
+  at +-saturation, in steps of at most 100 ps. So the decision weighs the
+  input over the tracking window through the truncated kernel of finding
+  E1, not through a single pole. The latch decides sign(z) and takes
+  regen_base + regen_tau ln(LSB/|z|). A decision slower than the deadline
+  never reaches the hold latch, which keeps the previous one through the
+  reset phase.
+- The encoder is rtl/encoder.sv itself, on the nominal 400 MHz clock.
+
+scripts/model.tcl compiles the model once and runs four records: 63 cycles
+in 128 samples (196.875 MHz) and 31 cycles in 128 samples (96.875 MHz),
+both at -0.5 dBFS and 17 degrees as on the transistor benches and both
+through scripts/sndr.tcl; 2017 cycles in 4096 samples, whose spectrum comes
+from tcllib's math::fourier; and a ramp from -16.5 to +16.5 LSB in steps of
+1/32 LSB for end-point DNL and INL. The four records take about 20 CPU s.
+
+### Block runs and the fit
+
+The model bench (scripts/model_bench.tcl, a command bench on the extracted
+slice) writes two decks on the corner's header and netlist and runs them:
+the trip deck, and the bank without its encoder on the 196.875 MHz sine
+for 70 ns (bench/decision.sp, which now also saves every slice's input).
+scripts/decision.tcl reads the same bank run for the decision, evaluation
+chain, clock skew and load floor rows, so the former decision bench is
+gone. scripts/model_params.tcl then fits the model's parameters:
+
+| parameter | taken from |
+|---|---|
+| gain_error, offset | a line through the 31 trip points, and each point's distance from it |
+| input_gain, input_delay | each slice input projected on the source sine after 15 ns |
+| motion | each tap difference projected on its slice input's slope |
+| clock, window, deadline | each slice's clock crossings of VDD/2: arrival after the source edge, low time and high time |
+| tau, saturation, gain | least squares of the model's states against the preamplifier outputs at every clock edge, over a grid of tau and clamp |
+| residual | the preamplifier output as the clock falls over the output at the edge before, on swings within 20 % of the largest |
+| latch aperture | the delay after the edge at which the fitted states disagree least with the latch's decisions; clock, window, deadline and regen_base are taken from that instant |
+| regen_base, regen_tau | a line through the hold node's crossing time against ln(LSB x gain / output) over the decisions that moved the hold |
+
+tests/model_params.test checks every fit on a synthetic bank record with
+known parameters.
+
+`signoff sim signoff/regflash.toml model --corner C` (03:30 to 03:50,
+extracted slice):
+
+| fitted | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| tau | 0.736 ns | 1.775 ns | 0.475 ns |
+| preamplifier gain at the edge | 3.37 | 6.48 | 2.26 |
+| residual | 0 | 0.10 | 0.01 |
+| latch aperture | 5 ps | 5 ps | 0 ps |
+| regen_base, regen_tau | 0.445 ns, 21.3 ps | 0.745 ns, 29.0 ps | 0.329 ns, 27.9 ps |
+| latch decisions that the fitted preamplifier gets right | 99.4 % | 98.4 % | 99.7 % |
+| motion, comparator 16 and 1 | 94 ps, 14 ps | | |
+| clock arrival after the source edge, slice 16 and 1 | 361 ps, 369 ps | | |
+
+The tap motion of 94 ps at mid-scale is the 66 mV peak-to-peak of make
+nyquist at the 196.875 MHz zero-crossing slope. The fit is not unique: the
+time constant trades against the clamp and the gain, so at ss_cold a long
+time constant with a small clamp fits best, and the gain at the edge is not
+the DC gain of the preamp bench.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| sndr_nyquist_db, 196.875 MHz (model_sndr_nyquist) | 28.83 dB | 28.51 dB | 28.85 dB |
+| sndr_db, 96.875 MHz (model_sndr_typical at tt) | 30.69 dB | 29.88 dB | 30.92 dB |
+| sndr_long_db, sfdr_long_db, 2017 of 4096 | 29.01, 33.54 dB | 28.28, 32.79 dB | 28.63, 33.60 dB |
+| dnl_max_lsb, inl_max_lsb | 0, 0 | 0.028, 0.038 | 0.029, 0.021 |
+| CPU of the bench (trip, bank, fit, model) | 466 s | 467 s | 437 s |
+
+Without mismatch every offset is the same 0.24 mV at tt, so the DNL and INL
+are zero there. The model_mismatch bench runs the trip deck with the
+sample's mismatch and a 35 ns bank run for the rest, and runs the two
+128-sample records. Its first two samples (`--samples 2`, 03:42) give
+27.02 and 27.35 dB at 196.875 MHz against the stretch row's 29 dB, as the
+plan's estimate of 1.8 dB lost to 3 mV of offset sigma predicts.
+
+### Agreement with the transistors
+
+The six whole-converter sine runs of make nyquist (00:10) against the model
+at the same corner:
+
+| corner | 96.875 MHz, transistors | model | difference | 196.875 MHz, transistors | model | difference |
+|---|---|---|---|---|---|---|
+| tt | 30.92 dB | 30.69 dB | -0.23 dB | 29.78 dB | 28.83 dB | -0.95 dB |
+| ss_cold | 30.31 dB | 29.88 dB | -0.43 dB | 26.90 dB | 28.51 dB | +1.61 dB |
+| ff_hot | 30.90 dB | 30.92 dB | +0.02 dB | 29.61 dB | 28.85 dB | -0.76 dB |
+
+The goal model_agreement_db is 0.23 dB. Five of the six differences are
+within 1.5 dB. At ss_cold and 196.875 MHz the model is 1.61 dB above the
+transistors, so the model row, which it meets there, is not taken as met
+(open items). Both reach codes 2 or 3 to 28 on that record. The transistor
+record never gives code 2 and has code 3 thirteen times, where the model has
+code 2 nine times, so the transistors' comparator 3 misses the bottom peaks
+that the model's catches. Three additions were tried for the effect:
+
+- A latch aperture after the clock edge (kept). In the ss_cold bank run
+  comparator 3 decided high three times with its preamplifier output a mV
+  below zero at the edge and the input rising 35 mV above its threshold,
+  so the latch went on weighing the preamplifier after the edge. The fitted
+  aperture is 5 ps and the 196.875 MHz figure moved from 28.77 to 28.69 dB.
+- The equaliser's residual (kept). In the ss_cold bank run comparator 29's
+  output stayed near -0.5 V through the high phase after a full swing and
+  was pulled in only in its last 0.2 ns. Over the full swings the equaliser
+  leaves 0.10 of the output as the clock falls at ss_cold, 0.01 at ff_hot
+  and none at tt (model bench).
+  A residual fitted by least squares came out zero at every corner, so the
+  kept one is measured on the full swings. Scratch model runs of the fit of
+  that time with 0.08 and 0.15 gave 28.97 and 27.69 dB.
+- A slew limit on the preamplifier state (dropped). A grid of slew rates
+  halved the fit's squared error at tt and ss_cold (100 and 70 mV/ns,
+  input-referred) but moved the ss_cold figure to 29.64 dB, away from the
+  transistors, and tt and ff_hot to 28.88 and 28.50 dB.
+
+The transistors' loss at ss_cold is large-signal: a preamplifier load node
+that collapses under a full swing and recovers in nanoseconds (finding E1,
+the overdrive row, 30 of 30 peaks missed). The model has no state for it.
