@@ -14,9 +14,11 @@ netlist in all 31 positions with the bias generator, clock buffer and
 ladder ends from their schematics; "schematic" means the slice's
 schematic. The encoder's logic rows come from its RTL in Icarus Verilog and
 its flow rows from the routed netlist of the stock OpenROAD flow
-(`signoff sim signoff/regflash.toml logic` and `flow`, 01:30). The
-real-number model does not exist yet, so no figure here comes from the
-model.
+(`signoff sim signoff/regflash.toml logic` at 03:57 and `flow` at 01:30).
+"Model" means the timed real-number model in Icarus Verilog, with its
+parameters fitted at the same corner from two block runs of the extracted
+slice (the trip deck and the bank on the 196.875 MHz sine), in the model
+bench (`signoff sim signoff/regflash.toml model`, 03:30 to 03:50).
 
 ## Block diagram
 
@@ -79,9 +81,11 @@ unless the row says otherwise.
 | bias start on a 10 us ramp (schematic) | 0.99 | 1 | 1 | 1 | met |
 | bias loop settling after a kick (schematic) | 10 ns | 2.28 | 2.62 | 2.01 | met |
 | SNDR at 196.875 MHz, transistors (make nyquist) | 28 dB | 29.78 | 26.90 | 29.61 | missed at ss_cold |
-| SNDR at 196.875 MHz, worst corner (model) | 28 dB | | | | model not built |
-| model agreement at 96.875 MHz | 1.5 dB | | | | model not built |
-| encoder testbench mismatches against an ideal quantiser (logic, RTL in Icarus, no corner) | 0 | 0 | | | met |
+| SNDR at 196.875 MHz, 128 samples (model) | 28 dB | 28.83 | 28.51 | 28.85 | met by the model; not taken as met at ss_cold, where the transistors give 26.90 |
+| SNDR at 96.875 MHz on the transistor record's conditions (model, stretch) | 28 dB | 30.69 | 29.88 | 30.92 | met |
+| model agreement with the transistor sine at 96.875 MHz, tt | 1.5 dB | 0.23 | | | met |
+| SNDR near Nyquist with mismatch offsets, 4 samples (model, stretch) | 29 dB | 27.02, 27.35 (samples 1, 2) | | | missed |
+| encoder testbench mismatches, model-driven, against the ideal code (logic, RTL and model in Icarus, no corner) | 0 | 0 | | | met |
 | unknown output bits in the encoder's reset test (logic, RTL in Icarus, no corner) | 0 | 0 | | | met |
 | encoder setup slack, routed, slow and fast Liberty, 5 % derate (flow) | 0 ns | 0.468 | | | met |
 | encoder hold slack, routed, slow and fast Liberty, 5 % derate (flow) | 0 ns | 0.117 | | | met |
@@ -108,13 +112,29 @@ extracted):
 | ss_cold | 30.31 / 39.6 dB | 26.90 / 31.3 dB | 12.40 LSB |
 | ff_hot | 30.90 / 40.5 dB | 29.61 / 36.0 dB | 13.70 LSB |
 
+The model on the same records and a long one (model bench, 03:30 to 03:50):
+
+| corner | 96.875 MHz SNDR / SFDR | 196.875 MHz SNDR / SFDR | 2017 of 4096 samples SNDR / SFDR | DNL / INL, slow ramp |
+|---|---|---|---|---|
+| tt | 30.69 / 38.5 dB | 28.83 / 33.2 dB | 29.01 / 33.5 dB | 0 / 0 LSB |
+| ss_cold | 29.88 / 36.1 dB | 28.51 / 33.7 dB | 28.28 / 32.8 dB | 0.028 / 0.038 LSB |
+| ff_hot | 30.92 / 38.7 dB | 28.85 / 34.3 dB | 28.63 / 33.6 dB | 0.029 / 0.021 LSB |
+
+The model's DNL and INL carry the trip points without mismatch; those
+under mismatch are the mismatch bench's.
+
 ## Plots
 
 ![Output spectrum of the converter on the 96.875 MHz sine at tt, extracted slice](spectrum_96875.png)
 
 `make sine` at 01:45: the converter with its encoder on the 96.875 MHz,
--0.5 dBFS coherent sine, 128 samples, at tt on the extracted slice. The
-spectrum at 196.875 MHz belongs to the model, which is not built.
+-0.5 dBFS coherent sine, 128 samples, at tt on the extracted slice.
+
+![Output spectrum of the model on the 196.875 MHz sine at tt](spectrum_196875_model.png)
+
+`make plots`: the model bench at tt, the 63-cycle record of 128 samples at
+-0.5 dBFS, with its parameters fitted from the extracted slice's block
+runs.
 
 ![DNL and INL from the trip points at tt, extracted slice](dnl_inl.png)
 
@@ -197,8 +217,10 @@ falls by 3 LSB while the preamplifier's bias settles, and returns at
 - The preamplifier load node falls below half its rest level under full
   overdrive at every corner, and the end comparators miss overdrive peaks.
 - The wake stretch of 25 ns misses at ss_cold (32.5 ns).
-- The real-number model is not built, so the model rows and the
-  agreement goal have no figure.
+- The model meets its 196.875 MHz row at every corner, but at ss_cold it
+  is 1.61 dB above the transistors, so the row is not taken as met there.
+  With the offsets of mismatch samples it gives about 27 dB against the
+  29 dB stretch row.
 - The routed encoder misses 13 global density rules of the kit's DRC deck
   on its own 150 um die; they are left out of its violation row and are
   judged on the chip.
