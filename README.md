@@ -41,16 +41,15 @@ section II.
 ## Results
 
 The figures below come from `signoff sim signoff/regflash.toml BENCH
---corner C`, one bench at one corner, run between 00:10 and 01:30 on the
+--corner C`, one bench at one corner, run between 00:10 and 03:57 on the
 slice of the evaluation chain revision: every bench simulates the drawn
 slice's extracted netlist (capacitance only, parallel fingers merged) in
 each position, with the bias generator, clock buffer and ladder ends from
 their schematics. The slice passes DRC, LVS and extraction in
-`signoff/slice.toml`, which ends SIGNOFF PASS. A clean-clone `.ci/run` of
-commit b152d73 at 01:35, with the encoder's logic and flow benches, gave the
-same figures (regflash SIGNOFF OPEN, both planted faults of regflash
-caught, slice SIGNOFF PASS) in 134.7 CPU minutes. The model does not exist
-yet.
+`signoff/slice.toml`, which ends SIGNOFF PASS. The model rows come from the
+timed real-number model in Icarus Verilog, whose parameters the model bench
+fits at the same corner from two block runs of the extracted slice (the
+trip deck, and the bank without its encoder on the 196.875 MHz sine).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -67,15 +66,18 @@ yet.
 | start-up after a 200 ns supply ramp (startup) | 100 ns | 0 | 27.5 | 0 | met |
 | bias start on a 10 us ramp (bias) | 0.99 min | 1 | 1 | 1 | met |
 | bias loop settling after a kick (bias) | 10 ns | 2.28 | 2.62 | 2.01 | met |
-| decision time from the input, whole bank, 196.875 MHz (decision, own row) | 0.9 ns | 0.498 | 2.502 | 0.347 | missed at ss_cold, open |
-| evaluation chain alone (decision, own row) | 0.9 ns | 0.481 | 0.849 | 0.322 | met |
-| bank clock skew (decision, own row) | 15 ps | 7.8 | 7.4 | 7.8 | met |
-| lowest load node over its rest level (decision, own row) | 0.5 min | 0.313 | 0.198 | 0.465 | missed, open |
+| decision time from the input, whole bank, 196.875 MHz (model bench's bank run, own row) | 0.9 ns | 0.498 | 2.502 | 0.347 | missed at ss_cold, open |
+| evaluation chain alone (model bench's bank run, own row) | 0.9 ns | 0.481 | 0.849 | 0.322 | met |
+| bank clock skew (model bench's bank run, own row) | 15 ps | 7.8 | 7.4 | 7.8 | met |
+| lowest load node over its rest level (model bench's bank run, own row) | 0.5 min | 0.313 | 0.198 | 0.465 | missed, open |
 | overdrive recovery, comparators 2 and 30, 196.875 MHz (overdrive, own row) | 0 missed | 19 | 30 | 14 | missed, open |
 | preamplifier gain, comparators 1, 16, 31 (preamp, own row) | 2.5 min | 3.21 | 3.54 | 2.76 | met |
 | codes an ideal quantiser reaches and the sine does not (sine, own row) | 0 | 2 | | | missed, open |
-| model SNDR at 196.875 MHz | 28 dB min | | | | model not built |
-| encoder testbench mismatches against an ideal quantiser (logic) | 0 | 0 | | | met |
+| model SNDR at 196.875 MHz, 128 samples (model) | 28 dB min | 28.83 | 28.51 | 28.85 | met by the model; open at ss_cold, where the transistors give 26.90 |
+| model SNDR at 96.875 MHz (model, stretch) | 28 dB min | 30.69 | 29.88 | 30.92 | met |
+| model agreement with the transistor sine, 96.875 MHz, tt (goal) | 1.5 dB | 0.23 | | | met |
+| model SNDR near Nyquist with mismatch offsets (model_mismatch, stretch) | 29 dB min | 27.02, 27.35 (samples 1, 2) | | | missed, open |
+| encoder testbench mismatches, driven by the model's comparators, against the ideal code (logic) | 0 | 0 | | | met |
 | unknown output bits in the encoder's reset test (logic) | 0 | 0 | | | met |
 | encoder setup slack, routed, slow and fast Liberty, 5 % derate (flow) | 0 ns min | 0.468 | | | met |
 | encoder hold slack, routed, slow and fast Liberty, 5 % derate (flow) | 0 ns min | 0.117 | | | met |
@@ -163,11 +165,12 @@ outside `make check`).
 | circuits/ | one block a file: ladder_segment, preamp, latch, postamp, comparator, slice, bias, clock_buffer, bank (generated), regflash |
 | rtl/ | the encoder and its d_cosim wrapper |
 | flow/ | the encoder's OpenROAD flow script and its timing constraints |
-| bench/ | ngspice testbenches: trip, overdrive, decision and preamp (generated), ramp, sine, nyquist, wake, startup, powerdown, bias, and the shared converter and encoder includes |
-| scripts/ | Tcl measurement scripts: codes, sndr, dnl, wake, overdrive, decision |
+| model/ | the timed real-number model: parameters, input network, ladders, comparator and the converter around rtl/encoder.sv, and its sine and ramp testbench |
+| bench/ | ngspice testbenches: trip, overdrive, decision (the model bench's bank run) and preamp (generated), ramp, sine, nyquist, wake, startup, powerdown, bias, and the shared converter and encoder includes |
+| scripts/ | Tcl measurement scripts: codes, sndr, dnl, wake, overdrive, decision, and the model bench, its parameter fit and its runner |
 | tools/ | the plot script, Tcl generators of the bank netlist and the trip, overdrive, decision and preamp testbenches, the finger merge of the extracted slice, the configuration of the six sine runs of `make nyquist`, and the offset share study |
 | layout/ | the Magic script that draws the slice, the EXTBlock step, the row of three slices for the abutment check and the picture script |
 | tests/ | tcltest tests of the scripts and of the finger merge, and the planted faults |
-| tests/cases/ | the project's own test inputs: the d_cosim walking deck, the encoder's self-checking testbench and its reset test |
+| tests/cases/ | the project's own test inputs: the d_cosim walking deck, the encoder's self-checking testbench and its reset test, and the model's ideal params |
 | signoff/ | the sign-off configurations (converter and drawn slice), the locked limits and the open items |
 | doc/ | datasheet, design notes, design review and the plots (`make sine`, `make plots`, `make layout-png`) |
