@@ -95,6 +95,7 @@ proc figures {arguments} {
 table::main {
     lassign [table::arguments $argv {
         -stop {path 70n}
+        -from {path 15e-9}
         -records {path all}
         -decision {path yes}
     }] directory options
@@ -122,7 +123,7 @@ table::main {
     set parameters [file join $directory model.params]
     dict for {name value} [figures [list [file join $root scripts model_params.tcl] \
             [file join $bankFolder bank.txt] -trips [file join $tripFolder trips.txt] \
-            -corner $corner -out $parameters]] {
+            -corner $corner -out $parameters -from [dict get $options -from]]] {
         dict set report $name $value
     }
     set records [dict get $options -records]
