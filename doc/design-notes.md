@@ -1930,10 +1930,13 @@ the DC gain of the preamp bench.
 
 Without mismatch every offset is the same 0.24 mV at tt, so the DNL and INL
 are zero there. The model_mismatch bench runs the trip deck with the
-sample's mismatch and a 35 ns bank run for the rest, and runs the two
-128-sample records. Its first two samples (`--samples 2`, 03:42) give
-27.02 and 27.35 dB at 196.875 MHz against the stretch row's 29 dB, as the
-plan's estimate of 1.8 dB lost to 3 mV of offset sigma predicts.
+sample's mismatch and a short bank run for the rest, and runs the two
+128-sample records. With a 35 ns bank run its first two samples
+(`--samples 2`, 03:42) gave 27.02 and 27.35 dB at 196.875 MHz against the
+stretch row's 29 dB, as the plan's estimate of 1.8 dB lost to 3 mV of
+offset sigma predicts. The bench now runs 25 ns and fits from 7.5 ns on,
+to save CPU. On the tt bank run without mismatch, the first 25 ns give
+29.16 dB at 196.875 MHz against 28.83 dB from the whole 70 ns.
 
 ### Agreement with the transistors
 
