@@ -4,11 +4,12 @@ The first part of these notes is the design as it stands, block by block,
 with the runs that show each operating point. The rest keeps the history in
 the order it happened: the first cut and its failures, the offset shares,
 the comparator revision, the evaluation chain revision, the CPU cost of each
-testbench, the slice layout and the encoder's testbenches and flow. Figures
+testbench, the slice layout, the encoder's testbenches and flow, and the
+real-number model. Figures
 name the run that made them. They come from schematic simulation (sg13_lv
 MOS and rppd from the kit, estimated wire loads) unless they say that they
 come from an extracted slice, as those of the sign-off runs since the slice
-was drawn do. Nothing here is from the model yet.
+was drawn do, or from the model, which says so.
 
 ## The design as it stands
 
@@ -104,6 +105,18 @@ and the stock OpenROAD flow routes it with 0.468 ns of setup slack and
 0.117 ns of hold slack at the slow and fast corners with a 5 % derate
 (flow bench). T changes 0.61 to 1.96 ns after the CLK pin's rising edge
 over the three corners (encoder flow, below).
+
+### Model
+
+The timed real-number model (model/) takes each comparator's offset, clock
+arrival, input delay, tap motion and decision delay, and the preamplifier's
+time constant, clamp and equaliser residual, from two block runs of the
+extracted slice at the same corner (model bench, 03:30 to 03:50). It gives
+28.83, 28.51 and 28.85 dB at 196.875 MHz and 30.69, 29.88 and 30.92 dB at
+96.875 MHz at tt, ss_cold and ff_hot, within 0.23 dB of the transistors at
+96.875 MHz and tt, and within 1.5 dB of five of the six transistor sine runs.
+At ss_cold and 196.875 MHz it is 1.61 dB above them (real-number model,
+below).
 
 ## Input common mode and pair polarity
 
