@@ -26,24 +26,31 @@ proc write_file {path text} {
 # and the cell under test. The deck's title stays first, its includes of
 # project netlists are made absolute, and the library cells that a sign-off
 # deck gets from the configuration are included here.
-proc run_deck {deck folder stop} {
+# Each pair of changes is a pattern and its replacement, which must match
+# exactly one line of the deck.
+proc run_deck {deck folder changes} {
     global root
     file mkdir $folder
     set header [environment SIGNOFF_HEADER]
     set netlist [environment SIGNOFF_NETLIST]
     set lines [split [read_file [file join $root $deck]] \n]
     set body {}
+    set matched [dict create]
     foreach line [lrange $lines 1 end] {
         if {[regexp {^\.include\s+(circuits/\S+)$} $line -> included]} {
             set line ".include [file join $root $included]"
         }
-        if {$stop ne "" && [regsub {^tran 10p \S+ } $line "tran 10p $stop " line]} {
-            set stop ""
+        foreach {pattern replacement} $changes {
+            if {[regsub $pattern $line $replacement line]} {
+                dict incr matched $pattern
+            }
         }
         lappend body $line
     }
-    if {$stop ne ""} {
-        error "$deck: no 'tran 10p STOP' line to shorten"
+    foreach {pattern replacement} $changes {
+        if {![dict exists $matched $pattern] || [dict get $matched $pattern] != 1} {
+            error "$deck: the pattern '$pattern' must match exactly one line"
+        }
     }
     set text [lindex $lines 0]\n
     append text ".include $header\n.include $netlist\n"
@@ -104,11 +111,12 @@ table::main {
     # BLOCK RUNS
     # Trip points give the offsets and the ladder's gain. The bank on the
     # 196.875 MHz sine gives the clock arrivals, the input bus, the tap
-    # motion, the preamplifier and the decision delay.
+    # motion, the preamplifier and the decision delay. Eight bisection
+    # steps resolve each trip point to 0.19 mV, 0.015 LSB.
     set tripFolder [file join $directory trip]
-    run_deck bench/trip.sp $tripFolder ""
+    run_deck bench/trip.sp $tripFolder {{^repeat 10$} {repeat 8}}
     set bankFolder [file join $directory bank]
-    run_deck bench/decision.sp $bankFolder [dict get $options -stop]
+    run_deck bench/decision.sp $bankFolder [list {^tran 10p \S+ } "tran 10p [dict get $options -stop] "]
 
     set report [dict create]
     if {[dict get $options -decision] eq "yes"} {
