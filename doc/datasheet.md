@@ -132,9 +132,11 @@ under mismatch are the mismatch bench's.
 
 ![Output spectrum of the model on the 196.875 MHz sine at tt](spectrum_196875_model.png)
 
-`make plots`: the model bench at tt, the 63-cycle record of 128 samples at
--0.5 dBFS, with its parameters fitted from the extracted slice's block
-runs.
+The model bench at tt (`signoff sim`, 03:30), drawn by the last two steps
+of `make plots`: the 63-cycle record of 128 samples at -0.5 dBFS, 28.83 dB
+SNDR and 33.2 dB SFDR, with the model's parameters fitted from the
+extracted slice's block runs. The fitted amplitude is 13.77 of 15.10 LSB,
+against 13.51 LSB for the transistors at the same corner.
 
 ![DNL and INL from the trip points at tt, extracted slice](dnl_inl.png)
 
