@@ -45,7 +45,11 @@ ladder_ends $out refh refl pdb 0
 puts $out ""
 puts $out "* Default reltol: 1e-4 took twice the iterations and moved no trip point"
 puts $out "* by more than one bisection step (47 uV)."
-puts $out ".options method=gear klu"
+puts $out "* Every search starts from its own operating point, which the direct"
+puts $out "* attempt never finds in its 100 iterations. noopiter goes straight to"
+puts $out "* gmin stepping, which starts from zero either way, so the operating point"
+puts $out "* is the same. A shorter gmin step (itl2) moved trip points at ss_cold."
+puts $out ".options method=gear klu noopiter"
 puts $out ""
 puts $out ".control"
 set saves {}
