@@ -18,7 +18,9 @@ vinp inp_source 0 pwl(0 {vcm - 0.10625} 10n {vcm - 0.10625} 180n {vcm + 0.10625}
 vinn inn_source 0 pwl(0 {vcm + 0.10625} 10n {vcm + 0.10625} 180n {vcm - 0.10625})
 
 * Default tolerances: reltol=1e-4 took 1.6 times the CPU time on this deck.
-.options method=gear klu
+* Trapezoidal integration took about a fifth less CPU than gear and gave
+* the same code at every sample at every corner.
+.options method=trap klu
 
 .control
 save v(inp) v(inn) v(code0) v(code1) v(code2) v(code3) v(code4) v(vdd)

@@ -20,10 +20,10 @@ xclkn clk_source clk_drive 0 0 sg13_lv_nmos w=4u l=0.13u
 vinp inp_source 0 {vcm + 0.053125}
 vinn inn_source 0 {vcm - 0.053125}
 
-* The default solver is kept, because under KLU's round-off alone the
-* start-up during the ramp ran differently and the code settled one clock
-* later at ss_cold.
-.options method=gear
+* Trapezoidal integration and KLU took about 40 % less CPU than gear with
+* the default solver and left valid_ns unchanged at every corner. Both move
+* a few codes during the supply ramp, before the code settles.
+.options method=trap klu
 
 .control
 save v(code0) v(code1) v(code2) v(code3) v(code4)

@@ -1532,6 +1532,97 @@ The bias deck is unchanged.
 | mismatch.dnl_max_lsb | samples 1 to 4 | 1.568, 1.046, 1.054, 0.769 | 1.560, 1.039, 1.043, 0.765 |
 | mismatch.missing_codes | samples 1 to 4 | 1, 0, 1, 0 | 1, 0, 1, 0 |
 
+### Cheaper decks
+
+We made the trip, start-up, ramp and sine decks cheaper for the benches
+still to come, and kept a change only where every figure of its bench stayed as it
+was. All runs below are on the extracted slice, made on one morning with 5
+to 9 other ngspice runs on the 8 cores, so CPU seconds compare only
+roughly. They are user time of `signoff sim signoff/regflash.toml BENCH
+--corner CORNER` for the trip and mismatch decks, and of `ngspice -b run.sp`
+in a copy of the signoff run folder for the variants of the whole-converter
+decks.
+
+**Trip deck.** Every search starts from its own operating point. The direct
+attempt runs its 100 iterations and fails in every search, at the three
+corners and in the four mismatch samples, and dynamic gmin stepping then
+starts again from zero. `noopiter` skips that attempt, so the gmin stepping
+and its solution are exactly those of the old deck:
+
+| corner | iterations a search, old / new | CPU s, old / new | trips.txt |
+|---|---|---|---|
+| tt | 1,090 / 989 | 162 / 145 | identical |
+| ss_cold | 1,113 / 1,012 | 171 / 178 | identical |
+| ff_hot | | 153 / 132 | identical |
+| tt, mismatch samples 1 to 4 | | 696 / 642 | identical |
+
+Run side by side at the same load, the old and new decks took 187 and
+179 s at tt and 202 and 188 s at ss_cold, so the saving is about 5 %. The
+figures are unchanged: dnl_max_lsb 0.03, 0.0375 and 0.03, and
+offset_mean_mv -0.0724, 4.1309 and 0.3184 at tt, ss_cold and ff_hot, and
+offset sigma 3.0495, 3.4418, 2.8994 and 2.6255 mV in the four samples.
+
+We tried and dropped two larger cuts:
+
+- One transient for all ten searches, which stops 2.4 ns into each clock
+  period (`stop when time = ...`), alters the input sources and resumes.
+  ngspice applies the altered DC value from the first timepoint after the
+  stop (checked on an RC deck). With a 5 ns period it took 135 s at tt
+  against 162 s, and 13 trip points moved by one bisection step. With a
+  2.5 ns period (97 s) the inputs had 0.7 ns to settle, and trip points
+  moved by up to 14 steps (DNL 0.124 LSB). At ss_cold the 5 ns period moved
+  them by up to 114 steps (5.3 mV), DNL went from 0.0375 to 0.24 LSB and the
+  offset mean from 4.13 to 0.93 mV. There an evaluation near the threshold
+  does not resolve by the read time, and the hold latch keeps the previous
+  search's decision instead of the output that the operating point
+  gives.
+- itl2=30 ends each gmin step sooner and took the operating point from 592
+  to 235 iterations at tt (661 to 354 at ss_cold). The tt trip points were
+  identical, but at ss_cold seven comparators moved by one or two steps and
+  DNL went to 0.0338 LSB.
+
+The second of these shows a weakness of the deck itself. The operating
+point does not always leave the hold latches low: 8 and 9 outputs were high
+in searches 3 and 6 at tt, 14 in search 9 at ss_cold, and all 31 in every
+search at ff_hot. At tt and ff_hot the decision resolves in time and this
+changes nothing. At ss_cold, where the single evaluation reads inputs up to
+about 4 mV above a threshold as low, the seven comparators that moved under
+itl2=30 were all among the 14 left high in search 9, and itl2=30 left every
+output low. The ss_cold trip points therefore carry about two bisection
+steps of this chance.
+
+**Whole-converter decks.** Each variant ran at the three corners, and the
+old figures come from signoff runs of the old decks. The ramp deck already
+used KLU with gear.
+
+| bench | corner | CPU s, old deck | KLU, gear | KLU, trapezoidal | figures, old and new |
+|---|---|---|---|---|---|
+| start-up | tt | 767 | 597 | 460 | valid_ns 0 |
+| start-up | ss_cold | 874 | 600 | 476 | valid_ns 27.5 |
+| start-up | ff_hot | 820 | 668 | 517 | valid_ns 0 |
+| ramp | tt | 586 | | 456 | 0 code errors, 0 missing codes |
+| ramp | ss_cold | 543 | | 405 | 0 code errors, 0 missing codes |
+| ramp | ff_hot | 586 | | 494 | 0 code errors, 0 missing codes |
+| sine | tt | 1059 | | 823 | SNDR 30.924 dB, power 21.661 / 21.693 mW |
+
+- KLU alone left valid_ns at 27.5 ns at ss_cold, where it once settled a
+  clock later than with the default solver. One code during the settling
+  differs (21 against 22).
+- Trapezoidal integration saved a further fifth on the start-up deck. It
+  moves two or three codes during the supply ramp and the settling, none
+  after the code is valid. On the ramp deck every sample's code was the
+  same.
+- On the sine deck trapezoidal integration gave the same code at every
+  sample, so SNDR (30.924 dB), SFDR (39.847 dB) and the two ideal codes
+  missing are unchanged, and the analog power rose by 0.15 %.
+- This reverses the choice of gear under Changes to the decks, which rested
+  on the 40 ns cut's 0.3 % power move and on robustness at the corners. No
+  deck stopped on a time step too small, at any corner. The sine deck has
+  run with it at tt only.
+
+Together the start-up, ramp and sine decks took 5,235 CPU s of these runs
+with the old settings and 3,631 s with the new ones, 31 % less.
+
 ## Slice layout
 
 The slice is drawn by `layout/slice.tcl`, a Magic script that places the
