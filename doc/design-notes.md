@@ -26,7 +26,7 @@ run of commit b152d73.
 | ladder current | 0.37 mA each from REFH (0.35 V) to REFL (0.15 V) | sine bench at tt |
 | REFL switches | 120u/0.13u NMOS, 6.6 ohm at tt | ladder gain error -2.6 % at tt, -2.9 % at ss_cold (trip bench) |
 | tap motion at mid-scale | 44.6 mV p-p at 96.875 MHz, 66.4 mV at 196.875 MHz | make nyquist at tt |
-| input and clock buses | fed at slice 16; 1 ohm and 1.5 ohm a slice | clock skew 7.4 to 7.8 ps, input 7.0 to 7.8 ps (decision bench) |
+| input and clock buses | fed at slice 16; 1 ohm and 1.5 ohm a slice | clock skew 7.4 to 7.8 ps, input 7.0 to 7.8 ps (model bench, bank run) |
 
 ### Preamplifier
 
@@ -38,7 +38,7 @@ against a 4u/2u reference fed through a replica of the pairs). The tails
 ns at ss_cold) until it falls, and two followers from VDD (2u/0.5u) stop a
 starved output about a threshold below its partner.
 
-| corner | ISLICE (bias bench) | tail current | gain at comparators 1, 16, 31 (preamp bench) | lowest load node on the 196.875 MHz sine (decision bench) |
+| corner | ISLICE (bias bench) | tail current | gain at comparators 1, 16, 31 (preamp bench) | lowest load node on the 196.875 MHz sine (model bench, bank run) |
 |---|---|---|---|---|
 | tt | 41.2 uA | about 165 uA | 3.21 | 0.125 V, 0.31 of its rest level |
 | ss_cold | 24.3 uA | about 97 uA | 3.54 | 0.076 V, 0.20 |
@@ -57,7 +57,7 @@ currents through cascodes (1u/0.13u on PDB) into a cross-coupled pair of
 NMOS and PMOS devices (4u/0.3u) on a clocked tail (4u/0.13u). Reset gates
 (6u NMOS on CLKB and 9u PMOS on CLK, at 0.2 um) short the outputs while
 CLK is low. At the end of reset the outputs stand at most 90, 81 and 78 mV
-apart at tt, ss_cold and ff_hot under full overdrive (decision bench).
+apart at tt, ss_cold and ff_hot under full overdrive (model bench, bank run).
 
 ### Post-amplifier and hold latch
 
@@ -1635,6 +1635,21 @@ used KLU with gear.
 
 Together the start-up, ramp and sine decks took 5,235 CPU s of these runs
 with the old settings and 3,631 s with the new ones, 31 % less.
+
+Trapezoidal integration on the other decks (04:33, `signoff sim` of a copy
+with the method changed, all their corners at once):
+
+- The model bench's bank run took 164 and 154 CPU s at tt and ss_cold
+  against about 245 s with gear, with the same decisions: decision time
+  0.501 and 2.500 ns against 0.498 and 2.502 ns, the same wrong decisions,
+  load floor and clock skew, and the model's 196.875 MHz figure 28.93 and
+  28.53 dB against 28.83 and 28.51 dB. It is kept.
+- The wake deck gave the same wake times (22.5, 32.5 and 12.5 ns) in about
+  the same CPU time (152, 131 and 167 wall s), so it stays on gear.
+- The overdrive deck gave 12 missed peaks at ff_hot against 14, and took as
+  long, so it stays on gear.
+- The power-down deck read 131.6 uA at ff_hot with PD asserted and the
+  clock high, against 6.6 uA on gear, so it stays on gear.
 
 ## Slice layout
 
