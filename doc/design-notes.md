@@ -2097,3 +2097,32 @@ that the model's catches. Three additions were tried for the effect:
 The transistors' loss at ss_cold is large-signal: a preamplifier load node
 that collapses under a full swing and recovers in nanoseconds (finding E1,
 the overdrive row, 30 of 30 peaks missed). The model has no state for it.
+
+### Planted circuit fault
+
+tests/faults/ladder_segment_narrow.patch draws the slice's ladder segment
+10 um wide instead of 20 um, in the layout script and the schematic alike,
+so LVS still matches and each segment has twice its resistance. The fault's
+build remakes the extracted slice. On the model bench at tt (scratch copy,
+04:07) the tap motion doubles, and the model gives 26.43 dB at
+196.875 MHz, 28.94 dB at 96.875 MHz and 26.71 dB on the long record,
+against 28.83, 30.69 and 29.01 dB. A slice current halved by a sink diode
+of twice the width was tried first and moved the model the other way
+(29.70 dB at 196.875 MHz): the preamplifier gets slower but its gain at the
+edge rises from 3.4 to 5.2.
+
+The fault is aimed at the project's row on the long record, model_sndr_long
+(28 dB at tt), so that its rerun is one model bench at one corner, about
+300 CPU s, where the specification's row at every corner would cost about
+900 CPU s of the 150 CPU minutes of a CI run.
+
+### Cost
+
+The model bench's trip deck runs seven bisection steps (0.375 mV, 0.03 LSB)
+instead of the trip bench's ten, and its bank run uses trapezoidal
+integration (cheaper decks, above). A bank run of 70 ns on the whole bank
+does not replace the overdrive bench: its samples move from near the zero
+crossings to within 25 degrees of the peaks, and none lies beyond
+comparator 2's or 30's threshold by the row's 0.5 LSB (scratch run, 04:50),
+so the overdrive bench stays.
+
