@@ -76,6 +76,7 @@ trip deck, and the bank without its encoder on the 196.875 MHz sine).
 | model SNDR at 196.875 MHz, 128 samples (model) | 28 dB min | 28.83 | 28.51 | 28.85 | met by the model; open at ss_cold, where the transistors give 26.90 |
 | model SNDR at 96.875 MHz (model, stretch) | 28 dB min | 30.69 | 29.88 | 30.92 | met |
 | model agreement with the transistor sine, 96.875 MHz, tt (goal) | 1.5 dB | 0.23 | | | met |
+| model SNDR on 2017 cycles in 4096 samples, FFT (model, own row at tt) | 28 dB min | 29.01 | 28.28 | 28.63 | met at tt; the other corners are printed |
 | model SNDR near Nyquist with mismatch offsets (model_mismatch, stretch) | 29 dB min | 27.02, 27.35 (samples 1, 2) | | | missed, open |
 | encoder testbench mismatches, driven by the model's comparators, against the ideal code (logic) | 0 | 0 | | | met |
 | unknown output bits in the encoder's reset test (logic) | 0 | 0 | | | met |
@@ -97,24 +98,25 @@ global density rules, which the 150 um block misses on its own (13 rules,
 
 `make nyquist` runs the whole converter on the 96.875 MHz and 196.875 MHz
 sines at the three corners (00:10, extracted slice): 30.92, 30.31 and
-30.90 dB at 96.875 MHz and 29.78, 26.90 and 29.61 dB at 196.875 MHz, so the
-converter now works at ss_cold (15.1 and 8.5 dB before), and ss_cold near
-Nyquist still misses 28 dB on the preamplifier's bandwidth. The DNL and
-missing-code rows under mismatch, met on the landed slice's draws, miss in
-one of the redrawn slice's four samples: the redraw reorders the extracted
-devices, so the samples are new draws of the same 3 mV offset population,
-which fails a set of four about one time in four (design notes). The
-planted circuit fault (the clock buffer's CLK and CLKB drivers swapped)
-fails the preamplifier gain row at every corner, and every failed row is on
-`signoff/pending`. The logic bench runs the encoder's RTL in Icarus Verilog
-once, with no corner, and its rows above come from `signoff sim
-signoff/regflash.toml logic`. The planted logic fault (one-of-N gates
-without bubble suppression) fails the logic bench row with 59 mismatches,
-and the CI run's faults check catches both planted faults. The design notes give
-the operating points, the comparator and evaluation chain revisions, the
-offset shares, the failures met on the way, the CPU cost of each testbench
-and the encoder testbenches; the design review holds the findings and what
-covers each.
+30.90 dB at 96.875 MHz and 29.78, 26.90 and 29.61 dB at 196.875 MHz. The
+model is within 1.5 dB of five of these six runs and 1.61 dB above the
+transistors at ss_cold and 196.875 MHz, where the preamplifier's recovery
+from a full swing, which the model lacks, limits the converter (design
+notes, real-number model). The DNL and missing-code rows under mismatch
+miss in one of the four samples: the offset sigma of about 3 mV fails a set
+of four about one time in four (design notes). Four faults are planted:
+
+| fault | caught by |
+|---|---|
+| the clock buffer's CLK and CLKB drivers swapped (circuit) | preamp_gain at every corner |
+| the slice's ladder segment drawn at half its width, layout and schematic (circuit, moves the model) | model_sndr_long at tt, 26.71 against 29.01 dB |
+| pair 1's drains swapped in the slice layout script | LVS of the slice |
+| the encoder's one-of-N gates without bubble suppression (logic) | logic_bench, 59 mismatches |
+
+The design notes give the operating points, the comparator and evaluation
+chain revisions, the offset shares, the failures met on the way, the CPU
+cost of each testbench, the encoder testbenches and the model; the design
+review holds the findings and what covers each.
 
 ## Building and testing
 

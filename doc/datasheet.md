@@ -101,6 +101,7 @@ Rows of the design's own:
 | lowest load node over its rest level | 0.5 | 0.313 | 0.198 | 0.465 | missed |
 | overdrive recovery, comparators 2 and 30, missed peaks | 0 | 19 | 30 | 14 | missed |
 | preamplifier gain at comparators 1, 16, 31 | 2.5 | 3.21 | 3.54 | 2.76 | met |
+| model SNDR on 2017 cycles in 4096 samples, at tt (model) | 28 dB | 29.01 | 28.28 | 28.63 | met at tt; the other corners are printed |
 | codes an ideal quantiser reaches and the 96.875 MHz sine does not | 0 | 2 | | | missed |
 
 The whole converter on the coherent sines (`make nyquist`, 00:10,
