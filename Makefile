@@ -34,10 +34,14 @@ test-tcl:
 # Every configuration in signoff/ is run whole; its last line is the verdict.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# At most four runs at a time: with all eight cores busy, every run took
+# about a fifth more CPU time than at half load (design notes, CPU time).
+JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
+
 signoff: all extracted
 	@for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
+	  echo "signoff run -j $(JOBS) $$config"; \
+	  signoff run -j $(JOBS) $$config || exit 1; \
 	done
 
 # GENERATED NETLISTS

@@ -455,7 +455,7 @@ slice, named in the design notes (evaluation chain revision).
        a lower threshold than the kit's lv devices give at 2u/0.5u, and
        wider or longer followers load the nodes that set the bandwidth.
        Open.
-     - Row load_node_floor (decision bench, every corner): 0.313, 0.198 and
+     - Row load_node_floor (model bench's bank run, every corner): 0.313, 0.198 and
        0.465 of the rest level at tt, ss_cold and ff_hot (lowest node
        0.125, 0.076 and 0.188 V); open.
    * - E2
@@ -469,8 +469,8 @@ slice, named in the design notes (evaluation chain revision).
        so it was not kept. The split that remains is in the sign of the
        preamplifier's latest output and is printed beside the decision
        time.
-     - Figure reset_split_mv of the decision bench: 89.6, 81.1 and
-       78.3 mV at tt, ss_cold and ff_hot.
+     - Figure reset_split_mv of the model bench's bank run: 89.6, 81.1
+       and 78.3 mV at tt, ss_cold and ff_hot on gear integration.
    * - E3
      - The diode current is a 4 % difference of two currents near 95 uA at
        ss_cold, and reference and bleed mismatch can take it near zero in

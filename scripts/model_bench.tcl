@@ -111,10 +111,10 @@ table::main {
     # BLOCK RUNS
     # Trip points give the offsets and the ladder's gain. The bank on the
     # 196.875 MHz sine gives the clock arrivals, the input bus, the tap
-    # motion, the preamplifier and the decision delay. Seven bisection
-    # steps resolve each trip point to 0.375 mV, 0.03 LSB.
+    # motion, the preamplifier and the decision delay. Six bisection steps
+    # resolve each trip point to 0.75 mV, 0.06 LSB.
     set tripFolder [file join $directory trip]
-    run_deck bench/trip.sp $tripFolder {{^repeat 10$} {repeat 7}}
+    run_deck bench/trip.sp $tripFolder {{^repeat 10$} {repeat 6}}
     set bankFolder [file join $directory bank]
     run_deck bench/decision.sp $bankFolder [list {^tran 10p \S+ } "tran 10p [dict get $options -stop] "]
 
