@@ -1651,6 +1651,47 @@ with the method changed, all their corners at once):
 - The power-down deck read 131.6 uA at ff_hot with PD asserted and the
   clock high, against 6.6 uA on gear, so it stays on gear.
 
+### CPU of CI with the model
+
+`.ci/run` of commit af9751c at 04:55 on a clean clone with an empty HOME
+(exit 0: regflash SIGNOFF OPEN with its three faults caught, slice SIGNOFF
+PASS) took 10,046 CPU s of user and system time (167.4 minutes) in
+30.3 minutes of wall time, with all eight cores running sign-off runs.
+Its runs took these wall seconds, each a single-thread ngspice or Icarus
+run on the extracted slice, so they bound its CPU seconds from above:
+
+| bench | tt | ss_cold | ff_hot | sum |
+|---|---|---|---|---|
+| start-up | 567 | 573 | 637 | 1777 |
+| ramp | 552 | 524 | 591 | 1667 |
+| model (trip deck, 70 ns bank run, fit, model) | 396 | 391 | 387 | 1174 |
+| sine | 978 | | | 978 |
+| model_mismatch, four samples | 229, 234, 238, 220 | | | 921 |
+| mismatch, four samples | 205, 198, 195, 206 | | | 804 |
+| trip | 193 | 207 | 171 | 571 |
+| wake | 188 | 192 | 186 | 566 |
+| overdrive | 138 | 128 | 148 | 414 |
+| power-down | | | 255 | 255 |
+| bias | 64 | 64 | 49 | 177 |
+| flow (OpenROAD) | 122 | | | 122 |
+| preamp | 5 | 3 | 3 | 11 |
+| logic | 6 | | | 6 |
+| planted ladder fault: build and model bench at tt | 437 | | | 437 |
+| other planted faults | 25 | | | 25 |
+
+The decks that the cheaper-decks section measured at a load of four to
+nine ran about a fifth slower here (start-up 567 against 460 s at tt, sine
+978 against 823 s, trip 193 against 145 s), so at full load the CPU time
+of the same work rises by about 20 %. The model's runs added about
+2,100 s and the decision bench that they replace took about 600 s. This
+run missed the 150 CPU minutes.
+
+We then cut the model bench's trip deck to six bisection steps and the
+mismatch samples' bank run to 20 ns (15 ns fitted after 5 ns), which on the
+tt bank run of this CI run gave 29.38 dB at 196.875 MHz against 28.93 dB
+from the whole 70 ns, and made `make signoff` run at most four sign-off
+runs at a time (`-j 4`, or the core count where it is smaller).
+
 ## Slice layout
 
 The slice is drawn by `layout/slice.tcl`, a Magic script that places the
