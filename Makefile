@@ -35,7 +35,8 @@ test-tcl:
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # At most four runs at a time: with all eight cores busy, every run took
-# about a fifth more CPU time than at half load (design notes, CPU time).
+# about a fifth more CPU time than at half load (design notes, CPU of CI
+# with the model).
 JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 
 signoff: all extracted
