@@ -1687,10 +1687,13 @@ of the same work rises by about 20 %. The model's runs added about
 run missed the 150 CPU minutes.
 
 We then cut the model bench's trip deck to six bisection steps and the
-mismatch samples' bank run to 20 ns (15 ns fitted after 5 ns), which on the
-tt bank run of this CI run gave 29.38 dB at 196.875 MHz against 28.93 dB
+mismatch samples' bank run to 22 ns (17 ns fitted after 5 ns), which on the
+tt bank run of this CI run gave 29.35 dB at 196.875 MHz against 28.93 dB
 from the whole 70 ns, and made `make signoff` run at most four sign-off
-runs at a time (`-j 4`, or the core count where it is smaller).
+runs at a time (`-j 4`, or the core count where it is smaller). A first
+try at 20 ns failed every mismatch sample in CI, because the deck's input
+bus measure reads the fifth rising zero crossing, at 20.8 ns, and that CI
+run was stopped.
 
 ## Slice layout
 
