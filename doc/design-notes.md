@@ -111,12 +111,12 @@ over the three corners (encoder flow, below).
 The timed real-number model (model/) takes each comparator's offset, clock
 arrival, input delay, tap motion and decision delay, and the preamplifier's
 time constant, clamp and equaliser residual, from two block runs of the
-extracted slice at the same corner (model bench, 03:30 to 03:50). It gives
-28.83, 28.51 and 28.85 dB at 196.875 MHz and 30.69, 29.88 and 30.92 dB at
-96.875 MHz at tt, ss_cold and ff_hot, within 0.23 dB of the transistors at
-96.875 MHz and tt, and within 1.5 dB of five of the six transistor sine runs.
-At ss_cold and 196.875 MHz it is 1.61 dB above them (real-number model,
-below).
+extracted slice at the same corner (model bench, clean-clone CI run at
+05:30). It gives 28.83, 28.58 and 28.89 dB at 196.875 MHz and 30.81, 30.04
+and 30.75 dB at 96.875 MHz at tt, ss_cold and ff_hot, within 0.11 dB of the
+transistors at 96.875 MHz and tt, and within 1.5 dB of five of the six
+transistor sine runs. At ss_cold and 196.875 MHz it is 1.68 dB above them
+(real-number model, below).
 
 ## Input common mode and pair polarity
 
@@ -2063,17 +2063,18 @@ gone. scripts/model_params.tcl then fits the model's parameters:
 tests/model_params.test checks every fit on a synthetic bank record with
 known parameters.
 
-`signoff sim signoff/regflash.toml model --corner C` (03:30 to 03:50,
-extracted slice):
+The clean-clone CI run of the kept benches (05:30, extracted slice, the
+model bench's trip deck at six bisection steps and its bank run on
+trapezoidal integration) gives:
 
 | fitted | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| tau | 0.736 ns | 1.775 ns | 0.475 ns |
-| preamplifier gain at the edge | 3.37 | 6.48 | 2.26 |
-| residual | 0 | 0.10 | 0.01 |
-| latch aperture | 5 ps | 5 ps | 0 ps |
-| regen_base, regen_tau | 0.445 ns, 21.3 ps | 0.745 ns, 29.0 ps | 0.329 ns, 27.9 ps |
-| latch decisions that the fitted preamplifier gets right | 99.4 % | 98.4 % | 99.7 % |
+| tau | 0.736 ns | 1.479 ns | 0.475 ns |
+| preamplifier gain at the edge | 3.37 | 5.82 | 2.26 |
+| residual | 0 | 0.09 | 0.01 |
+| latch aperture | 5 ps | 0 ps | 0 ps |
+| regen_base, regen_tau | 0.447 ns, 22.0 ps | 0.753 ns, 31.8 ps | 0.330 ns, 28.1 ps |
+| latch decisions that the fitted preamplifier gets right | 99.3 % | 98.5 % | 99.7 % |
 | motion, comparator 16 and 1 | 94 ps, 14 ps | | |
 | clock arrival after the source edge, slice 16 and 1 | 361 ps, 369 ps | | |
 
@@ -2085,14 +2086,18 @@ the DC gain of the preamp bench.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| sndr_nyquist_db, 196.875 MHz (model_sndr_nyquist) | 28.83 dB | 28.51 dB | 28.85 dB |
-| sndr_db, 96.875 MHz (model_sndr_typical at tt) | 30.69 dB | 29.88 dB | 30.92 dB |
-| sndr_long_db, sfdr_long_db, 2017 of 4096 | 29.01, 33.54 dB | 28.28, 32.79 dB | 28.63, 33.60 dB |
-| dnl_max_lsb, inl_max_lsb | 0, 0 | 0.028, 0.038 | 0.029, 0.021 |
-| CPU of the bench (trip, bank, fit, model) | 466 s | 467 s | 437 s |
+| sndr_nyquist_db, 196.875 MHz (model_sndr_nyquist) | 28.83 dB | 28.58 dB | 28.89 dB |
+| sndr_db, 96.875 MHz (model_sndr_typical at tt) | 30.81 dB | 30.04 dB | 30.75 dB |
+| sndr_long_db, sfdr_long_db, 2017 of 4096 (model_sndr_long at tt) | 29.02, 33.61 dB | 28.64, 33.72 dB | 28.64, 33.55 dB |
+| dnl_max_lsb, inl_max_lsb | 0.062, 0.046 | 0.035, 0.041 | 0.062, 0.046 |
 
-Without mismatch every offset is the same 0.24 mV at tt, so the DNL and INL
-are zero there. The model_mismatch bench runs the trip deck with the
+The first runs of the bench (`signoff sim`, 03:30 to 03:50, ten bisection
+steps and gear integration) gave 28.83, 28.51 and 28.85 dB at
+196.875 MHz and 30.69, 29.88 and 30.92 dB at 96.875 MHz, and took 466,
+467 and 437 CPU s a corner.
+
+Without mismatch every offset is the same 0.24 mV at tt, so the model's
+DNL and INL are those of the six-step trip points' 0.75 mV resolution. The model_mismatch bench runs the trip deck with the
 sample's mismatch and a short bank run for the rest, and runs the two
 128-sample records. With a 35 ns bank run its first two samples
 (`--samples 2`, 03:42) gave 27.02 and 27.35 dB at 196.875 MHz against the
@@ -2108,17 +2113,18 @@ at the same corner:
 
 | corner | 96.875 MHz, transistors | model | difference | 196.875 MHz, transistors | model | difference |
 |---|---|---|---|---|---|---|
-| tt | 30.92 dB | 30.69 dB | -0.23 dB | 29.78 dB | 28.83 dB | -0.95 dB |
-| ss_cold | 30.31 dB | 29.88 dB | -0.43 dB | 26.90 dB | 28.51 dB | +1.61 dB |
-| ff_hot | 30.90 dB | 30.92 dB | +0.02 dB | 29.61 dB | 28.85 dB | -0.76 dB |
+| tt | 30.92 dB | 30.81 dB | -0.11 dB | 29.78 dB | 28.83 dB | -0.95 dB |
+| ss_cold | 30.31 dB | 30.04 dB | -0.27 dB | 26.90 dB | 28.58 dB | +1.68 dB |
+| ff_hot | 30.90 dB | 30.75 dB | -0.15 dB | 29.61 dB | 28.89 dB | -0.72 dB |
 
-The goal model_agreement_db is 0.23 dB. Five of the six differences are
-within 1.5 dB. At ss_cold and 196.875 MHz the model is 1.61 dB above the
+The goal model_agreement_db is 0.11 dB. Five of the six differences are
+within 1.5 dB. At ss_cold and 196.875 MHz the model is 1.68 dB above the
 transistors, so the model row, which it meets there, is not taken as met
 (open items). Both reach codes 2 or 3 to 28 on that record. The transistor
-record never gives code 2 and has code 3 thirteen times, where the model has
-code 2 nine times, so the transistors' comparator 3 misses the bottom peaks
-that the model's catches. Three additions were tried for the effect:
+record never gives code 2 and has code 3 thirteen times, where the model of
+the first runs had code 2 nine times, so the transistors' comparator 3
+misses the bottom peaks that the model's catches. Three additions were
+tried for the effect, on the first runs:
 
 - A latch aperture after the clock edge (kept). In the ss_cold bank run
   comparator 3 decided high three times with its preamplifier output a mV
@@ -2129,9 +2135,9 @@ that the model's catches. Three additions were tried for the effect:
   output stayed near -0.5 V through the high phase after a full swing and
   was pulled in only in its last 0.2 ns. Over the full swings the equaliser
   leaves 0.10 of the output as the clock falls at ss_cold, 0.01 at ff_hot
-  and none at tt (model bench).
-  A residual fitted by least squares came out zero at every corner, so the
-  kept one is measured on the full swings. Scratch model runs of the fit of
+  and none at tt (first model bench runs). A residual fitted by least
+  squares came out zero at every corner, so the kept one is measured on the
+  full swings. Scratch model runs of the fit of
   that time with 0.08 and 0.15 gave 28.97 and 27.69 dB.
 - A slew limit on the preamplifier state (dropped). A grid of slew rates
   halved the fit's squared error at tt and ss_cold (100 and 70 mV/ns,
