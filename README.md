@@ -58,7 +58,7 @@ trip deck, and the bank without its encoder on the 196.875 MHz sine).
 | DNL under mismatch (mismatch) | 1 LSB | 0.45 to 1.035 | | | missed in one sample, open |
 | missing codes under mismatch (mismatch) | 0 | 0 to 1 | | | missed in one sample, open |
 | SNDR, 96.875 MHz, -0.5 dBFS, 128 samples (sine) | 28 dB min | 30.92 | | | met |
-| analog power at 400 MS/s (sine) | 22 mW | 21.66 | | | met |
+| analog power at 400 MS/s (sine) | 22 mW | 21.69 | | | met |
 | wake from PD release (wake) | 50 ns, stretch 25 ns | 22.5 | 32.5 | 12.5 | met, stretch missed at ss_cold |
 | power-down current, worst of four held states (powerdown) | 20 uA | | | 6.62 | met |
 | ramp code errors over 1 LSB (ramp) | 0 | 0 | 0 | 0 | met |
@@ -66,17 +66,17 @@ trip deck, and the bank without its encoder on the 196.875 MHz sine).
 | start-up after a 200 ns supply ramp (startup) | 100 ns | 0 | 27.5 | 0 | met |
 | bias start on a 10 us ramp (bias) | 0.99 min | 1 | 1 | 1 | met |
 | bias loop settling after a kick (bias) | 10 ns | 2.28 | 2.62 | 2.01 | met |
-| decision time from the input, whole bank, 196.875 MHz (model bench's bank run, own row) | 0.9 ns | 0.498 | 2.502 | 0.347 | missed at ss_cold, open |
-| evaluation chain alone (model bench's bank run, own row) | 0.9 ns | 0.481 | 0.849 | 0.322 | met |
-| bank clock skew (model bench's bank run, own row) | 15 ps | 7.8 | 7.4 | 7.8 | met |
-| lowest load node over its rest level (model bench's bank run, own row) | 0.5 min | 0.313 | 0.198 | 0.465 | missed, open |
+| decision time from the input, whole bank, 196.875 MHz (model bench's bank run, own row) | 0.9 ns | 0.501 | 2.500 | 0.353 | missed at ss_cold, open |
+| evaluation chain alone (model bench's bank run, own row) | 0.9 ns | 0.482 | 0.848 | 0.324 | met |
+| bank clock skew (model bench's bank run, own row) | 15 ps | 7.8 | 7.5 | 8.0 | met |
+| lowest load node over its rest level (model bench's bank run, own row) | 0.5 min | 0.313 | 0.198 | 0.466 | missed, open |
 | overdrive recovery, comparators 2 and 30, 196.875 MHz (overdrive, own row) | 0 missed | 19 | 30 | 14 | missed, open |
 | preamplifier gain, comparators 1, 16, 31 (preamp, own row) | 2.5 min | 3.21 | 3.54 | 2.76 | met |
 | codes an ideal quantiser reaches and the sine does not (sine, own row) | 0 | 2 | | | missed, open |
-| model SNDR at 196.875 MHz, 128 samples (model) | 28 dB min | 28.83 | 28.51 | 28.85 | met by the model; open at ss_cold, where the transistors give 26.90 |
-| model SNDR at 96.875 MHz (model, stretch) | 28 dB min | 30.69 | 29.88 | 30.92 | met |
-| model agreement with the transistor sine, 96.875 MHz, tt (goal) | 1.5 dB | 0.23 | | | met |
-| model SNDR on 2017 cycles in 4096 samples, FFT (model, own row at tt) | 28 dB min | 29.01 | 28.28 | 28.63 | met at tt; the other corners are printed |
+| model SNDR at 196.875 MHz, 128 samples (model) | 28 dB min | 28.83 | 28.58 | 28.89 | met by the model; open at ss_cold, where the transistors give 26.90 |
+| model SNDR at 96.875 MHz (model, stretch) | 28 dB min | 30.81 | 30.04 | 30.75 | met |
+| model agreement with the transistor sine, 96.875 MHz, tt (goal) | 1.5 dB | 0.11 | | | met |
+| model SNDR on 2017 cycles in 4096 samples, FFT (model, own row at tt) | 28 dB min | 29.02 | 28.64 | 28.64 | met at tt; the other corners are printed |
 | model SNDR near Nyquist with mismatch offsets (model_mismatch, stretch) | 29 dB min | 27.02, 27.35 (samples 1, 2) | | | missed, open |
 | encoder testbench mismatches, driven by the model's comparators, against the ideal code (logic) | 0 | 0 | | | met |
 | unknown output bits in the encoder's reset test (logic) | 0 | 0 | | | met |
@@ -99,7 +99,7 @@ global density rules, which the 150 um block misses on its own (13 rules,
 `make nyquist` runs the whole converter on the 96.875 MHz and 196.875 MHz
 sines at the three corners (00:10, extracted slice): 30.92, 30.31 and
 30.90 dB at 96.875 MHz and 29.78, 26.90 and 29.61 dB at 196.875 MHz. The
-model is within 1.5 dB of five of these six runs and 1.61 dB above the
+model is within 1.5 dB of five of these six runs and 1.68 dB above the
 transistors at ss_cold and 196.875 MHz, where the preamplifier's recovery
 from a full swing, which the model lacks, limits the converter (design
 notes, real-number model). The DNL and missing-code rows under mismatch

@@ -18,7 +18,7 @@ its flow rows from the routed netlist of the stock OpenROAD flow
 "Model" means the timed real-number model in Icarus Verilog, with its
 parameters fitted at the same corner from two block runs of the extracted
 slice (the trip deck and the bank on the 196.875 MHz sine), in the model
-bench (`signoff sim signoff/regflash.toml model`, 03:30 to 03:50).
+bench of the clean-clone CI run at 05:30.
 
 ## Block diagram
 
@@ -61,10 +61,13 @@ bench (`signoff sim signoff/regflash.toml model`, 03:30 to 03:50).
 
 ## Performance
 
-Figures from `signoff sim signoff/regflash.toml BENCH --corner C` between
-00:10 and 00:55, confirmed by the clean-clone CI run of commit 3e913a8 at
-00:55 (regflash SIGNOFF OPEN, slice SIGNOFF PASS). Sources are extracted
-unless the row says otherwise.
+Figures from the clean-clone CI run at 05:30 (regflash SIGNOFF OPEN, slice
+SIGNOFF PASS). The transistor figures are those of `signoff sim` between
+00:10 and 00:55, except the analog power, which the sine deck now takes on
+trapezoidal integration (21.69 mW against 21.66 mW), and the rows of the
+model bench's bank run (decision time, evaluation chain, clock skew, load
+floor), which moved by at most 6 ps and 0.001. Sources are extracted unless
+the row says otherwise.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -73,7 +76,7 @@ unless the row says otherwise.
 | DNL under mismatch | 1 LSB | 0.45 to 1.035 | | | missed in one sample |
 | missing codes under mismatch | 0 | 0 to 1 | | | missed in one sample |
 | SNDR, 96.875 MHz, -0.5 dBFS, 128 samples | 28 dB | 30.92 | | | met |
-| analog power at 400 MS/s | 22 mW | 21.66 | | | met |
+| analog power at 400 MS/s | 22 mW | 21.69 | | | met |
 | wake from PD release, three-quarter scale | 50 ns (stretch 25 ns) | 22.5 | 32.5 | 12.5 | met; stretch missed at ss_cold |
 | power-down current, worst of four held states | 20 uA | | | 6.62 | met |
 | ramp code errors and missing codes | 0 | 0, 0 | 0, 0 | 0, 0 | met |
@@ -81,9 +84,9 @@ unless the row says otherwise.
 | bias start on a 10 us ramp (schematic) | 0.99 | 1 | 1 | 1 | met |
 | bias loop settling after a kick (schematic) | 10 ns | 2.28 | 2.62 | 2.01 | met |
 | SNDR at 196.875 MHz, transistors (make nyquist) | 28 dB | 29.78 | 26.90 | 29.61 | missed at ss_cold |
-| SNDR at 196.875 MHz, 128 samples (model) | 28 dB | 28.83 | 28.51 | 28.85 | met by the model; not taken as met at ss_cold, where the transistors give 26.90 |
-| SNDR at 96.875 MHz on the transistor record's conditions (model, stretch) | 28 dB | 30.69 | 29.88 | 30.92 | met |
-| model agreement with the transistor sine at 96.875 MHz, tt | 1.5 dB | 0.23 | | | met |
+| SNDR at 196.875 MHz, 128 samples (model) | 28 dB | 28.83 | 28.58 | 28.89 | met by the model; not taken as met at ss_cold, where the transistors give 26.90 |
+| SNDR at 96.875 MHz on the transistor record's conditions (model, stretch) | 28 dB | 30.81 | 30.04 | 30.75 | met |
+| model agreement with the transistor sine at 96.875 MHz, tt | 1.5 dB | 0.11 | | | met |
 | SNDR near Nyquist with mismatch offsets, 4 samples (model, stretch) | 29 dB | 27.02, 27.35 (samples 1, 2) | | | missed |
 | encoder testbench mismatches, model-driven, against the ideal code (logic, RTL and model in Icarus, no corner) | 0 | 0 | | | met |
 | unknown output bits in the encoder's reset test (logic, RTL in Icarus, no corner) | 0 | 0 | | | met |
@@ -95,13 +98,13 @@ Rows of the design's own:
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| decision time from the input, whole bank, 196.875 MHz | 0.9 ns | 0.498 | 2.502 | 0.347 | missed at ss_cold |
-| evaluation chain alone | 0.9 ns | 0.481 | 0.849 | 0.322 | met |
-| bank clock skew | 15 ps | 7.8 | 7.4 | 7.8 | met |
-| lowest load node over its rest level | 0.5 | 0.313 | 0.198 | 0.465 | missed |
+| decision time from the input, whole bank, 196.875 MHz | 0.9 ns | 0.501 | 2.500 | 0.353 | missed at ss_cold |
+| evaluation chain alone | 0.9 ns | 0.482 | 0.848 | 0.324 | met |
+| bank clock skew | 15 ps | 7.8 | 7.5 | 8.0 | met |
+| lowest load node over its rest level | 0.5 | 0.313 | 0.198 | 0.466 | missed |
 | overdrive recovery, comparators 2 and 30, missed peaks | 0 | 19 | 30 | 14 | missed |
 | preamplifier gain at comparators 1, 16, 31 | 2.5 | 3.21 | 3.54 | 2.76 | met |
-| model SNDR on 2017 cycles in 4096 samples, at tt (model) | 28 dB | 29.01 | 28.28 | 28.63 | met at tt; the other corners are printed |
+| model SNDR on 2017 cycles in 4096 samples, at tt (model) | 28 dB | 29.02 | 28.64 | 28.64 | met at tt; the other corners are printed |
 | codes an ideal quantiser reaches and the 96.875 MHz sine does not | 0 | 2 | | | missed |
 
 The whole converter on the coherent sines (`make nyquist`, 00:10,
@@ -113,16 +116,17 @@ extracted):
 | ss_cold | 30.31 / 39.6 dB | 26.90 / 31.3 dB | 12.40 LSB |
 | ff_hot | 30.90 / 40.5 dB | 29.61 / 36.0 dB | 13.70 LSB |
 
-The model on the same records and a long one (model bench, 03:30 to 03:50):
+The model on the same records and a long one (model bench, CI run at 05:30):
 
 | corner | 96.875 MHz SNDR / SFDR | 196.875 MHz SNDR / SFDR | 2017 of 4096 samples SNDR / SFDR | DNL / INL, slow ramp |
 |---|---|---|---|---|
-| tt | 30.69 / 38.5 dB | 28.83 / 33.2 dB | 29.01 / 33.5 dB | 0 / 0 LSB |
-| ss_cold | 29.88 / 36.1 dB | 28.51 / 33.7 dB | 28.28 / 32.8 dB | 0.028 / 0.038 LSB |
-| ff_hot | 30.92 / 38.7 dB | 28.85 / 34.3 dB | 28.63 / 33.6 dB | 0.029 / 0.021 LSB |
+| tt | 30.81 / 39.4 dB | 28.83 / 33.2 dB | 29.02 / 33.6 dB | 0.062 / 0.046 LSB |
+| ss_cold | 30.04 / 36.5 dB | 28.58 / 33.6 dB | 28.64 / 33.7 dB | 0.035 / 0.041 LSB |
+| ff_hot | 30.75 / 38.0 dB | 28.89 / 34.5 dB | 28.64 / 33.5 dB | 0.062 / 0.046 LSB |
 
-The model's DNL and INL carry the trip points without mismatch; those
-under mismatch are the mismatch bench's.
+The model's DNL and INL carry the model bench's trip points without
+mismatch, at six bisection steps (0.06 LSB); those under mismatch are the
+mismatch bench's.
 
 ## Plots
 
@@ -156,8 +160,9 @@ with PD falling at 5 ns and the input at three-quarter scale.
 
 ## Power
 
-Analog power at tt (1.2 V, 27 C) on the 96.875 MHz sine: 21.66 mW from the
-sine bench. The split by supply comes from a scratch run of the same
+Analog power at tt (1.2 V, 27 C) on the 96.875 MHz sine: 21.69 mW from the
+sine bench on trapezoidal integration, 21.66 mW on gear, which the split
+below adds up to. The split by supply comes from a scratch run of the same
 stimulus with the bank, the bias generator and the clock buffer on
 separate 0 V sources (00:20 to 00:25, extracted slice, averaged over 10 to
 90 ns); the split inside the bank is estimated from the slice current of
@@ -221,7 +226,7 @@ falls by 3 LSB while the preamplifier's bias settles, and returns at
   overdrive at every corner, and the end comparators miss overdrive peaks.
 - The wake stretch of 25 ns misses at ss_cold (32.5 ns).
 - The model meets its 196.875 MHz row at every corner, but at ss_cold it
-  is 1.61 dB above the transistors, so the row is not taken as met there.
+  is 1.68 dB above the transistors, so the row is not taken as met there.
   With the offsets of mismatch samples it gives about 27 dB against the
   29 dB stretch row.
 - The routed encoder misses 13 global density rules of the kit's DRC deck

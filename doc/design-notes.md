@@ -2168,7 +2168,7 @@ The fault is aimed at the project's row on the long record, model_sndr_long
 
 ### Cost
 
-The model bench's trip deck runs seven bisection steps (0.375 mV, 0.03 LSB)
+The model bench's trip deck runs six bisection steps (0.75 mV, 0.06 LSB)
 instead of the trip bench's ten, and its bank run uses trapezoidal
 integration (cheaper decks, above). A bank run of 70 ns on the whole bank
 does not replace the overdrive bench: its samples move from near the zero
