@@ -517,10 +517,14 @@ slice, named in the design notes (evaluation chain revision).
        logic, the flow and two more faults.
      - risks CI on a 2-core machine
      - The CPU table in the notes is measured again bench by bench on the
-       extracted slice. The new decision bench runs the bank alone for
-       70 ns.
-     - CPU table in the notes, from the clean-clone CI run: 134.7 CPU
-       minutes with the decision, logic and flow benches.
+       extracted slice. The bank alone runs for 70 ns, once a corner, for
+       both the decision rows and the model's fit; the start-up, ramp and
+       sine decks run on trapezoidal integration and KLU (31 % less CPU),
+       and CI runs at most four sign-off runs at a time.
+     - CPU table in the notes (CPU of CI with the model), from the
+       clean-clone CI runs: 134.7 CPU minutes with the decision, logic and
+       flow benches, 167.4 CPU minutes with the model's runs on all eight
+       cores, and the run with the cheaper decks and four runs at a time.
    * - E8
      - At ss_cold the self-biased amplifier rests at a rail through reset
        and slews across the supply after a decision of the other sign, so
