@@ -147,13 +147,15 @@ the Icarus compile check of the encoder and its testbenches and the d_cosim
 walking test (tests/cases/cosim_walk.sp), draws the slice (`make layout`, which writes
 `build/layout/slice.gds`), extracts it and merges its fingers (`make
 extracted`), and then runs `signoff run` whole on every configuration in
-`signoff/`. The last line of
+`signoff/`, at most four runs at a time. The last line of
 each sign-off run is its verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the list of open items
 in `signoff/pending`, which also holds every part of the specification that is
 not built yet. `signoff sim signoff/regflash.toml BENCH --corner tt` runs one
-testbench at one corner. `make logic` runs the encoder's self-checking
-testbench and reset test in Icarus Verilog and prints their figures.
+testbench at one corner; `signoff sim signoff/regflash.toml model --corner
+tt` runs the model's block runs, its fit and its records. `make logic` runs
+the encoder's self-checking testbench around the real-number model and the
+reset test in Icarus Verilog and prints their figures.
 `make offset-shares` measures each device group's share of the comparator
 offset (about two CPU hours, outside `make check`).
 `make nyquist` runs the whole converter on the 96.875 MHz and 196.875 MHz
