@@ -40,8 +40,9 @@ section II.
 
 ## Results
 
-The figures below come from `signoff sim signoff/regflash.toml BENCH
---corner C`, one bench at one corner, run between 00:10 and 03:57 on the
+The figures below come from the clean-clone CI run of commit a9659e2 at
+06:02 (regflash SIGNOFF OPEN with its three planted faults caught, slice
+SIGNOFF PASS, 144.4 CPU minutes in 41.6 minutes on eight cores) on the
 slice of the evaluation chain revision: every bench simulates the drawn
 slice's extracted netlist (capacitance only, parallel fingers merged) in
 each position, with the bias generator, clock buffer and ladder ends from
@@ -77,7 +78,7 @@ trip deck, and the bank without its encoder on the 196.875 MHz sine).
 | model SNDR at 96.875 MHz (model, stretch) | 28 dB min | 30.81 | 30.04 | 30.75 | met |
 | model agreement with the transistor sine, 96.875 MHz, tt (goal) | 1.5 dB | 0.11 | | | met |
 | model SNDR on 2017 cycles in 4096 samples, FFT (model, own row at tt) | 28 dB min | 29.02 | 28.64 | 28.64 | met at tt; the other corners are printed |
-| model SNDR near Nyquist with mismatch offsets (model_mismatch, stretch) | 29 dB min | 27.02, 27.35 (samples 1, 2) | | | missed, open |
+| model SNDR near Nyquist with mismatch offsets (model_mismatch, stretch) | 29 dB min | 26.81 to 28.50 | | | missed, open |
 | encoder testbench mismatches, driven by the model's comparators, against the ideal code (logic) | 0 | 0 | | | met |
 | unknown output bits in the encoder's reset test (logic) | 0 | 0 | | | met |
 | encoder setup slack, routed, slow and fast Liberty, 5 % derate (flow) | 0 ns min | 0.468 | | | met |

@@ -87,7 +87,7 @@ the row says otherwise.
 | SNDR at 196.875 MHz, 128 samples (model) | 28 dB | 28.83 | 28.58 | 28.89 | met by the model; not taken as met at ss_cold, where the transistors give 26.90 |
 | SNDR at 96.875 MHz on the transistor record's conditions (model, stretch) | 28 dB | 30.81 | 30.04 | 30.75 | met |
 | model agreement with the transistor sine at 96.875 MHz, tt | 1.5 dB | 0.11 | | | met |
-| SNDR near Nyquist with mismatch offsets, 4 samples (model, stretch) | 29 dB | 27.02, 27.35 (samples 1, 2) | | | missed |
+| SNDR near Nyquist with mismatch offsets, 4 samples (model, stretch) | 29 dB | 26.81 to 28.50 | | | missed |
 | encoder testbench mismatches, model-driven, against the ideal code (logic, RTL and model in Icarus, no corner) | 0 | 0 | | | met |
 | unknown output bits in the encoder's reset test (logic, RTL in Icarus, no corner) | 0 | 0 | | | met |
 | encoder setup slack, routed, slow and fast Liberty, 5 % derate (flow) | 0 ns | 0.468 | | | met |
@@ -227,8 +227,8 @@ falls by 3 LSB while the preamplifier's bias settles, and returns at
 - The wake stretch of 25 ns misses at ss_cold (32.5 ns).
 - The model meets its 196.875 MHz row at every corner, but at ss_cold it
   is 1.68 dB above the transistors, so the row is not taken as met there.
-  With the offsets of mismatch samples it gives about 27 dB against the
-  29 dB stretch row.
+  With the offsets of the four mismatch samples it gives 26.81 to 28.50 dB
+  against the 29 dB stretch row.
 - The routed encoder misses 13 global density rules of the kit's DRC deck
   on its own 150 um die; they are left out of its violation row and are
   judged on the chip.

@@ -1695,6 +1695,37 @@ try at 20 ns failed every mismatch sample in CI, because the deck's input
 bus measure reads the fifth rising zero crossing, at 20.8 ns, and that CI
 run was stopped.
 
+`.ci/run` of commit a9659e2 at 06:02 on a clean clone with an empty HOME
+(exit 0: regflash SIGNOFF OPEN with its three faults caught, slice SIGNOFF
+PASS) took 8,663 CPU s of user and system time (144.4 minutes) in
+41.6 minutes of wall time, within the 150 CPU minutes. Its runs, four at a
+time, took these wall seconds:
+
+| bench | tt | ss_cold | ff_hot | sum |
+|---|---|---|---|---|
+| start-up | 549 | 490 | 509 | 1548 |
+| ramp | 511 | 430 | 488 | 1429 |
+| model (trip deck at six steps, 70 ns bank run, fit, model) | 304 | 301 | 317 | 922 |
+| sine | 827 | | | 827 |
+| mismatch, four samples | 186, 185, 173, 178 | | | 722 |
+| model_mismatch, four samples | 166, 176, 174, 179 | | | 695 |
+| trip | 151 | 189 | 180 | 520 |
+| wake | 164 | 162 | 177 | 503 |
+| overdrive | 148 | 124 | 117 | 389 |
+| power-down | | | 222 | 222 |
+| bias | 55 | 61 | 52 | 168 |
+| flow (OpenROAD) | 103 | | | 103 |
+| preamp | 4 | 5 | 4 | 13 |
+| logic | 4 | | | 4 |
+| planted ladder fault: build and model bench at tt | 328 | | | 328 |
+| other planted faults | 36 | | | 36 |
+
+The runs add up to 8,429 s, and the encoder build, the tests, the layout,
+its extraction and the slice's sign-off take the rest. The model's block
+runs of the three corners took about 800 s (13 CPU minutes), within their
+20 minutes. The margin of 5.6 CPU minutes is about the spread of 8 % seen
+between two runs of the same work, so the next bench needs a saving first.
+
 ## Slice layout
 
 The slice is drawn by `layout/slice.tcl`, a Magic script that places the
@@ -2099,7 +2130,9 @@ steps and gear integration) gave 28.83, 28.51 and 28.85 dB at
 Without mismatch every offset is the same 0.24 mV at tt, so the model's
 DNL and INL are those of the six-step trip points' 0.75 mV resolution. The model_mismatch bench runs the trip deck with the
 sample's mismatch and a short bank run for the rest, and runs the two
-128-sample records. With a 35 ns bank run its first two samples
+128-sample records. In the CI run of commit a9659e2 (22 ns bank run, six
+bisection steps) the four samples gave 27.46, 26.81, 27.74 and 28.50 dB at
+196.875 MHz. With a 35 ns bank run its first two samples
 (`--samples 2`, 03:42) gave 27.02 and 27.35 dB at 196.875 MHz against the
 stretch row's 29 dB, as the plan's estimate of 1.8 dB lost to 3 mV of
 offset sigma predicts. The bench now runs 25 ns and fits from 7.5 ns on,
@@ -2162,9 +2195,11 @@ of twice the width was tried first and moved the model the other way
 edge rises from 3.4 to 5.2.
 
 The fault is aimed at the project's row on the long record, model_sndr_long
-(28 dB at tt), so that its rerun is one model bench at one corner, about
-300 CPU s, where the specification's row at every corner would cost about
-900 CPU s of the 150 CPU minutes of a CI run.
+(28 dB at tt), so that its rerun is one model bench at one corner, 328 s
+with its build in the CI run of commit a9659e2, where the specification's
+row at every corner would cost about 900 CPU s of the 150 CPU minutes of a
+CI run. There it gave 26.70 dB on the long record (26.43 dB at
+196.875 MHz, 28.92 dB at 96.875 MHz) against 29.02 dB clean.
 
 ### Cost
 
