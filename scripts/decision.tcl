@@ -1,23 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] table.tcl]
 
-# Crossings of level by a sampled waveform, as interpolated times, in the
-# given direction (1 rising, 0 falling).
-proc crossings {times values level rising} {
-    set found {}
-    set lastTime [lindex $times 0]
-    set lastValue [lindex $values 0]
-    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
-        set above [expr {$value >= $level}]
-        set wasAbove [expr {$lastValue >= $level}]
-        if {$above != $wasAbove && $above == $rising} {
-            lappend found [expr {$lastTime + ($level - $lastValue) * ($time - $lastTime) / ($value - $lastValue)}]
-        }
-        set lastTime $time
-        set lastValue $value
-    }
-    return $found
-}
-
 # Index of the first sample at or after time; times must be increasing.
 proc index_at {times time} {
     set low 0
@@ -97,11 +79,11 @@ table::main {
             }
         }
 
-        set rises [lmap rise [crossings $times $clock $logic 1] {
+        set rises [lmap rise [table::crossings $times $clock $logic 1] {
             if {$rise < $from} continue
             set rise
         }]
-        set falls [crossings $times $clock $logic 0]
+        set falls [table::crossings $times $clock $logic 0]
         if {[llength $rises] < 2} {
             error "$path: comparator $k has [llength $rises] rising clock edges after $from s, at least 2 are needed"
         }

@@ -1,20 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] table.tcl]
 
-# Rising (1) or falling (0) crossings of level, as interpolated times.
-proc crossings {times values level rising} {
-    set found {}
-    set lastTime [lindex $times 0]
-    set lastValue [lindex $values 0]
-    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
-        if {($value >= $level) != ($lastValue >= $level) && ($value >= $level) == $rising} {
-            lappend found [expr {$lastTime + ($level - $lastValue) * ($time - $lastTime) / ($value - $lastValue)}]
-        }
-        set lastTime $time
-        set lastValue $value
-    }
-    return $found
-}
-
 proc mean {values} {
     expr {[tcl::mathop::+ 0.0 {*}$values] / [llength $values]}
 }
@@ -164,8 +149,8 @@ table::main {
         set motion [expr {$cross / $power}]
 
         set clock [dict get $columns clk$k]
-        set rises [lmap t [crossings $times $clock $logic 1] {if {$t < $from} continue; set t}]
-        set falls [crossings $times $clock $logic 0]
+        set rises [lmap t [table::crossings $times $clock $logic 1] {if {$t < $from} continue; set t}]
+        set falls [table::crossings $times $clock $logic 0]
         if {[llength $rises] < 3} {
             error "$path: comparator $k has [llength $rises] rising clock edges after $from s"
         }

@@ -162,6 +162,24 @@ proc table::increasing {path times} {
     }
 }
 
+# Crossings of level by a sampled waveform, as interpolated times, in the
+# given direction (1 rising, 0 falling).
+proc table::crossings {times values level rising} {
+    set found {}
+    set lastTime [lindex $times 0]
+    set lastValue [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        set above [expr {$value >= $level}]
+        set wasAbove [expr {$lastValue >= $level}]
+        if {$above != $wasAbove && $above == $rising} {
+            lappend found [expr {$lastTime + ($level - $lastValue) * ($time - $lastTime) / ($value - $lastValue)}]
+        }
+        set lastTime $time
+        set lastValue $value
+    }
+    return $found
+}
+
 # Linear interpolation of a sampled waveform; times must be increasing.
 proc table::interpolate {times values time} {
     set low 0
