@@ -18,7 +18,7 @@ its flow rows from the routed netlist of the stock OpenROAD flow
 "Model" means the timed real-number model in Icarus Verilog, with its
 parameters fitted at the same corner from two block runs of the extracted
 slice (the trip deck and the bank on the 196.875 MHz sine), in the model
-bench of the clean-clone CI run at 05:30.
+bench of the clean-clone CI run of commit a9659e2 at 06:02.
 
 ## Block diagram
 
@@ -61,8 +61,8 @@ bench of the clean-clone CI run at 05:30.
 
 ## Performance
 
-Figures from the clean-clone CI run at 05:30 (regflash SIGNOFF OPEN, slice
-SIGNOFF PASS). The transistor figures are those of `signoff sim` between
+Figures from the clean-clone CI run of commit a9659e2 at 06:02 (regflash
+SIGNOFF OPEN, slice SIGNOFF PASS). The transistor figures are those of `signoff sim` between
 00:10 and 00:55, except the analog power, which the sine deck now takes on
 trapezoidal integration (21.69 mW against 21.66 mW), and the rows of the
 model bench's bank run (decision time, evaluation chain, clock skew, load
@@ -116,7 +116,7 @@ extracted):
 | ss_cold | 30.31 / 39.6 dB | 26.90 / 31.3 dB | 12.40 LSB |
 | ff_hot | 30.90 / 40.5 dB | 29.61 / 36.0 dB | 13.70 LSB |
 
-The model on the same records and a long one (model bench, CI run at 05:30):
+The model on the same records and a long one (model bench, CI run of commit a9659e2):
 
 | corner | 96.875 MHz SNDR / SFDR | 196.875 MHz SNDR / SFDR | 2017 of 4096 samples SNDR / SFDR | DNL / INL, slow ramp |
 |---|---|---|---|---|

@@ -112,7 +112,7 @@ The timed real-number model (model/) takes each comparator's offset, clock
 arrival, input delay, tap motion and decision delay, and the preamplifier's
 time constant, clamp and equaliser residual, from two block runs of the
 extracted slice at the same corner (model bench, clean-clone CI run at
-05:30). It gives 28.83, 28.58 and 28.89 dB at 196.875 MHz and 30.81, 30.04
+06:02, commit a9659e2). It gives 28.83, 28.58 and 28.89 dB at 196.875 MHz and 30.81, 30.04
 and 30.75 dB at 96.875 MHz at tt, ss_cold and ff_hot, within 0.11 dB of the
 transistors at 96.875 MHz and tt, and within 1.5 dB of five of the six
 transistor sine runs. At ss_cold and 196.875 MHz it is 1.68 dB above them
@@ -2094,7 +2094,7 @@ gone. scripts/model_params.tcl then fits the model's parameters:
 tests/model_params.test checks every fit on a synthetic bank record with
 known parameters.
 
-The clean-clone CI run of the kept benches (05:30, extracted slice, the
+The clean-clone CI run of commit a9659e2 (06:02, extracted slice, the
 model bench's trip deck at six bisection steps and its bank run on
 trapezoidal integration) gives:
 
