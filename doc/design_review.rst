@@ -524,8 +524,8 @@ slice, named in the design notes (evaluation chain revision).
      - CPU table in the notes (CPU of CI with the model), from the
        clean-clone CI runs: 134.7 CPU minutes with the decision, logic and
        flow benches, 167.4 CPU minutes with the model's runs on all eight
-       cores, and 144.4 CPU minutes with the cheaper decks and four runs at
-       a time (commit a9659e2).
+       cores, and 144.4 and 132.3 CPU minutes with the cheaper decks and
+       four runs at a time (commits a9659e2 and 34d8a88).
    * - E8
      - At ss_cold the self-biased amplifier rests at a rail through reset
        and slews across the supply after a decision of the other sign, so

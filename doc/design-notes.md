@@ -1725,6 +1725,10 @@ its extraction and the slice's sign-off take the rest. The model's block
 runs of the three corners took about 800 s (13 CPU minutes), within their
 20 minutes. The margin of 5.6 CPU minutes is about the spread of 8 % seen
 between two runs of the same work, so the next bench needs a saving first.
+The run of commit 34d8a88 at 06:50, which only moves the clock crossings
+of the decision and fit scripts into the table library, gave the same
+figures in every row and took 7,940 CPU s (132.3 minutes) in 38.2 minutes,
+so the same work varied by 8 % between the two runs.
 
 ## Slice layout
 
