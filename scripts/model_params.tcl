@@ -280,7 +280,6 @@ table::main {
     # longest run with the fewest latch decisions against the fitted
     # preamplifier's sign.
     set counts {}
-    set apertures {}
     for {set aperture 0.0} {$aperture <= ${-latch} + 1e-15} {set aperture [expr {$aperture + 10e-12}]} {
         set extra [expr {int(round($aperture / $step))}]
         set lengthened [dict create]
@@ -298,7 +297,6 @@ table::main {
             if {$decided ne "" && ($z > 0) != $decided} {incr wrong}
         }
         lappend counts $wrong
-        lappend apertures $aperture
     }
     set latchAperture [expr {[table::longest_minimum $counts] * 10e-12}]
     set judged [llength [lmap evaluation $evaluations {
