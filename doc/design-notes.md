@@ -1728,7 +1728,11 @@ between two runs of the same work, so the next bench needs a saving first.
 The run of commit 34d8a88 at 06:50, which only moves the clock crossings
 of the decision and fit scripts into the table library, gave the same
 figures in every row and took 7,940 CPU s (132.3 minutes) in 38.2 minutes,
-so the same work varied by 8 % between the two runs.
+so the same work varied by 8 % between the two runs. Its runs summed to
+7,403 wall s: start-up 1534, ramp 1301, model 851, sine 716,
+model_mismatch 640, mismatch 585, overdrive 491, wake 413, trip 407,
+power-down 200, bias 135, flow 115, preamp 11 and logic 4, with 301 s more
+for the planted ladder fault and 13 s for the other two.
 
 ## Slice layout
 
